@@ -1,0 +1,36 @@
+* Fixtures shared by the charter_lna benches
+
+* BOARD SOURCE
+* 50 ohm generator behind the application circuit's 1 nF series capacitor.
+* The generator's resistor is noiseless so that .noise gives the input-referred
+* noise of the amplifier alone, referred to a 290 K source by the post script.
+.subckt source50 VS RFIN
+rsource VS board 50 noisy=0
+cboard board RFIN 1n
+.ends source50
+
+* The same board capacitor alone, for benches whose port source holds the 50 ohm
+.subckt board_cap VS RFIN
+cboard VS RFIN 1n
+.ends board_cap
+
+* PAD
+* 0.3 pF of MIM to VSS stands for the bond pad and its ESD structure
+.subckt pad RFIN VSS
+xcpad RFIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+.ends pad
+
+* MIXER
+* Passive quadrature mixer input: 2 pF coupling MIM into four nfet_01v8
+* switches, each into 500 ohm of res_high_po for the translated baseband.
+.subckt mixer OUT VSS LO1 LO2 LO3 LO4
+xcmix OUT MX sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1
+xsw1 MX LO1 BB1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw2 MX LO2 BB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw3 MX LO3 BB3 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw4 MX LO4 BB4 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xrb1 BB1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.13
+xrb2 BB2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.13
+xrb3 BB3 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.13
+xrb4 BB4 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.13
+.ends mixer
