@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, raw, rf
+from . import MeasureError, codes as code_sweep, raw, rf
 
 BAND = (300e6, 960e6)
 CHANNEL = 868e6
@@ -93,7 +93,11 @@ def function(folder):
     return [("gain_db", rf.db20(out / rfin))]
 
 
-BENCHES = {"ac": ac, "noise": noise, "sp": sp, "function": function}
+def codes(folder):
+    return code_sweep.figures(folder / "codes.txt")
+
+
+BENCHES = {"ac": ac, "noise": noise, "sp": sp, "function": function, "codes": codes}
 
 
 # COMMAND

@@ -73,73 +73,85 @@ C {devices/lab_pin.sym} 500 520 0 0 {name=l37 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 540 550 0 1 {name=l38 sig_type=std_logic lab=DTB}
 C {devices/lab_pin.sym} 540 520 0 1 {name=l39 sig_type=std_logic lab=VDD}
 T {mode switch in M_top drain: its drop only moves a saturated drain} 580 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MPA W=126 L=0.5 nf=21 mult=1 ad=19.14 as=19.14 pd=138.38 ps=138.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MPA W=108 L=0.5 nf=18 mult=1 ad=15.66 as=17.4 pd=113.22 ps=125.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 490 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 520 0 0 {name=l41 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1060 550 0 1 {name=l42 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 1060 550 0 1 {name=l42 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 1060 520 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {M_par, fixed part and half: 21 units of the DM diode, about 4.4 mA in all} 1100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 0 {name=MPB W=126 L=0.5 nf=21 mult=1 ad=19.14 as=19.14 pd=138.38 ps=138.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 490 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l45 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1580 550 0 1 {name=l46 sig_type=std_logic lab=DPB}
+T {M_par, fixed part and half: 18 units of the DM diode, 1.8 mA} 1100 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 0 {name=MPCA W=120 L=0.35 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 490 0 1 {name=l44 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 550 0 1 {name=l46 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 1580 520 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {M_par, fixed part, switched half} 1620 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=SWP W=40 L=0.15 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l48 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l49 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l50 sig_type=std_logic lab=DPB}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {mode switch in M_par drain} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 780 0 0 {name=MDA W=42 L=0.5 nf=7 mult=1 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 750 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 780 0 0 {name=l53 sig_type=std_logic lab=VGPD}
+T {M_par cascode, gate at VSS: holds M_par's drain near node B's level, so M_par and the M1 load keep one ratio over corners} 1620 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPB W=108 L=0.5 nf=18 mult=1 ad=15.66 as=17.4 pd=113.22 ps=125.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l49 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l50 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 20 780 0 1 {name=l51 sig_type=std_logic lab=VDD}
+T {M_par, fixed part, switched half} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 780 0 0 {name=MPCB W=120 L=0.35 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 750 0 1 {name=l52 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 500 780 0 0 {name=l53 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 540 810 0 1 {name=l54 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 540 780 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {M_par, DP part, fixed half: 7 units of the DP diode} 580 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MDB W=42 L=0.5 nf=7 mult=1 ad=6.96 as=6.96 pd=50.32 ps=50.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode and mode switch in one: gate at VSS in high mode, at VDD in low mode} 580 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MDA W=72 L=0.5 nf=12 mult=1 ad=10.44 as=12.18 pd=75.48 ps=88.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l57 sig_type=std_logic lab=VGPD}
-C {devices/lab_pin.sym} 1060 810 0 1 {name=l58 sig_type=std_logic lab=DDB}
+C {devices/lab_pin.sym} 1060 810 0 1 {name=l58 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1060 780 0 1 {name=l59 sig_type=std_logic lab=VDD}
-T {M_par, DP part, switched half} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=SWD W=12 L=0.15 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 750 0 1 {name=l60 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 1540 780 0 0 {name=l61 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 1580 810 0 1 {name=l62 sig_type=std_logic lab=DDB}
-C {devices/lab_pin.sym} 1580 780 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {mode switch in DP part drain} 1620 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l64 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l65 sig_type=std_logic lab=G}
-T {Cb 1.8 pF: with Rb, high-pass corner near 4 MHz} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1040 0 0 {name=RB W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 1010 0 1 {name=l66 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 520 1070 0 1 {name=l67 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 500 1040 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {Rb about 21 kohm from the M_top gate-bias replica} 580 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 1040 0 0 {name=RO W=5.73 L=1.6 model=res_high_po spiceprefix=X mult=8}
-C {devices/lab_pin.sym} 1040 1010 0 1 {name=l69 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 1040 1070 0 1 {name=l70 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1020 1040 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {20 ohm in series with the output: damps OUT's capacitance above the band, so Rollett K stays above 1 to 10 GHz} 1100 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1040 0 0 {name=CW1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1010 0 1 {name=l72 sig_type=std_logic lab=RFIN}
-C {devices/lab_pin.sym} 1560 1070 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {wire load, node A} 1620 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1300 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l74 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {wire load, node B} 60 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1300 0 0 {name=CW3 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l76 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l77 sig_type=std_logic lab=VSS}
-T {wire load, OUT} 580 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1300 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1270 0 1 {name=l78 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 1040 1330 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {wire load, M_top gate} 1100 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1300 0 0 {name=CW5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1270 0 1 {name=l80 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 1560 1330 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {wire load, M1 drain} 1620 1260 0 0 0.2 0.2 {}
+T {M_par, DP part, fixed half: 12 units of the DP diode, so one DP step moves I_top about 3%} 1100 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 780 0 0 {name=MDCA W=75 L=0.35 nf=5 mult=1 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1580 750 0 1 {name=l60 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1540 780 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 810 0 1 {name=l62 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 1580 780 0 1 {name=l63 sig_type=std_logic lab=VDD}
+T {DP part cascode, gate at VSS} 1620 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MDB W=72 L=0.5 nf=12 mult=1 ad=10.44 as=12.18 pd=75.48 ps=88.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l65 sig_type=std_logic lab=VGPD}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l66 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l67 sig_type=std_logic lab=VDD}
+T {M_par, DP part, switched half} 60 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1040 0 0 {name=MDCB W=75 L=0.35 nf=5 mult=1 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 1010 0 1 {name=l68 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l69 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 540 1070 0 1 {name=l70 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 540 1040 0 1 {name=l71 sig_type=std_logic lab=VDD}
+T {DP part cascode and mode switch} 580 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1040 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1010 0 1 {name=l72 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1040 1070 0 1 {name=l73 sig_type=std_logic lab=G}
+T {Cb 1.8 pF: with Rb, high-pass corner near 4 MHz} 1100 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 1040 0 0 {name=RB W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 1010 0 1 {name=l74 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1560 1070 0 1 {name=l75 sig_type=std_logic lab=VGT}
+C {devices/lab_pin.sym} 1540 1040 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {Rb about 21 kohm from the M_top gate-bias replica} 1620 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1300 0 0 {name=RO W=5.73 L=1.6 model=res_high_po spiceprefix=X mult=8}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=l77 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=l78 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {20 ohm in series with the output: damps OUT's capacitance above the band, so Rollett K stays above 1 to 10 GHz} 60 1260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 1300 0 0 {name=CW1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l80 sig_type=std_logic lab=RFIN}
+C {devices/lab_pin.sym} 520 1330 0 1 {name=l81 sig_type=std_logic lab=VSS}
+T {wire load, node A} 580 1260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 1300 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1040 1270 0 1 {name=l82 sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1040 1330 0 1 {name=l83 sig_type=std_logic lab=VSS}
+T {wire load, node B} 1100 1260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1560 1300 0 0 {name=CW3 m=1 value=60f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1560 1270 0 1 {name=l84 sig_type=std_logic lab=OX}
+C {devices/lab_pin.sym} 1560 1330 0 1 {name=l85 sig_type=std_logic lab=VSS}
+T {wire load, OUT} 1620 1260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1560 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l86 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 0 1590 0 1 {name=l87 sig_type=std_logic lab=VSS}
+T {wire load, M_top gate} 60 1520 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 1560 0 0 {name=CW5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l88 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 520 1590 0 1 {name=l89 sig_type=std_logic lab=VSS}
+T {wire load, M1 drain} 580 1520 0 0 0.2 0.2 {}
