@@ -1,12 +1,19 @@
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG := signoff/charter_lna.toml
 CELLS := lna_amp idac5 core_mirrors bias_cgm lna_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+MODE ?= hi
+CORNER ?= tt
+# CORNER=ss runs ss_hot and ss_cold
+RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold)
 
 # xschem needs a writable ~/.xschem, and several runs started in one second
 # truncate hierarchical netlists unless undo is kept in memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlists
+.PHONY: netlists ac noise sp mc codes test signoff
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -15,3 +22,31 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# BENCHES
+ac noise sp: netlists
+	@test -n "$(RUN_CORNERS)" || { echo "no corner matches CORNER=$(CORNER)"; exit 1; }
+	@for corner in $(RUN_CORNERS); do \
+	  signoff sim $(CONFIG) $@_$(MODE) --corner $$corner --samples 0 --out build/sim/$@_$(MODE)_$$corner || exit 1; \
+	  if [ $@ = sp ]; then cp build/sim/sp_$(MODE)_$$corner/spec/sp_$(MODE)/$$corner/sp.s2p build/sim/charter_lna_$(MODE)_$$corner.s2p \
+	    && echo "Touchstone: build/sim/charter_lna_$(MODE)_$$corner.s2p"; fi; \
+	done
+
+mc: netlists
+	signoff sim $(CONFIG) noise_hi --corner tt --samples 30 --out build/sim/mc
+
+# The sweep's tables are written to doc/code_sweep.md, failures included
+codes: netlists
+	signoff sim $(CONFIG) codes --corner tt --out build/sim/codes_tt
+	signoff sim $(CONFIG) codes --corner ss_cold --out build/sim/codes_ss_cold
+	{ echo "# Trim-code sweep"; echo; \
+	  echo "Written by \`make codes\` from the codes bench on the schematic (benches/codes.sp)."; echo; \
+	  $(PYTHON) -m charter_lna.codes tt build/sim/codes_tt/spec/codes/tt/codes.txt \
+	    ss_cold build/sim/codes_ss_cold/spec/codes/ss_cold/codes.txt; } > doc/code_sweep.md
+
+# CHECKS
+test: netlists
+	$(PYTHON) -m pytest -q
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -6,6 +6,7 @@ vsupply vdd 0 pwl 0 0 10u {vdd}
 * REFERENCE INTO THE DAC AT CODE 16
 xbias vdd 0 iref bias_cgm
 vsense iref iref_load 0
+.include $ROOT/build/xschem/idac5.spice
 xdac vdd 0 iref_load vdd vdd 0 0 0 0 idac5
 
 * Gear integration, because the trapezoidal rule leaves a slow drift of a few
