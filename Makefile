@@ -13,7 +13,7 @@ RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold)
 # truncate hierarchical netlists unless undo is kept in memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlists ac noise sp mc codes test signoff
+.PHONY: netlists ac noise sp mc codes test signoff plots
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -50,3 +50,7 @@ test: netlists
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The PNG plots in doc/ come from the last whole signoff run
+plots:
+	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
