@@ -15,6 +15,7 @@ C {devices/opin.sym} -300 -260 0 0 {name=p8 lab=VGP}
 C {devices/opin.sym} -300 -240 0 0 {name=p9 lab=VGPD}
 C {devices/ipin.sym} -300 -220 0 0 {name=p10 lab=MODE}
 C {devices/opin.sym} -300 -200 0 0 {name=p11 lab=MODEB}
+T {Written by gen_amplifier.py: edit the script and run it again rather than this file} -300 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MDM W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NDM}

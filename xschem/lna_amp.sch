@@ -14,6 +14,7 @@ C {devices/ipin.sym} -300 -280 0 0 {name=p7 lab=VGP}
 C {devices/ipin.sym} -300 -260 0 0 {name=p8 lab=VGPD}
 C {devices/ipin.sym} -300 -240 0 0 {name=p9 lab=MODE}
 C {devices/ipin.sym} -300 -220 0 0 {name=p10 lab=MODEB}
+T {Written by gen_amplifier.py: edit the script and run it again rather than this file} -300 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=116 L=0.15 nf=20 mult=1 ad=16.82 as=18.502 pd=121.8 ps=133.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=RFIN}

@@ -67,3 +67,4 @@ C {devices/lab_pin.sym} 900 220 0 0 {name=l37 sig_type=std_logic lab=VGPD}
 C {devices/lab_pin.sym} 900 240 0 0 {name=l38 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 900 260 0 0 {name=l39 sig_type=std_logic lab=MODEB}
 T {noise-cancelling amplifier} 920 40 0 0 0.2 0.2 {}
+T {Written by gen_lna_core.py: edit the script and run it again rather than this file} -500 -500 0 0 0.2 0.2 {}
