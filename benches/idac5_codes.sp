@@ -16,6 +16,7 @@ VD2 D2 0 0
 VD1 D1 0 0
 VD0 D0 0 0
 
+.include $ROOT/build/xschem/idac5.spice
 XDUT VDD VSS IREF IOUT D4 D3 D2 D1 D0 idac5
 
 .control
