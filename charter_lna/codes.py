@@ -94,7 +94,10 @@ def report(runs):
                 code, sweeps[1, 0]["itop"][code] * 1000, sweeps[1, 0]["out"][code],
                 sweeps[1, 1]["itop"][code] * 1000, sweeps[1, 1]["out"][code],
                 sweeps[0, 0]["itop"][code] * 1000, sweeps[0, 1]["itop"][code] * 1000))
-        lines.append("")
+        dead = [f"{PINS[pin]} {code} in {MODES[mode]} mode" for (mode, pin), sweep in sweeps.items()
+                for code in range(32) if sweep["itop"][code] <= 0 or sweep["ipar"][code] >= sweep["ibottom"][code]]
+        lines += ["", "Codes that starve M_top (I_top at or below zero, or I_par at or above I_bottom): "
+                  + (", ".join(dead) if dead else "none") + ".", ""]
         for name, value in figures(path):
             lines.append(f"- {name} = {value:.4g}")
         lines.append("")

@@ -45,7 +45,7 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R7
      - Unit and mirror mismatch gave a sigma of 15% in I_top and left 0.1 dB on the mismatch row.
      - major
-     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt the sigma of I_top is 12%, set by M1 against M_bottom, and the worst noise figure is 2.44 dB. The plan's 5% budget for I_top is not met, because the noise figure barely moves with I_top (see C1).
+     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt the sigma of I_top is 12%, set by M1 against M_bottom, and the worst noise figure is 2.44 dB. The plan's 5% budget for I_top is not met. We accept that for now, because the noise figure barely moves with I_top (see C1).
      - nf_hi_mismatch (30 seeds); ``signoff sim ... ac_hi --samples 30``
    * - R8
      - DP = 22 made I_par larger than I_bottom and DP = 31 cut M_top off, so a third of the codes left the amplifier dead.
@@ -55,7 +55,7 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R9
      - The whole-circuit transient from 0 V with a 10 us ramp at an RF time step took about 100 minutes a corner.
      - major
-     - The function bench ramps in 1 us, settles at a coarse step and runs 110 ns of RF, about 20 s of CPU a corner. The 10 us ramp is the startup bench's alone.
+     - The function bench ramps in 1 us, settles at a coarse step and runs 100 ns of RF, 21 to 25 s of CPU a corner. The 10 us ramp is the startup bench's alone.
      - function and function_typical; the CPU times in the README
    * - C1
      - A 1 um^2 replica of M_bottom would give I_top a sigma near 25%, half of I_top on the worst of 30 seeds, and a noise figure near 4 dB.

@@ -101,3 +101,14 @@ def test_short_sweep_fails(tmp_path):
 def test_command_fails_without_a_table(tmp_path, measure):
     code, figures_printed, error = measure("codes", tmp_path)
     assert code == 1 and not figures_printed and "codes.txt" in error
+
+
+def test_report_names_a_starved_code(tmp_path):
+    def starve(rows):
+        rows[32 + 31][5] = -1e-5
+        rows[32 + 31][6] = rows[32 + 31][4] + 1e-5
+
+    clean = codes.report([("tt", table(tmp_path / "a.txt"))])
+    starved = codes.report([("tt", table(tmp_path / "b.txt", edit=starve))])
+    assert "I_bottom): none." in clean
+    assert "DP 31 in high mode" in starved and "none." not in starved

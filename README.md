@@ -42,7 +42,7 @@ Every figure below is from the schematic (no layout has been drawn yet), from `s
 | IIP3 from the model (stretch) | -10 dBm | not built yet |
 | Model against the extracted core at 868 MHz | 0.5 dB | not built yet |
 
-The plots in doc/ (gain.png, noise_figure.png, s11.png) were written by `make plots` from the same run. The trim-code sweep at tt and ss_cold is in doc/code_sweep.md, written by `make codes`. The function bench took 27 to 41 s of CPU a corner (ngspice alone on one thread, measured with /usr/bin/time on the run's own deck).
+The plots in doc/ (gain.png, noise_figure.png, s11.png) were written by `make plots` from the same run. The trim-code sweep at tt and ss_cold is in doc/code_sweep.md, written by `make codes`. The function bench took 21.4 s of CPU at tt, 24.5 s at ss_hot, 22.2 s at ss_cold and 24.6 s at ff_cold (the sign-off run's own decks rerun in ngspice on one thread under /usr/bin/time).
 
 ## Using it
 

@@ -39,6 +39,8 @@ Written by `make codes` from the codes bench on the schematic (benches/codes.sp)
 | 30 | 1.325 | 0.397 | 0.495 | 0.399 | 0.692 | 0.263 |
 | 31 | 1.353 | 0.400 | 0.467 | 0.403 | 0.707 | 0.249 |
 
+Codes that starve M_top (I_top at or below zero, or I_par at or above I_bottom): none.
+
 - dm_step_max_pct = 2.401
 - dm_down_pct = 37.88
 - dm_up_pct = 34.7
@@ -88,6 +90,8 @@ Written by `make codes` from the codes bench on the schematic (benches/codes.sp)
 | 29 | 0.871 | 0.285 | 0.343 | 0.283 | 0.450 | 0.179 |
 | 30 | 0.890 | 0.287 | 0.323 | 0.286 | 0.460 | 0.169 |
 | 31 | 0.910 | 0.290 | 0.304 | 0.290 | 0.470 | 0.159 |
+
+Codes that starve M_top (I_top at or below zero, or I_par at or above I_bottom): none.
 
 - dm_step_max_pct = 2.429
 - dm_down_pct = 38.47
