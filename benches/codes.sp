@@ -48,9 +48,7 @@ while modevalue >= 0
         alter vdp0 = $&bit0
       end
       op
-      let i1 = @m.xdut.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8[id]
-      let ibottom = @m.xdut.xcore.xamp.xmba.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xamp.xmbb.msky130_fd_pr__nfet_01v8[id]
-      let itop = @m.xdut.xcore.xamp.xmta.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcore.xamp.xmtb.msky130_fd_pr__nfet_01v8_lvt[id]
+      .include $ROOT/benches/currents.control
       let ipar = ibottom - itop
       let idd = -i(vdd)
       echo "$&modevalue $&pin $&code $&i1 $&ibottom $&itop $&ipar $&v(out) $&idd" >> codes.txt
