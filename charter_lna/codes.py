@@ -52,7 +52,10 @@ def load(path):
 # FIGURES
 
 def figures(path):
-    sweeps = load(path)
+    return summarize(load(path), path)
+
+
+def summarize(sweeps, path):
     dm = [sweeps[mode, 0]["i1"] for mode in MODES]
     dp = [sweeps[mode, 1]["itop"] for mode in MODES]
     every = {name: np.concatenate([sweep[name] for sweep in sweeps.values()]) for name in COLUMNS}
@@ -98,7 +101,7 @@ def report(runs):
                 for code in range(32) if sweep["itop"][code] <= 0 or sweep["ipar"][code] >= sweep["ibottom"][code]]
         lines += ["", "Codes that starve M_top (I_top at or below zero, or I_par at or above I_bottom): "
                   + (", ".join(dead) if dead else "none") + ".", ""]
-        for name, value in figures(path):
+        for name, value in summarize(sweeps, path):
             lines.append(f"- {name} = {value:.4g}")
         lines.append("")
     return "\n".join(lines)

@@ -64,7 +64,7 @@ amp = [
     ("capa", "CW5", dict(p="D1", m="VSS"), ("15f",), "wire load, M1 drain"),
 ]
 (HERE / "lna_amp.sch").write_text(emit(NOTE, amp_ports, amp))
-sym, _ = symbol([(n, d) for d, n in amp_ports])
+sym = symbol([(n, d) for d, n in amp_ports])
 (HERE / "lna_amp.sym").write_text(sym)
 
 # MIRRORS AND REPLICAS
@@ -109,5 +109,5 @@ mir = [
     ("capa", "CW6", dict(p="NDP", m="VSS"), ("20f",), "wire load, DP DAC output"),
 ]
 (HERE / "core_mirrors.sch").write_text(emit(NOTE, mir_ports, mir))
-sym, _ = symbol([(n, d) for d, n in mir_ports])
+sym = symbol([(n, d) for d, n in mir_ports])
 (HERE / "core_mirrors.sym").write_text(sym)

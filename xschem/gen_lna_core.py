@@ -26,5 +26,5 @@ instances = [
      "noise-cancelling amplifier"),
 ]
 (HERE / "lna_core.sch").write_text(emit_hier(ports, instances, [("Written by gen_lna_core.py: edit the script and run it again rather than this file", -500, -500)]))
-sym, _ = symbol([(n, d) for d, n in ports])
+sym = symbol([(n, d) for d, n in ports])
 (HERE / "lna_core.sym").write_text(sym)

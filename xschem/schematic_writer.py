@@ -1,3 +1,5 @@
+import re
+
 PINS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
@@ -90,11 +92,10 @@ def symbol(pins, height_step=20):
             out.append(f"T {{{name}}} 75 {y - 6} 0 1 0.15 0.15 {{}}")
     out.append(f"T {{@symname}} -40 {-h // 2 - 30} 0 0 0.2 0.2 {{}}")
     out.append(f"T {{@name}} -40 {h // 2 + 5} 0 0 0.2 0.2 {{}}")
-    return "\n".join(out) + "\n", pos
+    return "\n".join(out) + "\n"
 
 
 def sym_pins(path):
-    import re
     pins = []
     for line in open(path):
         m = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", line)
