@@ -101,27 +101,3 @@ C {devices/lab_pin.sym} 1540 780 0 0 {name=l51 sig_type=std_logic lab=MODE}
 C {devices/lab_pin.sym} 1580 810 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 780 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {mode inverter} 1620 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1040 0 0 {name=CW1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1010 0 1 {name=l54 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 0 1070 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {wire load, VGP to the amplifier} 60 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1040 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1010 0 1 {name=l56 sig_type=std_logic lab=VGPD}
-C {devices/lab_pin.sym} 520 1070 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {wire load, VGPD} 580 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1040 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1010 0 1 {name=l58 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 1040 1070 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {wire load, VCAS} 1100 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1040 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1010 0 1 {name=l60 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 1560 1070 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {wire load, VGT} 1620 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1300 0 0 {name=CW5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1270 0 1 {name=l62 sig_type=std_logic lab=NDM}
-C {devices/lab_pin.sym} 0 1330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {wire load, DM DAC output} 60 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1300 0 0 {name=CW6 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l64 sig_type=std_logic lab=NDP}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {wire load, DP DAC output} 580 1260 0 0 0.2 0.2 {}

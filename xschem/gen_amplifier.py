@@ -15,17 +15,18 @@ PL = "pfet_01v8_lvt"
 
 # AMPLIFIER
 amp = [
-    (N, "M1", dict(D="D1", G="RFIN", S="VSS", B="VSS"), (116, 0.15, 20),
-     "M1: gm1 20 mS at 1.75 mA (gm/Id 12), so Rin is near 1/gm1 = 50 ohm"),
+    (N, "M1", dict(D="D1", G="RFIN", S="VSS", B="VSS"), (139.2, 0.18, 20),
+     "M1: gm1 20 mS at 1.75 mA (gm/Id 12), so Rin is near 1/gm1 = 50 ohm. L 0.18 with M_bottom, see MBA"),
     (N, "M1C", dict(D="B", G="VCAS", S="D1", B="VSS"), (60, 0.15, 10),
      "cascode: holds M1 drain at the replica level, so M1 and M_bottom see one Vds"),
     (PL, "MPL", dict(S="VDD", G="VGP", D="B", B="VDD"), (102, 0.5, 17),
      "M1 load: 17 units of the DM diode; its noise enters at B and cancels with M1's"),
     ("res_high_po", "RF", dict(P="B", M="RFIN", B="VSS"), (1.41, 1.9),
      "Rf about 715 ohm with its heads: 2Rf/Rs near 29 unloaded, cancelling ratio 1 + Rf/Rs = 15"),
-    (N, "MBA", dict(D="OX", G="RFIN", S="VSS", B="VSS"), (238, 0.15, 40),
-     "M_bottom, fixed half: 2.05 x M1 at M1's Vgs and Vds"),
-    (N, "MBB", dict(D="DBB", G="RFIN", S="VSS", B="VSS"), (238, 0.15, 40),
+    (N, "MBA", dict(D="OX", G="RFIN", S="VSS", B="VSS"), (285.6, 0.18, 40),
+     "M_bottom, fixed half: 2.05 x M1 at M1's Vgs and Vds. L 0.18 rather than 0.15 halves its gds at OX, "
+     "which held the gain near 14 dB at ff, 1.62 V, 85 C"),
+    (N, "MBB", dict(D="DBB", G="RFIN", S="VSS", B="VSS"), (285.6, 0.18, 40),
      "M_bottom, switched half: off in low mode"),
     (N, "SWB", dict(D="OX", G="MODE", S="DBB", B="VSS"), (200, 0.15, 20),
      "mode switch in the drain: 4 ohm, 15 mV at 3.8 mA"),
@@ -57,11 +58,6 @@ amp = [
      "Rb about 21 kohm from the M_top gate-bias replica"),
     ("res_high_po", "RO", dict(P="OX", M="OUT", B="VSS"), (5.73, 1.6, 8),
      "20 ohm in series with the output: damps OUT's capacitance above the band, so Rollett K stays above 1 to 10 GHz"),
-    ("capa", "CW1", dict(p="RFIN", m="VSS"), ("40f",), "wire load, node A"),
-    ("capa", "CW2", dict(p="B", m="VSS"), ("30f",), "wire load, node B"),
-    ("capa", "CW3", dict(p="OX", m="VSS"), ("60f",), "wire load, OUT"),
-    ("capa", "CW4", dict(p="G", m="VSS"), ("10f",), "wire load, M_top gate"),
-    ("capa", "CW5", dict(p="D1", m="VSS"), ("15f",), "wire load, M1 drain"),
 ]
 (HERE / "lna_amp.sch").write_text(emit(NOTE, amp_ports, amp))
 sym = symbol([(n, d) for d, n in amp_ports])
@@ -101,12 +97,6 @@ mir = [
      "0.8 pF, filters the replica's noise before Rb"),
     (P, "MIP", dict(S="VDD", G="MODE", D="MODEB", B="VDD"), (2, 0.15, 1), "mode inverter"),
     (N, "MIN", dict(D="MODEB", G="MODE", S="VSS", B="VSS"), (1, 0.15, 1), "mode inverter"),
-    ("capa", "CW1", dict(p="VGP", m="VSS"), ("40f",), "wire load, VGP to the amplifier"),
-    ("capa", "CW2", dict(p="VGPD", m="VSS"), ("30f",), "wire load, VGPD"),
-    ("capa", "CW3", dict(p="VCAS", m="VSS"), ("20f",), "wire load, VCAS"),
-    ("capa", "CW4", dict(p="VGT", m="VSS"), ("20f",), "wire load, VGT"),
-    ("capa", "CW5", dict(p="NDM", m="VSS"), ("20f",), "wire load, DM DAC output"),
-    ("capa", "CW6", dict(p="NDP", m="VSS"), ("20f",), "wire load, DP DAC output"),
 ]
 (HERE / "core_mirrors.sch").write_text(emit(NOTE, mir_ports, mir))
 sym = symbol([(n, d) for d, n in mir_ports])

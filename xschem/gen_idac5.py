@@ -46,17 +46,6 @@ SWITCHES = [  # name, gate, source net, copies
 SWITCH_W = 4
 SWITCH_L = 0.15
 
-# WIRE LOADS
-WIRES = [  # name, net, value
-    ("CwIREF", "IREF", "40f"),
-    ("CwIOUT", "IOUT", "30f"),
-    ("CwD4", "D4", "10f"),
-    ("CwD3", "D3", "10f"),
-    ("CwD2", "D2", "10f"),
-    ("CwD1", "D1", "10f"),
-    ("CwD0", "D0", "10f"),
-]
-
 PINS = [  # order of the subcircuit ports
     ("iopin", "VDD"),
     ("iopin", "VSS"),
@@ -126,11 +115,6 @@ class Schematic:
         self.label(gate, x - 20, y, 0)
         self.stub(source, x + 20, y + 30, x + 20, y + 30 + STUB, 1)
         self.stub("VSS", x + 20, y, x + 20 + 3 * STUB, y, 1)
-
-    def capacitor(self, name, x, y, net, value):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self.stub(net, x, y - 30, x, y - 30 - STUB, 1)
-        self.stub("VSS", x, y + 30, x, y + 30 + STUB, 1)
 
     def pin(self, kind, net, x, y):
         self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{net} lab={net}}}")
@@ -218,14 +202,6 @@ def build():
         "well below the 0.6 V at which IOUT must still hold its current.",
         -1500, 1100, 0.4)
 
-    # WIRE LOADS
-    for index, (name, net, value) in enumerate(WIRES):
-        sheet.capacitor(name, -1400 + 150 * index, -700, net, value)
-    sheet.text(
-        "Estimated routed wire loads, dropped once the block is drawn: IREF gate line\n"
-        "through the ten rows of the array, IOUT to the PMOS diode, D4 to D0 from the\n"
-        "trim register.",
-        -1440, -560, 0.3)
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -15,12 +15,12 @@ C {devices/ipin.sym} -300 -260 0 0 {name=p8 lab=VGPD}
 C {devices/ipin.sym} -300 -240 0 0 {name=p9 lab=MODE}
 C {devices/ipin.sym} -300 -220 0 0 {name=p10 lab=MODEB}
 T {Written by gen_amplifier.py: edit the script and run it again rather than this file} -300 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=116 L=0.15 nf=20 mult=1 ad=16.82 as=18.502 pd=121.8 ps=133.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=139.2 L=0.18 nf=20 mult=1 ad=20.184 as=22.2024 pd=145.0 ps=159.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {M1: gm1 20 mS at 1.75 mA (gm/Id 12), so Rin is near 1/gm1 = 50 ohm} 60 -40 0 0 0.2 0.2 {}
+T {M1: gm1 20 mS at 1.75 mA (gm/Id 12), so Rin is near 1/gm1 = 50 ohm. L 0.18 with M_bottom, see MBA} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1C W=60 L=0.15 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=VCAS}
@@ -38,13 +38,13 @@ C {devices/lab_pin.sym} 1560 -30 0 1 {name=l13 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1560 30 0 1 {name=l14 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {Rf about 715 ohm with its heads: 2Rf/Rs near 29 unloaded, cancelling ratio 1 + Rf/Rs = 15} 1620 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MBA W=238 L=0.15 nf=40 mult=1 ad=34.51 as=36.2355 pd=249.6 ps=262.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MBA W=285.6 L=0.18 nf=40 mult=1 ad=41.412 as=43.4826 pd=297.2 ps=312.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l16 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l17 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {M_bottom, fixed half: 2.05 x M1 at M1's Vgs and Vds} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBB W=238 L=0.15 nf=40 mult=1 ad=34.51 as=36.2355 pd=249.6 ps=262.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M_bottom, fixed half: 2.05 x M1 at M1's Vgs and Vds. L 0.18 rather than 0.15 halves its gds at OX, which held the gain near 14 dB at ff, 1.62 V, 85 C} 60 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBB W=285.6 L=0.18 nf=40 mult=1 ad=41.412 as=43.4826 pd=297.2 ps=312.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l20 sig_type=std_logic lab=DBB}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l21 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 540 290 0 1 {name=l22 sig_type=std_logic lab=VSS}
@@ -136,23 +136,3 @@ C {devices/lab_pin.sym} 0 1270 0 1 {name=l77 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l78 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {20 ohm in series with the output: damps OUT's capacitance above the band, so Rollett K stays above 1 to 10 GHz} 60 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1300 0 0 {name=CW1 m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l80 sig_type=std_logic lab=RFIN}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {wire load, node A} 580 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1300 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1270 0 1 {name=l82 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 1040 1330 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {wire load, node B} 1100 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1560 1300 0 0 {name=CW3 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 1270 0 1 {name=l84 sig_type=std_logic lab=OX}
-C {devices/lab_pin.sym} 1560 1330 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {wire load, OUT} 1620 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1560 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l86 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 0 1590 0 1 {name=l87 sig_type=std_logic lab=VSS}
-T {wire load, M_top gate} 60 1520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 1560 0 0 {name=CW5 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 520 1530 0 1 {name=l88 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 520 1590 0 1 {name=l89 sig_type=std_logic lab=VSS}
-T {wire load, M1 drain} 580 1520 0 0 0.2 0.2 {}

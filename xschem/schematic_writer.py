@@ -5,7 +5,6 @@ PINS = {
     "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
     "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "mim": {"c0": (0, -30), "c1": (0, 30)},
-    "capa": {"p": (0, -30), "m": (0, 30)},
 }
 SYM = {
     "nfet_01v8": ("sky130_fd_pr/nfet_01v8.sym", "nfet"),
@@ -14,7 +13,6 @@ SYM = {
     "pfet_01v8_lvt": ("sky130_fd_pr/pfet_01v8_lvt.sym", "pfet"),
     "res_high_po": ("sky130_fd_pr/res_high_po.sym", "res"),
     "cap_mim_m3_1": ("sky130_fd_pr/cap_mim_m3_1.sym", "mim"),
-    "capa": ("devices/capa.sym", "capa"),
 }
 
 
@@ -49,11 +47,9 @@ def emit(title_texts, ports, devices, columns=4, dx=520, dy=260):
         elif kind == "res":
             w, l, *mult = params
             attrs = f"name={name} W={w} L={l} model=res_high_po spiceprefix=X mult={mult[0] if mult else 1}"
-        elif kind == "mim":
+        else:
             w, l = params
             attrs = f"name={name} model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X"
-        else:
-            attrs = f"name={name} m=1 value={params[0]} footprint=1206 device=\"ceramic capacitor\""
         out.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}")
         for pin, net in nets.items():
             px, py = PINS[kind][pin]
