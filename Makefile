@@ -1,19 +1,20 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/charter_lna.toml
+SCHEMATIC_CONFIG := signoff/charter_lna_schematic.toml
 CELLS := lna_amp idac5 core_mirrors bias_cgm lna_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MODE ?= hi
 CORNER ?= tt
 # CORNER=ss runs ss_hot and ss_cold
-RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold)
+RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold ff_hot)
 
 # xschem needs a writable ~/.xschem, and several runs started in one second
 # truncate hierarchical netlists unless undo is kept in memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlists ac noise sp mc codes test signoff plots
+.PHONY: netlists ac noise sp mc codes dp-noise crossings test signoff plots
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -37,12 +38,33 @@ mc: netlists
 
 # The sweep's tables are written to doc/code_sweep.md, failures included
 codes: netlists
-	signoff sim $(CONFIG) codes --corner tt --out build/sim/codes_tt
-	signoff sim $(CONFIG) codes --corner ss_cold --out build/sim/codes_ss_cold
+	signoff sim $(SCHEMATIC_CONFIG) codes --corner tt --out build/sim/codes_tt
+	signoff sim $(SCHEMATIC_CONFIG) codes --corner ss_cold --out build/sim/codes_ss_cold
 	{ echo "# Trim-code sweep"; echo; \
 	  echo "Written by \`make codes\` from the codes bench on the schematic (benches/codes.sp)."; echo; \
 	  $(PYTHON) -m charter_lna.codes tt build/sim/codes_tt/spec/codes/tt/codes.txt \
 	    ss_cold build/sim/codes_ss_cold/spec/codes/ss_cold/codes.txt; } > doc/code_sweep.md
+
+# The noise figure over DP codes 8 to 24 at tt and ss_hot, into doc/dp_noise.md
+DP_CODES := 8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24
+dp-noise: netlists
+	for corner in tt ss_hot; do \
+	  signoff sim $(CONFIG) noise_hi --corner $$corner --samples 0 --at dp=$(DP_CODES) --out build/sim/dp_noise_$$corner || exit 1; \
+	done
+	{ echo "# Noise figure over the DP code"; echo; \
+	  echo "Written by \`make dp-noise\` from the noise_hi bench (benches/noise_hi.sp) through $(CONFIG), high mode, DM = 16."; \
+	  $(PYTHON) -m charter_lna.records codes noise_hi dp 8 24 nf_868_db,nf_max_db \
+	    tt=build/sim/dp_noise_tt ss_hot=build/sim/dp_noise_ss_hot; } > doc/dp_noise.md
+
+# Each block's short benches once at the crossings of the ranges, into
+# doc/crossings.md with every miss marked; the target fails on a miss
+crossings: netlists
+	@status=0; signoff run benches/crossings.toml || status=$$?; \
+	{ echo "# Corner crossings"; echo; \
+	  echo "Written by \`make crossings\` from \`signoff run benches/crossings.toml\`."; \
+	  echo "The netlist column says what each row simulated: the schematic, the extracted core, or a deck's own netlist (configured)."; echo; \
+	  $(PYTHON) -m charter_lna.records corners build/signoff/crossings benches/crossings.toml; } > doc/crossings.md || exit 1; \
+	exit $$status
 
 # CHECKS
 test: netlists

@@ -11,8 +11,6 @@ vlo2 lo2 0 0
 vlo3 lo3 0 0
 vlo4 lo4 0 0
 .control
-op
-.include $ROOT/benches/bias_point.control
 ac dec 40 1meg 10g
 write ac.raw v(rfin) v(out)
 .endc

@@ -1,0 +1,66 @@
+import pytest
+
+from charter_lna import MeasureError, records
+
+HEADER = "row,where,value,unit,netlist"
+
+
+def values(path, lines):
+    path.write_text("\n".join([HEADER, *lines]) + "\n")
+    return path
+
+
+def config(path):
+    path.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 14.0\n\n'
+                    '[[spec]]\nname = "nf"\nfigure = "noise.nf_db"\nmax = 4.0\n')
+    return path
+
+
+def test_table_marks_each_miss(tmp_path):
+    rows = records.load_values(values(tmp_path / "values.csv", [
+        "gain,hot,13.5,dB,extracted", "gain,cold,15.0,dB,extracted",
+        "nf,hot,3.2,dB,extracted", "nf,cold,4.5,dB,extracted"]))
+    table = records.corner_table(rows, records.limits_of(config(tmp_path / "rows.toml"))).splitlines()
+    assert table[0] == "| Row | Limit | Netlist | hot | cold |"
+    assert table[2] == "| gain | at least 14.0 dB | extracted | 13.5 (missed) | 15 |"
+    assert table[3] == "| nf | at most 4.0 dB | extracted | 3.2 | 4.5 (missed) |"
+
+
+def test_table_keeps_places_in_either_order(tmp_path):
+    rows = records.load_values(values(tmp_path / "values.csv", [
+        "gain,cold,15.0,dB,schematic", "gain,hot,13.5,dB,schematic", "nf,hot,3.2,dB,schematic"]))
+    table = records.corner_table(rows, {}).splitlines()
+    assert table[0] == "| Row | Limit | Netlist | cold | hot |"
+    assert table[3] == "| nf |  dB | schematic | not run | 3.2 |"
+
+
+@pytest.mark.parametrize("lines", [
+    ["gain,hot,high,dB,extracted"],
+    [],
+])
+def test_garbled_values_fail(tmp_path, lines):
+    with pytest.raises(MeasureError):
+        records.load_values(values(tmp_path / "values.csv", lines))
+
+
+def test_wrong_header_and_missing_file_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\ngain,15\n")
+    with pytest.raises(MeasureError):
+        records.load_values(path)
+    with pytest.raises(MeasureError):
+        records.load_values(tmp_path / "absent.csv")
+
+
+def test_code_sweep_reads_each_run(tmp_path):
+    for code, figure in ((8, 2.5), (9, 2.25)):
+        folder = tmp_path / "spec" / "noise_hi" / f"tt_dp_{float(code)}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"nf_max_db = {figure + 0.5}\nnf_868_db = {figure}\n")
+    table = records.code_sweep(tmp_path, "noise_hi", "tt", "dp", [8, 9], ["nf_868_db", "nf_max_db"])
+    assert table == [[8, 2.5, 3.0], [9, 2.25, 2.75]]
+
+    with pytest.raises(MeasureError):
+        records.code_sweep(tmp_path, "noise_hi", "tt", "dp", [8, 9], ["nf_300_db"])
+    with pytest.raises(MeasureError):
+        records.code_sweep(tmp_path, "noise_hi", "tt", "dp", [8, 10], ["nf_868_db"])
