@@ -14,7 +14,9 @@ RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold ff_hot)
 # truncate hierarchical netlists unless undo is kept in memory
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlists ac noise sp mc codes dp-noise crossings test signoff plots
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: netlists layout ac noise sp mc pex codes dp-noise crossings test signoff plots picture
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -24,8 +26,17 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# LAYOUT
+# The core's script draws each leaf from its own script, then places and wires them
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
+	@test -s $@
+
 # BENCHES
-ac noise sp: netlists
+ac noise sp: netlists layout
 	@test -n "$(RUN_CORNERS)" || { echo "no corner matches CORNER=$(CORNER)"; exit 1; }
 	@for corner in $(RUN_CORNERS); do \
 	  signoff sim $(CONFIG) $@_$(MODE) --corner $$corner --samples 0 --out build/sim/$@_$(MODE)_$$corner || exit 1; \
@@ -35,6 +46,15 @@ ac noise sp: netlists
 
 mc: netlists
 	signoff sim $(CONFIG) noise_hi --corner tt --samples 30 --out build/sim/mc
+
+# Extracts the core and reruns every bench behind an extracted row at CORNER
+PEX_BENCHES := ac_hi ac_lo noise_hi noise_lo sp_hi sp_lo
+pex: netlists layout
+	signoff extract signoff/lna_core.toml lna_core
+	@test -n "$(RUN_CORNERS)" || { echo "no corner matches CORNER=$(CORNER)"; exit 1; }
+	@for corner in $(RUN_CORNERS); do for bench in $(PEX_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/sim/pex_$${bench}_$$corner || exit 1; \
+	done; done
 
 # The sweep's tables are written to doc/code_sweep.md, failures included
 codes: netlists
@@ -47,7 +67,7 @@ codes: netlists
 
 # The noise figure over DP codes 8 to 24 at tt and ss_hot, into doc/dp_noise.md
 DP_CODES := 8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24
-dp-noise: netlists
+dp-noise: netlists layout
 	for corner in tt ss_hot; do \
 	  signoff sim $(CONFIG) noise_hi --corner $$corner --samples 0 --at dp=$(DP_CODES) --out build/sim/dp_noise_$$corner || exit 1; \
 	done
@@ -58,7 +78,7 @@ dp-noise: netlists
 
 # Each block's short benches once at the crossings of the ranges, into
 # doc/crossings.md with every miss marked; the target fails on a miss
-crossings: netlists
+crossings: netlists layout
 	@status=0; signoff run benches/crossings.toml || status=$$?; \
 	{ echo "# Corner crossings"; echo; \
 	  echo "Written by \`make crossings\` from \`signoff run benches/crossings.toml\`."; \
@@ -67,12 +87,16 @@ crossings: netlists
 	exit $$status
 
 # CHECKS
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The PNG plots in doc/ come from the last whole signoff run
 plots:
 	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
+
+# doc/layout.png, the drawn core from its GDS
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/layout.png --width 900

@@ -1,6 +1,8 @@
 charter_lna noise figure, high mode
 .param mode=1 dm=16 dp=16
 .include $ROOT/netlist/charter_lna.spice
+* bias_cgm for the core's own configuration, where it is not a listed cell
+.include $ROOT/build/xschem/bias_cgm.spice
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/benches/dut.spice
 vdd vdd 0 {vdd}

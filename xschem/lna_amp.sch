@@ -74,19 +74,19 @@ C {devices/lab_pin.sym} 500 520 0 0 {name=l37 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 540 550 0 1 {name=l38 sig_type=std_logic lab=DTB}
 C {devices/lab_pin.sym} 540 520 0 1 {name=l39 sig_type=std_logic lab=VDD}
 T {mode switch in M_top drain: its drop only moves a saturated drain} 580 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MPA W=132 L=0.5 nf=22 mult=1 ad=19.14 as=20.88 pd=138.38 ps=150.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MPA W=120 L=0.5 nf=20 mult=1 ad=17.4 as=19.14 pd=125.8 ps=138.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 490 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 520 0 0 {name=l41 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 1060 550 0 1 {name=l42 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 1060 520 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {M_par, fixed part and half: 22 units of the DM diode, 2.2 mA} 1100 480 0 0 0.2 0.2 {}
+T {M_par, fixed part and half: 20 units of the DM diode, 2.0 mA} 1100 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 0 {name=MPCA W=120 L=0.35 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 490 0 1 {name=l44 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 1540 520 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 550 0 1 {name=l46 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 1580 520 0 1 {name=l47 sig_type=std_logic lab=VDD}
 T {M_par cascode, gate at VSS: holds M_par's drain near node B's level, so M_par and the M1 load keep one ratio over corners} 1620 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPB W=132 L=0.5 nf=22 mult=1 ad=19.14 as=20.88 pd=138.38 ps=150.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MPB W=120 L=0.5 nf=20 mult=1 ad=17.4 as=19.14 pd=125.8 ps=138.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l49 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l50 sig_type=std_logic lab=PB}
@@ -98,19 +98,19 @@ C {devices/lab_pin.sym} 500 780 0 0 {name=l53 sig_type=std_logic lab=MODEB}
 C {devices/lab_pin.sym} 540 810 0 1 {name=l54 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 540 780 0 1 {name=l55 sig_type=std_logic lab=VDD}
 T {cascode and mode switch in one: gate at VSS in high mode, at VDD in low mode} 580 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MDA W=48 L=0.5 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MDA W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l57 sig_type=std_logic lab=VGPD}
 C {devices/lab_pin.sym} 1060 810 0 1 {name=l58 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1060 780 0 1 {name=l59 sig_type=std_logic lab=VDD}
-T {M_par, DP part, fixed half: 8 units of the DP diode, so one DP step moves I_top about 3% and DP spans about 45% either way} 1100 740 0 0 0.2 0.2 {}
+T {M_par, DP part, fixed half: 10 units of the DP diode, so one DP step moves I_top 3 to 4% and DP spans about +50% and -40%} 1100 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 780 0 0 {name=MDCA W=75 L=0.35 nf=5 mult=1 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 750 0 1 {name=l60 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 810 0 1 {name=l62 sig_type=std_logic lab=OX}
 C {devices/lab_pin.sym} 1580 780 0 1 {name=l63 sig_type=std_logic lab=VDD}
 T {DP part cascode, gate at VSS} 1620 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MDB W=48 L=0.5 nf=8 mult=1 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1040 0 0 {name=MDB W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l65 sig_type=std_logic lab=VGPD}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l66 sig_type=std_logic lab=DB}

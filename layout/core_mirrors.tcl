@@ -1,0 +1,239 @@
+units internal
+snap internal
+load core_mirrors
+
+proc u {v} { return [expr {round($v * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc pad {layer x y hw hh} { rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}] }
+
+proc via1 {x y} { pad m1 $x $y 0.16 0.16; pad m2 $x $y 0.16 0.16; pad via1 $x $y 0.13 0.13 }
+proc via2 {x y} { pad m2 $x $y 0.2 0.2; pad m3 $x $y 0.35 0.35; pad via2 $x $y 0.14 0.14 }
+proc via3 {x y} { pad m3 $x $y 0.35 0.35; pad m4 $x $y 0.3 0.3; pad via3 $x $y 0.16 0.16 }
+
+proc place {name type cx cy hw hh args} {
+    box values [u [expr {$cx - $hw}]] [u [expr {$cy - $hh}]] [u [expr {$cx - $hw}]] [u [expr {$cy - $hh}]]
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+}
+
+# GATE BELOW, SOURCE LEFT
+proc pmos {name type w l cx yd {top 59.2}} {
+    set hw [expr {$l / 2.0 + 0.715}]
+    set hh [expr {$w / 2.0 + 0.655}]
+    set cy [expr {$yd - 0.18 + $w / 2.0}]
+    place $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 0 botc 1 viagt 100
+    set sx [expr {$cx - $l / 2.0 - 0.145}]
+    rect m1 [expr {$sx - 0.115}] [expr {$yd + $w}] [expr {$sx + 0.115}] [expr {$cy + $hh}]
+    rect m1 [expr {$cx - $hw + 0.025}] [expr {$cy + $hh - 0.115}] [expr {$cx + $hw - 0.025}] [expr {max($top, $cy + $hh + 0.115)}]
+}
+
+# GATE ABOVE, TAP BELOW
+proc nmos {name type w l cx cy} {
+    set hw [expr {$l / 2.0 + 0.715}]
+    set hh [expr {$w / 2.0 + 0.63}]
+    place $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 1 botc 0 viagb 100
+}
+
+# DRAIN TO GATE
+proc diode {cx side l gy1 gy2 dy} {
+    set dx [expr {$cx + $side * ($l / 2.0 + 0.145)}]
+    rect m1 [expr {min($cx, $dx) - 0.145}] $gy1 [expr {max($cx, $dx) + 0.145}] $gy2
+    rect m1 [expr {$dx - 0.115}] [expr {min($gy1, $dy)}] [expr {$dx + 0.115}] [expr {max($gy2, $dy)}]
+}
+
+set W 69.4
+set H 60.8
+
+# SUPPLY STRAPS
+rect m1 0 0 $W 2
+rect m1 0 [expr {$H - 2}] $W $H
+rect m2 0 [expr {$H - 2}] $W $H
+rect via1 0.4 [expr {$H - 1.8}] [expr {$W - 0.4}] [expr {$H - 0.2}]
+rect m1 0 3 1.2 $H
+
+# MIM CAPACITORS
+place CGP cap_mim_m3_1 17.93 43.0 15.93 15.2 w 30 l 30
+place CGD cap_mim_m3_1 51.93 43.0 15.93 15.2 w 30 l 30
+place CCAS cap_mim_m3_1 34.93 13.2 10.93 10.2 w 20 l 20
+place CGT cap_mim_m3_1 57.93 13.2 10.93 10.2 w 20 l 20
+
+# CAP BOTTOM PLATES
+foreach x {8 44} {
+    rect m3 $x 58.0 [expr {$x + 6}] [expr {$H - 0.2}]
+    rect via2 [expr {$x + 0.3}] [expr {$H - 1.8}] [expr {$x + 5.7}] [expr {$H - 0.3}]
+}
+foreach x {35 58} {
+    rect m3 $x 0.2 [expr {$x + 3}] 3.2
+    rect m2 $x 0.2 [expr {$x + 3}] 1.9
+    rect via2 [expr {$x + 0.2}] 0.4 [expr {$x + 2.8}] 1.7
+    rect via1 [expr {$x + 0.2}] 0.4 [expr {$x + 2.8}] 1.7
+}
+
+# MIRROR ROW
+set yd 51.8
+pmos MDM pfet_01v8_lvt 6 0.5 19 $yd
+pmos MRD pfet_01v8_lvt 1.2 0.5 22 $yd
+pmos MSC pfet_01v8_lvt 3 0.5 25 $yd
+pmos MST pfet_01v8_lvt 3 0.5 28 $yd
+pmos MDP pfet_01v8_lvt 6 0.5 40 $yd
+rect nwell 17.77 50.7 29.23 58.54
+set gy1 [expr {$yd - 0.435}]
+set gy2 [expr {$yd - 0.205}]
+diode 19 1 0.5 $gy1 $gy2 $yd
+diode 40 1 0.5 $gy1 $gy2 $yd
+
+# VGP GATE LINE
+rect m1 21.77 $gy1 30.66 $gy2
+via1 30.5 [expr {($gy1 + $gy2) / 2}]
+pad m1 30.5 [expr {($gy1 + $gy2) / 2}] 0.16 0.2
+
+# GATE FILTER RESISTORS
+# Magic counts each bend of the snake short, so ten 18.3 um folds extract as 180 um.
+set rl 18.3
+set rcy 40.4
+set rhw [expr {9 * 0.415 + 0.74}]
+set rhh [expr {$rl / 2.0 + 0.565}]
+place RGP res_high_po_0p35 23.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
+place RGD res_high_po_0p35 44.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
+set ty [expr {$rcy - $rl / 2.0}]
+foreach cx {23.13 44.13} {
+    foreach tx [list [expr {$cx - 3.735}] [expr {$cx + 3.735}]] {
+        rect mcon [expr {$tx - 0.085}] [expr {$ty + 0.3}] [expr {$tx + 0.085}] [expr {$ty + 1.9}]
+        rect m1 [expr {$tx - 0.16}] [expr {$ty + 0.2}] [expr {$tx + 0.16}] [expr {$ty + 2.0}]
+    }
+}
+set vy [expr {$ty + 1.0}]
+rect m1 26.865 [expr {$vy - 0.16}] 30.66 [expr {$vy + 0.16}]
+via1 30.5 $vy
+via1 19.395 $vy
+via1 40.395 $vy
+via1 47.865 $vy
+
+# MODE INVERTER
+nmos MIN nfet_01v8 1 0.15 4.5 4.0
+pmos MIP pfet_01v8 2 0.15 4.5 8.18 0
+rect m1 4.165 2.87 4.395 3.345
+rect m1 3.735 1.0 5.265 2.985
+rect m1 0.6 10.54 3.8 10.94
+rect m1 4.355 4.505 4.645 7.975
+rect m1 3.0 6.05 4.645 6.35
+via1 3.0 6.2
+via1 4.72 4.0
+via1 4.72 8.6
+
+# CASCODE REPLICA
+nmos MCR nfet_01v8 1.76 0.15 9.0 4.5
+diode 9.0 -1 0.15 5.385 5.615 5.225
+rect m1 8.235 1.0 9.765 3.105
+via1 8.78 5.0
+via1 9.22 3.7
+
+# TOP REPLICA IN DEEP N-WELL
+# The deep n-well is kept 4.5 um from the n-well of MIP.
+nmos MTR nfet_01v8_lvt 3 0.15 13.5 17.5
+diode 13.5 1 0.15 19.005 19.235 18.845
+rect m1 13.165 15.37 13.395 15.845
+rect m1 12.84 15.17 13.395 15.57
+via1 13.0 15.37
+via1 13.72 18.3
+box values [u 10.525] [u 13.185] [u 16.475] [u 21.815]
+sky130::deep_nwell_draw
+rect mcon 10.41 14.0 10.58 21.0
+rect m1 10.38 13.94 10.61 21.06
+rect m1 0.6 17.3 10.61 17.7
+
+# SOURCE RESISTOR
+place RS res_high_po_1p41 19.5 12.9 1.27 10.395 w 1.41 l 15.5 guard 1 viagb 100
+rect m1 18.845 2.5 20.155 3.2
+rect m1 18.255 1.0 20.745 2.62
+via1 19.5 21.6
+
+# METAL2 ROUTES
+set nd 54.9
+set ir 55.9
+set np 56.9
+rect m2 0 [expr {$nd - 0.2}] 19.595 [expr {$nd + 0.2}]
+rect m2 19.195 $vy 19.595 [expr {$nd + 0.2}]
+via1 19.395 $nd
+rect m2 0 [expr {$ir - 0.2}] 22.595 [expr {$ir + 0.2}]
+rect m2 22.195 52.7 22.595 [expr {$ir + 0.2}]
+via1 22.395 52.7
+rect m2 0 [expr {$np - 0.2}] 40.595 [expr {$np + 0.2}]
+rect m2 40.195 $vy 40.595 [expr {$np + 0.2}]
+via1 40.395 54.4
+via1 25.395 53.4
+via1 28.395 53.4
+
+# VCAS
+# Cap via stacks stay 1.2 um clear of the bottom plates (capm.2b).
+rect m2 25.195 25.5 25.595 53.4
+rect m2 8.58 5.0 8.98 25.9
+rect m2 8.58 25.5 25.595 25.9
+via2 24.6 25.7
+via3 25.1 25.7
+rect m4 24.8 22.9 25.4 26.0
+via2 26.0 1.3
+via3 26.5 1.3
+rect m3 25.65 0.95 26.85 1.65
+rect m4 26.2 1.0 26.8 3.6
+rect m2 25.8 0 26.2 1.3
+
+# VGT
+rect m2 28.195 0 28.595 53.4
+rect m2 13.52 18.3 13.92 24.6
+rect m2 13.52 24.2 28.595 24.6
+via2 28.395 25.0
+via3 28.9 25.0
+rect m3 28.05 24.65 29.25 25.35
+rect m4 28.6 24.7 48.3 25.3
+rect m4 47.5 22.9 48.3 25.3
+
+# VGP
+rect m2 30.3 0 30.7 [expr {($gy1 + $gy2) / 2}]
+via2 30.5 26.1
+via3 31.0 26.1
+rect m3 30.15 25.75 31.35 26.45
+rect m4 30.7 25.8 31.3 28.3
+
+# VGPD
+rect m2 47.865 [expr {$vy - 0.2}] 52.2 [expr {$vy + 0.2}]
+rect m2 51.8 0 52.2 $vy
+via2 52.0 26.1
+via3 52.5 26.1
+rect m3 51.65 25.75 52.85 26.45
+rect m4 52.2 25.8 52.8 28.3
+
+# S
+rect m2 9.22 3.5 13.2 3.9
+rect m2 12.8 3.5 13.2 15.37
+rect m2 12.8 15.17 19.7 15.57
+rect m2 19.3 15.17 19.7 21.6
+
+# MODEB
+rect m2 4.52 0 4.92 8.6
+
+# MODE
+rect m2 0 6.0 3.0 6.4
+
+# PORTS
+port_label VDD m2 0 [expr {$H - 2}] $W $H
+port_label VSS m1 0 0 $W 2
+port_label NDM m2 0 [expr {$nd - 0.2}] 0.4 [expr {$nd + 0.2}]
+port_label NDP m2 0 [expr {$np - 0.2}] 0.4 [expr {$np + 0.2}]
+port_label IREFDP m2 0 [expr {$ir - 0.2}] 0.4 [expr {$ir + 0.2}]
+port_label VCAS m2 25.8 0 26.2 0.4
+port_label VGT m2 28.195 0 28.595 0.4
+port_label VGP m2 30.3 0 30.7 0.4
+port_label VGPD m2 51.8 0 52.2 0.4
+port_label MODE m2 0 6.0 0.4 6.4
+port_label MODEB m2 4.52 0 4.92 0.4

@@ -1,0 +1,497 @@
+load lna_amp
+
+# HELPERS
+proc um {v} { return "[format %.3f $v]um" }
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+set metals {m1 m2 m3 m4}
+set vias {via1 via2 via3}
+proc stack {x1 y1 x2 y2 lo hi} {
+    for {set i $lo} {$i <= $hi} {incr i} {
+        rect [lindex $::metals [expr {$i - 1}]] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    for {set i $lo} {$i < $hi} {incr i} {
+        rect [lindex $::vias [expr {$i - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+# Places a kit device with the centre of its diffusion (of its body for a
+# passive) at x y and returns its bounding box in um, relative to that point.
+# The kit centres the bounding box, so a device contacted on one end only has
+# its diffusion off the origin.
+proc place {name device x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    select area ndiff,ndiffc,pdiff,pdiffc,nfet,nfetlvt,pfet,pfetlvt
+    set diff [select bbox]
+    select clear
+    load lna_amp
+    if {[llength $diff] == 4} {
+        lassign $diff d1 e1 d2 e2
+        set dx [expr {($d1 + $d2) / 2.0}]
+        set dy [expr {($e1 + $e2) / 2.0}]
+    } else {
+        set dx [expr {($x1 + $x2) / 2.0}]
+        set dy [expr {($y1 + $y2) / 2.0}]
+    }
+    set bb {}
+    foreach v [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]] {
+        lappend bb [expr {$v / 200.0}]
+    }
+    select cell $name
+    move to [um [expr {$x + [lindex $bb 0]}]] [um [expr {$y + [lindex $bb 1]}]]
+    select clear
+    return $bb
+}
+
+# Stripe pitch of a MOS device from its diffusion width.
+proc pitch {bb nf margin} {
+    set width [expr {[lindex $bb 2] - [lindex $bb 0] - 2 * $margin}]
+    return [expr {($width - 0.29) / $nf}]
+}
+proc stripe {x p nf k} { return [expr {$x + ($k - $nf / 2.0) * $p}] }
+
+# Poly bars tie every finger at both ends where the kit alternates the gate contacts.
+proc polybars {x y h p nf} {
+    set x1 [expr {$x - ($nf - 1) / 2.0 * $p - 0.165}]
+    set x2 [expr {$x + ($nf - 1) / 2.0 * $p + 0.165}]
+    rect poly $x1 [expr {$y + $h + 0.11}] $x2 [expr {$y + $h + 0.46}]
+    rect poly $x1 [expr {$y - $h - 0.46}] $x2 [expr {$y - $h - 0.11}]
+}
+
+# Vias from a source or drain stripe to a met2 track, or on up to met3.
+proc tap2 {x y1 y2} {
+    rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect m2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+}
+proc tap3 {x y1 y2} {
+    stack [expr {$x - 0.15}] [expr {$y1 + 0.06}] [expr {$x + 0.15}] [expr {$y2 - 0.06}] 1 3
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+proc topport {name x} {
+    stack [expr {$x - 0.3}] [expr {$::H - 1.3}] [expr {$x + 0.3}] [expr {$::H - 0.7}] 3 4
+    pin $name m3 [expr {$x - 0.36}] [expr {$::H - 1.36}] [expr {$x + 0.36}] $::H
+}
+
+set W 148.0
+set H 48.0
+
+# SUPPLY RAILS
+rect m1 0 0 $W 2.5
+rect m2 0 0 $W 2.5
+rect via1 0.2 0.2 [expr {$W - 0.2}] 2.3
+rect psd 0.3 0.5 [expr {$W - 0.3}] 2.0
+rect li 0.3 0.5 [expr {$W - 0.3}] 2.0
+rect psc 0.5 0.7 [expr {$W - 0.5}] 1.8
+rect mcon 0.5 0.7 [expr {$W - 0.5}] 1.8
+
+rect m1 0 [expr {$H - 2.5}] $W $H
+rect m2 0 [expr {$H - 2.5}] $W $H
+rect via1 0.2 [expr {$H - 2.3}] [expr {$W - 0.2}] [expr {$H - 0.2}]
+rect nwell 3.8 36.2 95.4 47.4
+rect nsd 4.2 45.8 95.0 47.0
+rect li 4.2 45.8 95.0 47.0
+rect nsc 4.4 46.0 94.8 46.8
+rect mcon 4.4 46.0 94.8 46.8
+
+# INPUT ROW
+# M1, MBA and MBB in units of four fingers, M1 at the centroid of both halves.
+set order {A B A M B A B M A B A B M B A B A M B A B M A B A}
+set yN1 9.0
+set hA 3.57
+set n1pitch 2.56
+set n1x0 [expr {47.0 - 12 * $n1pitch}]
+set drain(M) D1
+set drain(A) OX
+set drain(B) DBB
+set track(VSS) {-3.3 -0.6}
+set track(D1) {-0.3 0.5}
+set track(OX) {0.8 1.9}
+set track(DBB) {2.2 3.3}
+set i 0
+foreach kind $order {
+    set x [expr {$n1x0 + $i * $n1pitch}]
+    set w [expr {$kind eq "M" ? 6.96 : 7.14}]
+    set h [expr {$w / 2.0}]
+    set bb [place XU$i sky130_fd_pr__nfet_01v8 $x $yN1 w $w l 0.18 nf 4 guard 0 topc 1 botc 1]
+    set p [pitch $bb 4 0]
+    polybars $x $yN1 $h $p 4
+    rect m1 [expr {$x - 0.885}] [expr {$yN1 + $h + 0.21}] [expr {$x + 0.885}] [expr {$yN1 + $hA + 0.96}]
+    rect m1 [expr {$x - 0.885}] [expr {$yN1 - $hA - 0.96}] [expr {$x + 0.885}] [expr {$yN1 - $h - 0.21}]
+    foreach k {0 1 2 3 4} {
+        set net [expr {$k % 2 ? $drain($kind) : "VSS"}]
+        lassign $track($net) t1 t2
+        tap2 [stripe $x $p 4 $k] [expr {$yN1 + $t1}] [expr {$yN1 + $t2}]
+    }
+    incr i
+}
+set L1 [expr {$n1x0 - 1.105}]
+set R1 [expr {$n1x0 + 24 * $n1pitch + 1.105}]
+foreach net {D1 OX DBB} {
+    lassign $track($net) t1 t2
+    rect m2 [expr {$n1x0 - 0.8}] [expr {$yN1 + $t1}] [expr {$R1 - 0.3}] [expr {$yN1 + $t2}]
+}
+
+# RFIN bars on both gate ends, joined at the left end
+set rtop [expr {$yN1 + $hA + 0.21}]
+set rbot [expr {$yN1 - $hA - 0.21}]
+rect m1 [expr {$L1 - 1.2}] $rtop $R1 [expr {$rtop + 0.75}]
+rect m1 [expr {$L1 - 1.2}] [expr {$rbot - 0.75}] $R1 $rbot
+rect m1 [expr {$L1 - 1.2}] [expr {$rbot - 0.75}] [expr {$L1 - 0.2}] [expr {$rtop + 0.75}]
+rect m2 [expr {$L1 + 0.1}] $rtop [expr {$R1 - 0.1}] [expr {$rtop + 0.75}]
+rect via1 [expr {$L1 + 0.2}] [expr {$rtop + 0.1}] [expr {$R1 - 0.2}] [expr {$rtop + 0.65}]
+
+# Common source sheet, which also runs up both ends to the strap under the switch row
+set ear1 [expr {$L1 - 3.2}]
+set ear2 [expr {$R1 + 3.2}]
+rect m2 $ear1 0 $ear2 [expr {$yN1 - 0.6}]
+rect m2 $ear1 0 [expr {$L1 - 1.7}] 16.5
+rect m2 [expr {$R1 + 1.7}] 0 $ear2 16.5
+set ystrap 15.0
+rect m1 $ear1 $ystrap 87.0 16.5
+rect psd [expr {$ear1 + 0.3}] 15.3 86.7 16.2
+rect li [expr {$ear1 + 0.3}] 15.3 86.7 16.2
+rect psc [expr {$ear1 + 0.5}] 15.45 86.5 16.05
+rect mcon [expr {$ear1 + 0.5}] 15.45 86.5 16.05
+rect via1 [expr {$ear1 + 0.1}] 15.1 [expr {$L1 - 1.8}] 16.4
+rect via1 [expr {$R1 + 1.8}] 15.1 [expr {$ear2 - 0.1}] 16.4
+
+# RFIN port and its branch to RF on met4
+set yin [expr {$yN1 + 0.4}]
+stack [expr {$L1 - 1.1}] $yin [expr {$L1 - 0.3}] [expr {$yin + 0.8}] 1 4
+rect m3 0 $yin [expr {$L1 - 0.3}] [expr {$yin + 0.8}]
+pin RFIN m3 0 $yin 0.6 [expr {$yin + 0.8}]
+rect m4 [expr {$L1 - 1.1}] $yin [expr {$L1 - 0.3}] 16.2
+rect m4 [expr {$L1 - 1.1}] 15.4 89.0 16.2
+
+# SWITCH AND CASCODE ROW
+set yB 18.5
+# SWB
+set x 46.0
+set bb [place XSWB sky130_fd_pr__nfet_01v8 $x [expr {$yB + 5.0}] w 10 l 0.15 nf 20 guard 0 topc 1 botc 1]
+set p [pitch $bb 20 0]
+polybars $x [expr {$yB + 5.0}] 5.0 $p 20
+set swb1 [expr {$x - 4.945}]
+set swb2 [expr {$x + 4.945}]
+rect m1 $swb1 [expr {$yB + 10.21}] $swb2 [expr {$yB + 11.0}]
+rect m1 $swb1 [expr {$yB - 1.0}] $swb2 [expr {$yB - 0.21}]
+for {set k 0} {$k <= 20} {incr k} {
+    if {$k % 2} { tap2 [stripe $x $p 20 $k] [expr {$yB + 0.3}] [expr {$yB + 3.3}] } \
+    else { tap2 [stripe $x $p 20 $k] [expr {$yB + 3.9}] [expr {$yB + 9.7}] }
+}
+rect m2 $swb1 [expr {$yB + 3.9}] $swb2 [expr {$yB + 9.7}]
+rect m2 $swb1 [expr {$yB + 0.3}] $swb2 [expr {$yB + 3.3}]
+
+# MODE from the top edge
+set xm 44.0
+stack [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$yB + 10.9}] 1 4
+rect m4 [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$H - 0.64}]
+topport MODE $xm
+
+# Risers from the input row: OX to SWB and the cascodes, DBB to SWB
+foreach {net xr} {OX 42.0 DBB 43.4 OX 48.6 DBB 50.0 OX 55.5 OX 70.0} {
+    lassign $track($net) t1 t2
+    set ya [expr {$yN1 + $t1 + 0.1}]
+    stack [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] [expr {$yN1 + $t2 - 0.1}] 2 3
+    if {$net eq "OX"} { set yb [expr {$yB + 0.5}] } else { set yb [expr {$yB + 4.1}] }
+    stack [expr {$xr - 0.25}] $yb [expr {$xr + 0.25}] [expr {$yb + 2.6}] 2 3
+    rect m3 [expr {$xr - 0.31}] $ya [expr {$xr + 0.31}] [expr {$yb + 2.6}]
+}
+
+# M_par cascodes: gates of MPCA and MDCA on VSS, of MPCB and MDCB on MODEB.
+# N-taps run between the devices, which are too tall for the rail tap alone.
+set yC [expr {$yB + 7.5}]
+set xc 52.6
+set xw1 [expr {$xc - 0.2}]
+foreach {name nf src} {MPCA 8 PA MDCA 5 PD MDCB 5 DB MPCB 8 PB} {
+    set wd [expr {$nf * 0.64 + 0.29}]
+    set x [expr {$xc + $wd / 2.0}]
+    set bb [place X$name sky130_fd_pr__pfet_01v8_lvt $x $yC w 15 l 0.35 nf $nf guard 0 topc 1 botc 0]
+    set p [pitch $bb $nf 0.18]
+    set x1 [expr {$x - $wd / 2.0}]
+    set x2 [expr {$x + $wd / 2.0}]
+    rect m1 $x1 [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
+    if {$name eq "MDCA"} {
+        rect m1 [expr {$xc - 2.6}] [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
+    } elseif {$name ne "MPCA"} {
+        stack [expr {$x - 0.3}] [expr {$yC + 7.8}] [expr {$x + 0.3}] [expr {$yC + 8.4}] 1 3
+        rect m3 [expr {$x - 0.36}] [expr {$yC + 7.74}] [expr {$x + 0.36}] 35.3
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2} { tap2 [stripe $x $p $nf $k] [expr {$yB + 0.3}] [expr {$yB + 3.3}] } \
+        else { tap2 [stripe $x $p $nf $k] [expr {$yB + 3.9}] [expr {$yB + 14.7}] }
+    }
+    rect m2 $x1 [expr {$yB + 3.9}] $x2 [expr {$yB + 14.7}]
+    set xsrc($src) $x
+    if {$name ne "MPCB"} {
+        set xt [expr {$x2 + 0.8}]
+        rect nsd [expr {$xt - 0.35}] $yB [expr {$xt + 0.35}] 35.9
+        rect li [expr {$xt - 0.25}] $yB [expr {$xt + 0.25}] 35.9
+        rect nsc [expr {$xt - 0.15}] [expr {$yB + 0.2}] [expr {$xt + 0.15}] 34.7
+    }
+    set xc [expr {$x2 + 1.6}]
+}
+set xw2 [expr {$xc - 1.4}]
+rect m2 52.6 [expr {$yB + 0.3}] [expr {$xc - 1.6}] [expr {$yB + 3.3}]
+rect nwell $xw1 18.0 $xw2 36.4
+rect nsd [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
+rect li [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
+rect m1 [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
+rect nsc [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
+rect mcon [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
+# VSS down to the strap on met2, clear of the OX track
+rect m1 51.3 [expr {$yC + 7.71}] 52.6 [expr {$yC + 8.5}]
+stack 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 2
+rect m2 51.24 15.1 51.96 [expr {$yC + 8.46}]
+rect via1 51.3 15.2 51.9 16.3
+rect m3 [expr {$xsrc(DB) - 0.36}] 34.7 95.71 35.3
+
+# M1C with RF beside it
+set x 83.0
+set bb [place XM1C sky130_fd_pr__nfet_01v8 $x [expr {$yB + 3.0}] w 6 l 0.15 nf 10 guard 0 topc 1 botc 1]
+set p [pitch $bb 10 0]
+polybars $x [expr {$yB + 3.0}] 3.0 $p 10
+set m1c1 [expr {$x - 2.545}]
+set m1c2 [expr {$x + 2.545}]
+rect m1 $m1c1 [expr {$yB + 6.21}] $m1c2 [expr {$yB + 7.0}]
+rect m1 $m1c1 [expr {$yB - 1.0}] $m1c2 [expr {$yB - 0.21}]
+for {set k 0} {$k <= 10} {incr k} {
+    if {$k % 2} { tap2 [stripe $x $p 10 $k] [expr {$yB + 2.9}] [expr {$yB + 5.7}] } \
+    else { tap2 [stripe $x $p 10 $k] [expr {$yB + 0.3}] [expr {$yB + 2.3}] }
+}
+rect m2 75.8 [expr {$yB + 0.3}] $m1c2 [expr {$yB + 2.3}]
+rect m2 $m1c1 [expr {$yB + 2.9}] $m1c2 [expr {$yB + 5.7}]
+# D1 riser
+lassign $track(D1) t1 t2
+stack 75.9 [expr {$yN1 + $t1 + 0.1}] 76.5 [expr {$yN1 + $t2 - 0.1}] 2 3
+stack 75.9 [expr {$yB + 0.5}] 76.5 [expr {$yB + 2.1}] 2 3
+rect m3 75.84 [expr {$yN1 + $t1}] 76.56 [expr {$yB + 2.1}]
+# VCAS from the top edge
+set xv 81.2
+stack [expr {$xv - 0.3}] [expr {$yB + 6.3}] [expr {$xv + 0.3}] [expr {$yB + 6.9}] 1 4
+rect m4 [expr {$xv - 0.3}] [expr {$yB + 6.3}] [expr {$xv + 0.3}] [expr {$H - 0.64}]
+topport VCAS $xv
+
+set xrf 88.6
+set yrf 21.0
+place XRF sky130_fd_pr__res_high_po_1p41 $xrf $yrf w 1.41 l 1.9 guard 0
+stack [expr {$xrf - 0.45}] [expr {$yrf - 2.85}] [expr {$xrf + 0.45}] [expr {$yrf - 1.2}] 1 4
+rect m4 [expr {$xrf - 0.45}] 15.4 [expr {$xrf + 0.45}] [expr {$yrf - 1.2}]
+stack [expr {$xrf - 0.45}] [expr {$yrf + 1.2}] [expr {$xrf + 0.45}] [expr {$yrf + 2.85}] 1 4
+
+# Node B on met4: M1C drain, RF and the top plate of CB
+stack [expr {$x + 0.9}] [expr {$yB + 3.1}] [expr {$x + 1.5}] [expr {$yB + 5.5}] 2 4
+rect m4 [expr {$x + 0.84}] [expr {$yB + 3.04}] 99.5 [expr {$yrf + 2.91}]
+
+# LOAD AND M_PAR ROW
+set yP1 40.5
+set half {MPA MPB MDB MPA MPL MPB MDA MPB MPA MPL MPB MPA MDA MPL MPB MDB MPA MPL MDA}
+set swap {MPA MPB MPB MPA MDA MDB MDB MDA MPL MPL}
+set row $half
+lappend row MPL
+for {set i 18} {$i >= 0} {incr i -1} { lappend row [string map $swap [lindex $half $i]] }
+set pdrain(MPL) B
+set pdrain(MPA) PA
+set pdrain(MPB) PB
+set pdrain(MDA) PD
+set pdrain(MDB) DB
+set ptrack(B) {2.0 2.8}
+set ptrack(PA) {0.84 1.64}
+set ptrack(PB) {-0.32 0.48}
+set ptrack(PD) {-1.48 -0.68}
+set ptrack(DB) {-2.64 -1.84}
+set i 0
+foreach kind $row {
+    set x [expr {47.0 + ($i - 19) * 2.2}]
+    set nf [expr {$i == 19 ? 1 : 2}]
+    if {$kind in {MDA MDB}} { set gates {topc 0 botc 1} } else { set gates {topc 1 botc 0} }
+    set bb [place XP$i sky130_fd_pr__pfet_01v8_lvt $x $yP1 w 6 l 0.5 nf $nf guard 0 {*}$gates]
+    set p [pitch $bb $nf 0.18]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [stripe $x $p $nf $k]
+        if {$k % 2} {
+            lassign $ptrack($pdrain($kind)) t1 t2
+            tap3 $xs [expr {$yP1 + $t1}] [expr {$yP1 + $t2}]
+        } else {
+            tap2 $xs [expr {$yP1 - 2.8}] [expr {$yP1 + 2.8}]
+            rect m2 [expr {$xs - 0.2}] [expr {$yP1 - 2.8}] [expr {$xs + 0.2}] [expr {$H - 0.5}]
+            if {$xs > $xw1 + 0.5 && $xs < $xw2 - 0.5} {
+                rect m2 [expr {$xs - 0.2}] 35.0 [expr {$xs + 0.2}] [expr {$yP1 - 2.8}]
+                rect via1 [expr {$xs - 0.13}] 35.1 [expr {$xs + 0.13}] 35.8
+            }
+        }
+    }
+    incr i
+}
+set P1a [expr {47.0 - 19 * 2.2 - 0.935}]
+set P1b [expr {47.0 + 19 * 2.2 + 0.935}]
+foreach net {B PA PB PD DB} {
+    lassign $ptrack($net) t1 t2
+    rect m3 $P1a [expr {$yP1 + $t1}] $P1b [expr {$yP1 + $t2}]
+}
+# VGP above, VGPD below, both from the top edge down the left margin
+rect m1 2.0 [expr {$yP1 + 3.21}] $P1b [expr {$yP1 + 4.0}]
+rect m1 0.4 [expr {$yP1 - 4.0}] $P1b [expr {$yP1 - 3.21}]
+stack 2.3 [expr {$yP1 + 3.3}] 2.9 [expr {$yP1 + 3.9}] 1 3
+rect m3 2.24 [expr {$yP1 + 3.24}] 2.96 $H
+pin VGP m3 2.24 [expr {$H - 0.6}] 2.96 $H
+stack 0.7 [expr {$yP1 - 3.9}] 1.3 [expr {$yP1 - 3.3}] 1 3
+rect m3 0.64 [expr {$yP1 - 3.96}] 1.36 $H
+pin VGPD m3 0.64 [expr {$H - 0.6}] 1.36 $H
+
+# Risers from the M_par drains to their cascodes
+foreach net {PA PD DB PB} {
+    set x $xsrc($net)
+    lassign $ptrack($net) t1 t2
+    stack [expr {$x - 0.3}] [expr {$yP1 + $t1 + 0.1}] [expr {$x + 0.3}] [expr {$yP1 + $t2 - 0.1}] 3 4
+    stack [expr {$x - 0.3}] [expr {$yB + 8.0}] [expr {$x + 0.3}] [expr {$yB + 10.0}] 2 4
+    rect m4 [expr {$x - 0.36}] [expr {$yB + 7.94}] [expr {$x + 0.36}] [expr {$yP1 + $t2}]
+}
+# B riser from the load track to M1C
+lassign $ptrack(B) t1 t2
+stack 84.0 [expr {$yP1 + $t1 + 0.1}] 84.6 [expr {$yP1 + $t2 - 0.1}] 3 4
+rect m4 83.94 [expr {$yB + 3.04}] 84.66 [expr {$yP1 + $t2}]
+
+# SWT at the right end of the load row
+set x 92.2
+set bb [place XSWT sky130_fd_pr__pfet_01v8 $x $yP1 w 5 l 0.15 nf 4 guard 0 topc 1 botc 1]
+set p [pitch $bb 4 0.18]
+polybars $x $yP1 2.5 $p 4
+rect m1 [expr {$x - 0.9}] [expr {$yP1 + 2.71}] 95.7 [expr {$yP1 + 3.5}]
+rect m1 [expr {$x - 0.9}] [expr {$yP1 - 3.5}] [expr {$x + 0.9}] [expr {$yP1 - 2.71}]
+foreach k {0 1 2 3 4} {
+    set xs [stripe $x $p 4 $k]
+    if {$k % 2} {
+        tap2 $xs [expr {$yP1 - 2.3}] [expr {$yP1 - 0.3}]
+    } else {
+        tap2 $xs [expr {$yP1 + 0.3}] [expr {$yP1 + 2.3}]
+    }
+}
+rect m2 [expr {$x - 1.2}] [expr {$yP1 + 0.3}] [expr {$x + 1.2}] [expr {$H - 0.5}]
+rect m2 [expr {$x - 1.2}] [expr {$yP1 - 2.3}] 94.2 [expr {$yP1 - 0.3}]
+stack 93.6 [expr {$yP1 - 2.2}] 94.1 [expr {$yP1 - 0.4}] 2 4
+rect m4 93.54 [expr {$yP1 - 2.26}] 94.16 45.0
+rect m4 93.54 44.4 142.0 45.0
+# MODEB from the top edge to SWT and the cascode gates
+stack 95.05 [expr {$yP1 + 2.8}] 95.65 [expr {$yP1 + 3.4}] 1 3
+rect m3 94.99 34.7 95.71 $H
+pin MODEB m3 94.99 [expr {$H - 0.6}] 95.71 $H
+
+# OUTPUT STAGE
+# RO, eight in parallel, OX above and OUT below
+set xro 122.9
+set yro 6.75
+set bb [place XRO sky130_fd_pr__res_high_po_5p73 $xro $yro w 5.73 l 1.6 nx 8 guard 0]
+for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xro + ($i - 3.5) * 6.21}]
+    stack [expr {$x - 2.5}] [expr {$yro + 1.0}] [expr {$x + 2.5}] [expr {$yro + 2.6}] 1 3
+    stack [expr {$x - 2.5}] [expr {$yro - 2.6}] [expr {$x + 2.5}] [expr {$yro - 1.0}] 1 3
+}
+rect m3 98.0 [expr {$yro + 0.94}] 146.4 [expr {$yro + 2.66}]
+rect m3 98.0 [expr {$yro - 2.66}] $W [expr {$yro - 0.94}]
+pin OUT m3 [expr {$W - 0.6}] [expr {$yro - 2.66}] $W [expr {$yro - 0.94}]
+# OX from the input row to RO
+lassign $track(OX) t1 t2
+stack 77.6 [expr {$yN1 + $t1 + 0.1}] 78.4 [expr {$yN1 + $t2 - 0.1}] 2 3
+rect m3 77.54 [expr {$yN1 + $t1}] 98.6 [expr {$yN1 + $t2}]
+rect m3 97.6 [expr {$yro + 0.94}] 98.6 [expr {$yN1 + $t2}]
+
+# CB, top plate on met4 to node B, bottom plate on met3 to G
+set xcb 114.0
+set ycb 27.6
+place XCB sky130_fd_pr__cap_mim_m3_1 $xcb $ycb w 30 l 30
+# RB between VGT and G
+set xrb 132.6
+set yrb 24.3
+place XRB sky130_fd_pr__res_high_po_0p35 $xrb $yrb w 0.35 l 20 guard 0
+rect m1 [expr {$xrb - 0.3}] [expr {$yrb + 10.1}] [expr {$xrb + 0.3}] [expr {$yrb + 11.9}]
+stack [expr {$xrb - 0.3}] [expr {$yrb + 10.3}] [expr {$xrb + 0.3}] [expr {$yrb + 11.7}] 1 3
+rect m3 [expr {$xrb - 0.36}] [expr {$yrb + 10.24}] [expr {$xrb + 0.36}] $H
+pin VGT m3 [expr {$xrb - 0.36}] [expr {$H - 0.6}] [expr {$xrb + 0.36}] $H
+rect m1 [expr {$xrb - 0.3}] [expr {$yrb - 11.9}] [expr {$xrb + 0.3}] [expr {$yrb - 10.1}]
+stack [expr {$xrb - 0.3}] [expr {$yrb - 11.7}] [expr {$xrb + 0.3}] [expr {$yrb - 10.3}] 1 3
+rect m3 [expr {$xcb + 15.5}] [expr {$yrb - 11.76}] [expr {$xrb + 0.36}] [expr {$yrb - 10.24}]
+
+# M_TOP IN DEEP N-WELL
+set yT 40.0
+set xa 140.7
+set xb 143.7
+foreach {name x} [list MTA $xa MTB $xb] {
+    set bb [place X$name sky130_fd_pr__nfet_01v8_lvt $x $yT w 6 l 0.15 nf 2 guard 1 topc 1 botc 1]
+    polybars $x $yT 3.0 0.48 2
+    # sources to the OX sheet on met3
+    foreach k {0 2} { tap3 [stripe $x 0.48 2 $k] [expr {$yT - 2.8}] [expr {$yT - 0.3}] }
+    # gate, from the top contact of the second finger
+    set xg [expr {$x + 0.24}]
+    rect m1 [expr {$xg - 0.19}] [expr {$yT + 3.16}] [expr {$xg + 0.19}] [expr {$yT + 3.6}]
+    rect via1 [expr {$xg - 0.13}] [expr {$yT + 3.22}] [expr {$xg + 0.13}] [expr {$yT + 3.48}]
+    rect m1 [expr {$x - 0.43}] [expr {$yT - 3.6}] [expr {$x - 0.05}] [expr {$yT - 3.16}]
+    # p-tap ring to OX
+    rect li [expr {$x + 0.45}] [expr {$yT - 4.0}] [expr {$x + 1.1}] [expr {$yT - 3.7}]
+    rect m1 [expr {$x + 0.45}] [expr {$yT - 4.6}] [expr {$x + 1.1}] [expr {$yT - 3.6}]
+    rect mcon [expr {$x + 0.5}] [expr {$yT - 3.95}] [expr {$x + 1.0}] [expr {$yT - 3.75}]
+    stack [expr {$x + 0.5}] [expr {$yT - 4.5}] [expr {$x + 1.0}] [expr {$yT - 4.05}] 1 3
+}
+rect m3 [expr {$xa - 1.16}] [expr {$yT - 4.56}] 145.9 [expr {$yT - 0.24}]
+rect m3 145.1 [expr {$yro + 0.94}] 145.9 [expr {$yT - 4.0}]
+# MTA drain up to the VDD rail, MTB drain up to DTB
+tap2 $xa [expr {$yT + 0.34}] [expr {$yT + 2.76}]
+rect via2 [expr {$xa - 0.15}] [expr {$yT + 0.5}] [expr {$xa + 0.15}] [expr {$yT + 2.6}]
+rect m3 [expr {$xa - 0.21}] [expr {$yT + 0.34}] [expr {$xa + 0.21}] [expr {$H - 1.2}]
+stack [expr {$xa - 0.15}] [expr {$H - 2.2}] [expr {$xa + 0.15}] [expr {$H - 1.3}] 2 3
+tap2 $xb [expr {$yT + 0.34}] [expr {$yT + 2.76}]
+rect via2 [expr {$xb - 0.15}] [expr {$yT + 0.5}] [expr {$xb + 0.15}] [expr {$yT + 2.6}]
+rect m3 [expr {$xb - 0.21}] [expr {$yT + 0.34}] [expr {$xb + 0.21}] [expr {$yT + 4.16}]
+stack [expr {$xb - 0.2}] [expr {$yT + 3.6}] [expr {$xb + 0.2}] [expr {$yT + 4.1}] 3 4
+rect m4 [expr {$xb - 0.26}] [expr {$yT + 3.54}] [expr {$xb + 0.26}] 45.0
+rect m4 141.5 44.4 [expr {$xb + 0.26}] 45.0
+# G joins both gates on met2 and leaves to the left
+rect m2 133.8 [expr {$yT + 3.16}] [expr {$xb + 0.43}] [expr {$yT + 3.6}]
+stack 134.0 [expr {$yT + 3.1}] 134.6 [expr {$yT + 3.7}] 2 4
+rect m4 [expr {$xcb + 15.4}] [expr {$yT - 1.9}] 134.66 [expr {$yT - 1.3}]
+rect m4 133.94 [expr {$yT - 1.9}] 134.66 [expr {$yT + 3.76}]
+
+# Wells: deep n-well, VDD n-well ring with its tap, isolated p-well inside
+set hx1 [expr {$xa - 1.26 - 0.6}]
+set hx2 [expr {$xb + 1.26 + 0.6}]
+set hy1 [expr {$yT - 4.0 - 0.6}]
+set hy2 [expr {$yT + 4.0 + 0.6}]
+rect dnwell [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$hy2 + 1.6}]
+rect nwell [expr {$hx1 - 2.0}] [expr {$hy1 - 2.0}] [expr {$hx2 + 2.0}] [expr {$hy2 + 2.0}]
+rect pwell $hx1 $hy1 $hx2 $hy2
+erase nwell
+foreach {x1 y1 x2 y2} [list \
+        [expr {$hx1 - 1.8}] [expr {$hy1 - 1.8}] [expr {$hx2 + 1.8}] [expr {$hy1 - 0.6}] \
+        [expr {$hx1 - 1.8}] [expr {$hy2 + 0.6}] [expr {$hx2 + 1.8}] [expr {$hy2 + 1.8}] \
+        [expr {$hx1 - 1.8}] [expr {$hy1 - 1.8}] [expr {$hx1 - 0.6}] [expr {$hy2 + 1.8}] \
+        [expr {$hx2 + 0.6}] [expr {$hy1 - 1.8}] [expr {$hx2 + 1.8}] [expr {$hy2 + 1.8}]] {
+    rect nsd $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list \
+        [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$hy1 - 0.8}] \
+        [expr {$hx1 - 1.6}] [expr {$hy2 + 0.8}] [expr {$hx2 + 1.6}] [expr {$hy2 + 1.6}] \
+        [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx1 - 0.8}] [expr {$hy2 + 1.6}] \
+        [expr {$hx2 + 0.8}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$hy2 + 1.6}]] {
+    rect nsc $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+}
+
+# SUPPLY PORTS
+pin VDD m2 0 [expr {$H - 2.5}] $W $H
+pin VSS m2 0 0 $W 2.5

@@ -1,0 +1,173 @@
+drc off
+
+# LEAF CELLS
+# Each leaf script draws its own cell. Their globals are cleared after each
+# one, because the scripts reuse names such as drain for scalars and arrays.
+proc draw {cell} {
+    set keep [info globals]
+    uplevel #0 [list source layout/$cell.tcl]
+    foreach name [info globals] {
+        if {$name ni $keep} { uplevel #0 [list unset $name] }
+    }
+}
+foreach cell {idac5 core_mirrors lna_amp} { draw $cell }
+
+load lna_core
+units internal
+snap internal
+
+proc u {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+# A via stack from metal lo to metal hi, centred at x y
+proc stack {x y lo hi} {
+    set pads {{} 0.2 0.2 0.35 0.35}
+    set cuts {{} 0.13 0.15 0.16}
+    for {set level $lo} {$level <= $hi} {incr level} {
+        set half [lindex $pads $level]
+        rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        set half [lindex $cuts $level]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc place {cell name x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $cell
+    identify $name
+    select clear
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# FLOORPLAN
+# The amplifier runs along the bottom with RFIN at the left edge. The DACs
+# stand above it, DM under DP, and the mirrors sit right of the DACs, so both
+# DAC outputs and the DP reference cross only the gap between them. Bias lines
+# run down to the amplifier in a channel on metal4.
+set channel 57.0
+set dac_gap 2.0
+set gap 6.0
+set dac_w 114.82
+set dac_h 53.67
+set dm_y $channel
+set dp_y [expr {$channel + $dac_h + $dac_gap}]
+set mirrors_x [expr {$dac_w + $gap}]
+
+place lna_amp xamp 0 0
+place idac5 xdm 0 $dm_y
+place idac5 xdp 0 $dp_y
+place core_mirrors xmir $mirrors_x $channel
+
+# BIAS CHANNEL
+# Amplifier pins rise on metal3 and mirror pins drop on metal2 to one metal4
+# track each.
+set bias {
+    {VGPD 1.0 52.0}
+    {VGP 2.6 30.5}
+    {VCAS 81.2 26.0}
+    {VGT 132.6 28.395}
+    {MODEB 95.35 4.72}
+}
+foreach entry $bias track {49.2 50.4 51.6 52.8 54.0} {
+    lassign $entry net amp_x mirror_x
+    set mirror_x [expr {$mirrors_x + $mirror_x}]
+    rect metal3 [expr {$amp_x - 0.3}] 47.6 [expr {$amp_x + 0.3}] $track
+    stack $amp_x $track 3 4
+    rect metal2 [expr {$mirror_x - 0.2}] $track [expr {$mirror_x + 0.2}] [expr {$channel + 0.4}]
+    stack $mirror_x $track 2 4
+    rect metal4 [expr {$amp_x - 0.3}] [expr {$track - 0.3}] [expr {$mirror_x + 0.3}] [expr {$track + 0.3}]
+}
+
+# MODE
+# From the amplifier's pin along the top track, then up the gap to the
+# mirrors' inverter on their left edge.
+set mode_track 55.2
+set mode_x [expr {$dac_w + 2.7}]
+set mode_y [expr {$channel + 6.2}]
+rect metal3 43.7 47.6 44.3 $mode_track
+stack 44.0 $mode_track 3 4
+rect metal4 43.7 [expr {$mode_track - 0.3}] [expr {$mode_x + 0.3}] [expr {$mode_track + 0.3}]
+stack $mode_x $mode_track 3 4
+rect metal3 [expr {$mode_x - 0.3}] $mode_track [expr {$mode_x + 0.3}] $mode_y
+stack $mode_x $mode_y 2 3
+rect metal2 $mode_x [expr {$mode_y - 0.2}] [expr {$mirrors_x + 0.4}] [expr {$mode_y + 0.2}]
+
+# DAC OUTPUTS
+# Each IOUT leaves its DAC's right edge on metal2 and climbs the gap on
+# metal3 to its diode on the mirrors' left edge.
+foreach {dac_y iout_y diode_y x} [list $dm_y 46.5 [expr {$channel + 54.9}] [expr {$dac_w + 1.2}] \
+                                        $dp_y 18.6 [expr {$channel + 56.9}] [expr {$dac_w + 3.0}]] {
+    set from [expr {$dac_y + $iout_y}]
+    rect metal2 [expr {$dac_w - 0.3}] [expr {$from - 0.2}] $x [expr {$from + 0.2}]
+    stack $x $from 2 3
+    rect metal3 [expr {$x - 0.3}] [expr {min($from, $diode_y)}] [expr {$x + 0.3}] [expr {max($from, $diode_y)}]
+    stack $x $diode_y 2 3
+    rect metal2 $x [expr {$diode_y - 0.2}] [expr {$mirrors_x + 0.4}] [expr {$diode_y + 0.2}]
+}
+
+# DP REFERENCE
+# IREFDP leaves the mirrors' left edge and crosses over both DACs on metal4
+# to the DP DAC's reference strip at its left edge.
+set refdp_y [expr {$channel + 55.9}]
+set refdp_x [expr {$dac_w + 4.4}]
+set left_x -2.0
+set iref_y [expr {$dp_y + 26.3}]
+rect metal2 $refdp_x [expr {$refdp_y - 0.2}] [expr {$mirrors_x + 0.4}] [expr {$refdp_y + 0.2}]
+stack $refdp_x $refdp_y 2 4
+rect metal4 [expr {$left_x - 0.3}] [expr {$refdp_y - 0.3}] $refdp_x [expr {$refdp_y + 0.3}]
+rect metal4 [expr {$left_x - 0.3}] [expr {$refdp_y - 0.3}] [expr {$left_x + 0.3}] $iref_y
+stack $left_x $iref_y 2 4
+rect metal2 $left_x [expr {$iref_y - 0.2}] 0.6 [expr {$iref_y + 0.2}]
+
+# SUPPLIES
+# Two metal1 spines at the left edge, VSS inside and VDD outside. Each leaf's
+# metal2 strap runs out to its spine, and the mirrors' straps bridge the gap
+# to the DM DAC's.
+set vss_left -6.0
+set vss_right -4.0
+set vdd_left -10.0
+set vdd_right -8.0
+set top [expr {$dp_y + $dac_h}]
+rect metal1 $vss_left 0 $vss_right $top
+rect metal1 $vdd_left 45.5 $vdd_right $top
+foreach {y0 y1} [list 0 2.5 $dm_y [expr {$dm_y + 1.7}] $dp_y [expr {$dp_y + 1.7}]] {
+    rect metal2 [expr {$vss_left - 0.2}] $y0 0.5 $y1
+    rect via1 [expr {$vss_left + 0.2}] [expr {$y0 + 0.2}] [expr {$vss_right - 0.2}] [expr {$y1 - 0.2}]
+}
+foreach {y0 y1} [list 45.5 48.0 [expr {$dm_y + $dac_h - 2.0}] [expr {$dm_y + $dac_h}] [expr {$top - 2.0}] $top] {
+    rect metal2 [expr {$vdd_left - 0.2}] $y0 0.5 $y1
+    rect via1 [expr {$vdd_left + 0.2}] [expr {$y0 + 0.2}] [expr {$vdd_right - 0.2}] [expr {$y1 - 0.2}]
+}
+rect metal2 [expr {$dac_w - 0.5}] $dm_y [expr {$mirrors_x + 1.2}] [expr {$dm_y + 1.7}]
+rect via1 [expr {$mirrors_x + 0.2}] [expr {$dm_y + 0.2}] [expr {$mirrors_x + 1.0}] [expr {$dm_y + 1.5}]
+rect metal2 [expr {$dac_w - 0.5}] [expr {$dm_y + $dac_h - 2.0}] [expr {$mirrors_x + 1.2}] [expr {$dm_y + $dac_h}]
+rect via1 [expr {$mirrors_x + 0.2}] [expr {$dm_y + $dac_h - 1.8}] [expr {$mirrors_x + 1.0}] [expr {$dm_y + $dac_h - 0.2}]
+
+# PORTS
+rect metal3 $vdd_left 9.4 0.6 10.2
+pin RFIN metal3 $vdd_left 9.4 [expr {$vdd_left + 0.6}] 10.2
+pin OUT metal3 147.4 4.09 148.0 5.81
+pin VSS metal1 $vss_left 0 $vss_right $top
+pin VDD metal1 $vdd_left 45.5 $vdd_right $top
+pin MODE metal4 43.7 [expr {$mode_track - 0.3}] 44.3 [expr {$mode_track + 0.3}]
+pin IREF metal2 0 [expr {$dm_y + 9.92}] 0.6 [expr {$dm_y + 45.22}]
+foreach bit {4 3 2 1 0} {
+    set y [expr {17.76 + $bit * 5.7}]
+    pin DM$bit metal3 0 [expr {$dm_y + $y}] 1.0 [expr {$dm_y + $y + 0.6}]
+    pin DP$bit metal3 0 [expr {$dp_y + $y}] 1.0 [expr {$dp_y + $y + 0.6}]
+}
+
+select top cell
+gds write build/layout/lna_core.gds
+quit -noprompt
