@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout ac noise sp mc pex codes dp-noise crossings test signoff plots picture
+.PHONY: netlists layout ac noise sp mc pex rc codes dp-noise crossings test signoff plots picture
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -65,6 +65,26 @@ codes: netlists
 	  $(PYTHON) -m charter_lna.codes tt build/sim/codes_tt/spec/codes/tt/codes.txt \
 	    ss_cold build/sim/codes_ss_cold/spec/codes/ss_cold/codes.txt; } > doc/code_sweep.md
 
+# Branch currents at the bias point and the end codes on the schematic, the
+# capacitance-only extraction and the resistance-and-capacitance extraction,
+# into doc/rc_extraction.md
+RC_CORNERS := tt ss_cold ff_cold
+rc: netlists layout
+	for corner in $(RC_CORNERS); do \
+	  signoff sim $(CONFIG) bias --corner $$corner --schematic --out build/sim/rc_schematic_$$corner || exit 1; \
+	  signoff sim $(CONFIG) bias --corner $$corner --out build/sim/rc_c_$$corner || exit 1; \
+	done
+	signoff sim benches/rc.toml bias --out build/sim/rc_rc
+	{ echo "# Resistance of the core's wiring"; echo; \
+	  echo "Written by \`make rc\` from the bias command bench (charter_lna/bias.py) on lna_core's schematic and its"; \
+	  echo "capacitance-only extraction through $(CONFIG), and on its resistance-and-capacitance extraction through"; \
+	  echo "benches/rc.toml. bias_cgm is its schematic in every run. Cases: hi and lo are the two modes at DM = DP = 16,"; \
+	  echo "the others are high mode with one pin at an end code."; \
+	  for corner in $(RC_CORNERS); do echo; echo "## $$corner"; echo; \
+	    $(PYTHON) -m charter_lna.records compare command.log schematic=build/sim/rc_schematic_$$corner/spec/bias/$$corner \
+	      capacitance=build/sim/rc_c_$$corner/spec/bias/$$corner rc=build/sim/rc_rc/spec/bias/$$corner || exit 1; \
+	  done; } > doc/rc_extraction.md
+
 # The noise figure over DP codes 8 to 24 at tt and ss_hot, into doc/dp_noise.md
 DP_CODES := 8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24
 dp-noise: netlists layout
@@ -82,8 +102,8 @@ crossings: netlists layout
 	@status=0; signoff run benches/crossings.toml || status=$$?; \
 	{ echo "# Corner crossings"; echo; \
 	  echo "Written by \`make crossings\` from \`signoff run benches/crossings.toml\`."; \
-	  echo "The netlist column says what each row simulated: the schematic, the extracted core, or a deck's own netlist (configured)."; echo; \
-	  $(PYTHON) -m charter_lna.records corners build/signoff/crossings benches/crossings.toml; } > doc/crossings.md || exit 1; \
+	  echo "The DAC row runs idac5 alone, from the schematic netlist that its deck includes."; echo; \
+	  $(PYTHON) -m charter_lna.records corners build/signoff/crossings benches/crossings.toml ac_hi/tt_hot_low_supply; } > doc/crossings.md || exit 1; \
 	exit $$status
 
 # CHECKS

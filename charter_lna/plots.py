@@ -9,7 +9,7 @@ import numpy as np
 
 from . import MeasureError, raw, rf
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 BAND = (300, 960)
 
 
@@ -41,7 +41,7 @@ def save(fig, axis, path):
 
 
 def gain(run, out):
-    fig, axis = figure("Gain from RFIN into the mixer, high mode (schematic)", "gain (dB)", 14.0)
+    fig, axis = figure("Gain from RFIN into the mixer, high mode (extracted core)", "gain (dB)", 14.0)
     for corner, path in corners(run, "ac_hi", "ac.raw"):
         plot = raw.load(path, ["frequency", "v(rfin)", "v(out)"])
         frequency = np.real(plot["frequency"]) / 1e6
@@ -51,7 +51,7 @@ def gain(run, out):
 
 
 def noise(run, out):
-    fig, axis = figure("Noise figure, high mode (schematic)", "noise figure (dB)", 4.0)
+    fig, axis = figure("Noise figure, high mode (extracted core)", "noise figure (dB)", 4.0)
     for corner, path in corners(run, "noise_hi", "noise.raw"):
         plot = raw.load(path, ["frequency", "inoise_spectrum"])
         frequency = np.real(plot["frequency"]) / 1e6
@@ -61,7 +61,7 @@ def noise(run, out):
 
 
 def match(run, out):
-    fig, axis = figure("Input match, high mode (schematic)", "S11 (dB)", -8.0)
+    fig, axis = figure("Input match, high mode (extracted core)", "S11 (dB)", -8.0)
     for corner, path in corners(run, "sp_hi", "sp.raw"):
         plot = raw.load(path, ["frequency", "s_1_1"])
         frequency = np.real(plot["frequency"]) / 1e6

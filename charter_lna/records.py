@@ -41,7 +41,7 @@ def corner_table(rows, limits):
     places = []
     for values in rows.values():
         places += [where for where in values if where not in places]
-    lines = ["| Row | Limit | Netlist | " + " | ".join(places) + " |", "|---" * (len(places) + 3) + "|"]
+    lines = ["| Row | Limit | " + " | ".join(places) + " |", "|---" * (len(places) + 2) + "|"]
     for name, values in rows.items():
         low, high = limits.get(name, (None, None))
         cells = []
@@ -55,8 +55,7 @@ def corner_table(rows, limits):
         unit = next(iter(values.values()))[1]
         bound = " ".join(text for text in (f"at least {low}" if low is not None else "",
                                            f"at most {high}" if high is not None else "") if text)
-        netlist = ", ".join(sorted({entry[2] for entry in values.values()}))
-        lines.append(f"| {name} | {bound} {unit} | {netlist} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {bound} {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -71,9 +70,26 @@ def limits_of(config):
 
 # RUN FOLDERS
 
-def figures_of(folder):
-    """The "name = value" figures that one run's post script printed."""
-    path = Path(folder) / "post.log"
+def cells_of(folder):
+    """What each block of one run simulated, from the header of the cells that signoff wrote for it."""
+    path = Path(folder) / "cells.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path} can't be read: {error}") from error
+    cells = []
+    for line, following in zip(lines, lines[1:]):
+        name, _, how = line[2:].partition(", ")
+        if line.startswith("* ") and following.lower().startswith(f".subckt {name.lower()} "):
+            cells.append(f"{name} {how}" if how else f"{name} from its schematic")
+    if not cells:
+        raise MeasureError(f"{path} names no cells")
+    return ", ".join(cells)
+
+
+def figures_of(folder, log="post.log"):
+    """The "name = value" figures that one run's post script (or command) printed."""
+    path = Path(folder) / log
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -101,6 +117,19 @@ def code_sweep(run, bench, corner, parameter, codes, names):
     return table
 
 
+def compare(runs, log):
+    """Markdown table of the figures of several runs of one bench, a column each."""
+    columns = [(label, figures_of(folder, log)) for label, folder in runs]
+    names = list(columns[0][1])
+    for label, figures in columns[1:]:
+        if list(figures) != names:
+            raise MeasureError(f"the run {label} printed other figures than {columns[0][0]}")
+    lines = ["| Figure | " + " | ".join(label for label, _ in columns) + " |", "|---" * (len(columns) + 1) + "|"]
+    for name in names:
+        lines.append(f"| {name} | " + " | ".join(f"{figures[name]:.4g}" for _, figures in columns) + " |")
+    return "\n".join(lines)
+
+
 # COMMAND
 
 def main(argv=None):
@@ -110,6 +139,7 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="every row at every corner of one signoff run")
     corners.add_argument("run", help="the run folder, such as build/signoff/crossings")
     corners.add_argument("config", help="the configuration that holds the rows' limits")
+    corners.add_argument("example", help="one run folder below the run, whose cells every bench shares")
     codes = commands.add_parser("codes", help="one bench's figures over a code at some corners")
     codes.add_argument("bench")
     codes.add_argument("parameter")
@@ -117,21 +147,26 @@ def main(argv=None):
     codes.add_argument("last", type=int)
     codes.add_argument("names", help="figures, separated by commas")
     codes.add_argument("runs", nargs="+", help="CORNER=FOLDER for each corner")
+    runs = commands.add_parser("compare", help="the figures of several runs of one bench, side by side")
+    runs.add_argument("log", help="the file that holds the figures in each run folder, such as command.log")
+    runs.add_argument("runs", nargs="+", help="LABEL=FOLDER for each run")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "corners":
             rows = load_values(Path(arguments.run) / "spec" / "values.csv")
+            print(f"Cells: {cells_of(Path(arguments.run) / 'spec' / arguments.example)}.\n")
             print(corner_table(rows, limits_of(arguments.config)))
+        elif arguments.command == "compare":
+            print(compare([run.partition("=")[::2] for run in arguments.runs], arguments.log))
         else:
             names = arguments.names.split(",")
             for run in arguments.runs:
                 corner, _, folder = run.partition("=")
                 table = code_sweep(folder, arguments.bench, corner, arguments.parameter,
                                    range(arguments.first, arguments.last + 1), names)
-                rows = load_values(Path(folder) / "spec" / "values.csv")
-                netlist = ", ".join(sorted({entry[2] for values in rows.values() for entry in values.values()}))
-                print(f"\n{corner} ({netlist}):\n")
+                first = Path(folder) / "spec" / arguments.bench / f"{corner}_{arguments.parameter}_{float(arguments.first)}"
+                print(f"\n{corner} ({cells_of(first)}):\n")
                 print(f"| {arguments.parameter.upper()} | " + " | ".join(names) + " |")
                 print("|---" * (len(names) + 1) + "|")
                 for code, *values in table:

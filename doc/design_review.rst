@@ -1,7 +1,7 @@
 Design review of charter-lna
 ============================
 
-The plan was reviewed before the circuits were drawn. The reviewers worked concrete cases through it at the worst corner and found the nine faults R1 to R9. A second reading of the plan and the specification gave the cases C1 and C2. The faults S1 to S3 were found while the first circuits were simulated. Each row names the run that covers it. Every run named here is on the schematic, in ``signoff run signoff/charter_lna.toml`` unless it says otherwise, and its figures are in the README.
+The plan was reviewed before the circuits were drawn. The reviewers worked concrete cases through it at the worst corner and found the nine faults R1 to R9. A second reading of the plan and the specification gave the cases C1 and C2. The faults S1 to S3 were found while the first circuits were simulated. Each row names the run that covers it. The figures in this first table were updated for the drawn core. They come from ``signoff run signoff/charter_lna.toml``, where lna_core is its capacitance-only extraction and bias_cgm its schematic, unless the row says otherwise, and the README lists them.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R8
      - DP = 22 made I_par larger than I_bottom and DP = 31 cut M_top off, so a third of the codes left the amplifier dead.
      - major
-     - DM moves I1 by -38 to +34% in steps of 2.4%. DP moves I_top by +49 to +60% and -41 to -51% in steps of 3.9% or less. I_par stays below 0.94 of I_bottom and I_top above 0.16 mA over every code.
-     - the codes rows at every corner; ``make codes`` records the sweep at tt and ss_cold in ``doc/code_sweep.md``
+     - DM moves I1 by -37 to -38% at code 0 and by +33 to +35% at code 31, in steps of 2.4% or less. DP moves I_top by +47 to +64% and -40 to -54% in steps of 4.2% or less (S4). I_par stays at or below 0.945 of I_bottom and I_top at or above 0.18 mA over every code (``signoff run signoff/charter_lna_schematic.toml``, schematic).
+     - the codes rows at every corner in ``signoff/charter_lna_schematic.toml``; ``make codes`` records the sweep at tt and ss_cold in ``doc/code_sweep.md``
    * - R9
      - The whole-circuit transient from 0 V with a 10 us ramp at an RF time step took about 100 minutes a corner.
      - major
@@ -84,3 +84,59 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
      - nf_hi, gain_hi; ``doc/failure_rf_value.md``
 
 Also noted and not serious: the mirrors from the DAC diodes into the amplifier have ratios of 17 and 12 to 18, not 100 to 150, because the DACs give 100 uA at code 16. M_top's gmb would load OUT, and with the body tied to its source it does not.
+
+Review of the first landing
+---------------------------
+
+The first landing, all on the schematic, was read again before the core was drawn. That review looked for faults of extraction, corners and crossings, and found R10 to R15. The fault S4 was found while R10 was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R10
+     - At ff, 1.62 V and 85 C with low R and C, the least in-band gain was 14.65 dB in high mode and 14.19 dB in low mode on the schematic. Node B's wiring, or the extracted load at OX, would take both under 14 dB. OX's conductance was mostly M_bottom's gds.
+     - blocker
+     - The crossing is the corner ff_hot of the locked limits, so every row runs there. M1 and M_bottom went from L = 0.15 to 0.18 um with their widths scaled by 1.2, so their ratio and current density stay put and M_bottom's gds at OX is about halved. At ff_hot the extracted core now gives 18.45 dB in high mode and 17.74 dB in low mode.
+     - gain_hi and gain_lo at ff_hot, extracted; ``doc/crossings.md``
+   * - R11
+     - The bias-point and codes benches read devices by their schematic names, which the extraction renumbers, so with the core extracted those figures vanish and the DP fault would fail for the wrong reason.
+     - blocker
+     - The codes rows, the bias-point decks (with a new row on M_top's gate headroom) and the DP fault moved to ``signoff/charter_lna_schematic.toml``, which keeps lna_core on its schematic and says why. The ac benches no longer probe devices. For the extraction, the bias command bench (``charter_lna/bias.py``) finds each branch by model, gate and channel nets and checks its total width against the schematic's.
+     - the codes rows and the DP fault (caught on codes_dp_step) in ``signoff/charter_lna_schematic.toml``
+   * - R12
+     - The core could not pass LVS as netlisted. It had 25 ideal wire-load capacitors, and the replica XMTR needs a second isolated p-well.
+     - blocker
+     - Every drawn leaf lost its wire loads. M_top (MTA, MTB) and XMTR each sit in a deep n-well, with the p-well tied to OX and to S by a p-tap ring and the well ringed by n-well on VDD.
+     - lvs of lna_core in ``signoff/lna_core.toml``
+   * - R13
+     - A millivolt of source drop between M1 and M_bottom moves I_top by about 5%, and a capacitance-only extraction cannot show it.
+     - major
+     - M1, MBA and MBB are 25 units of four fingers in one row (A B A M B ...), with every source on one metal2 sheet. MPL, M_par and the DP part are 39 units of two fingers on one VDD grid, with MPL at the centre. The resistance-and-capacitance extraction first showed every load current 15% low, because the mirrors' diodes drew VDD far from the load row (S5). With that fixed, the bias point at tt keeps I_bottom within 1% of the capacitance-only figure. I_bottom/I1 rises by 2.7%, I_top rises by 14% and I_par/I_bottom falls from 0.869 to 0.849, so the wiring moves the design away from the I_par row, not towards it.
+     - ``make rc``, recorded in ``doc/rc_extraction.md``
+   * - R14
+     - The kit's models have no gate resistance. Contacted at one end, M_bottom's gate adds uncancelled noise.
+     - minor
+     - Every finger of M1 and M_bottom is contacted at both ends and tied by poly bars at both ends. The remaining adder is 0.11 dB in high mode and 0.17 dB in low mode at ss_hot.
+     - ``doc/gate_resistance.md``
+   * - R15
+     - Over DP = 8 to 24 the noise figure at 868 MHz still fell as the code rose, so code 16 was not at the noise optimum.
+     - minor
+     - DP stays at 16. On the extracted core the optimum at tt is at DP = 21 to 22, only 0.014 dB below code 16, and at ss_hot the figure falls by 0.09 dB up to DP = 24. Moving the nominal to 21, by the code or by a larger fixed part of M_par, lowers I_top by about a fifth, so each DP step becomes a larger share of it. At ff_cold a step would be about 5.2% of I_top, against the 5% of codes_dp_step. The step row holds the nominal where it is.
+     - ``make dp-noise``, recorded in ``doc/dp_noise.md``
+   * - S4
+     - After R10, DP's range was twice what the trim needs. At ff_cold one DP step was 5.1% of I_top and I_par reached 0.96 of I_bottom.
+     - major
+     - DP feeds 10 units of M_par a half instead of 12, and the fixed part grew from 18 to 20 units a half.
+     - the codes rows; ``doc/failure_dp_range.md``
+   * - S5
+     - In the resistance-and-capacitance extraction, every current set by the PMOS mirrors came out 15% low at tt. The mirrors' diodes took VDD near the top of the left spine, while the 9 mA of the load row pulled its own VDD down along the 2 um spine, by an estimated 35 mV (about 4 ohm of metal1).
+     - major
+     - The VDD spine is 8 um of metal1 and metal2, and a metal3 bridge ties the mirrors' VDD straight down to the amplifier's strap.
+     - ``make rc``; ``doc/failure_supply_drop.md``
+

@@ -131,28 +131,42 @@ stack $left_x $iref_y 2 4
 rect metal2 $left_x [expr {$iref_y - 0.2}] 0.6 [expr {$iref_y + 0.2}]
 
 # SUPPLIES
-# Two metal1 spines at the left edge, VSS inside and VDD outside. Each leaf's
-# metal2 strap runs out to its spine, and the mirrors' straps bridge the gap
-# to the DM DAC's.
-set vss_left -6.0
-set vss_right -4.0
-set vdd_left -10.0
+# Two spines at the left edge, VSS inside on metal1 and VDD outside on metal1
+# and metal2. Each leaf's metal2 strap runs out to its spine, and the mirrors'
+# straps bridge the gap to the DM DAC's.
+set vss_left -7.0
+set vss_right -3.0
+set vdd_left -16.0
 set vdd_right -8.0
 set top [expr {$dp_y + $dac_h}]
 rect metal1 $vss_left 0 $vss_right $top
 rect metal1 $vdd_left 45.5 $vdd_right $top
+rect metal2 $vdd_left 45.5 $vdd_right $top
+rect via1 [expr {$vdd_left + 0.2}] 45.7 [expr {$vdd_right - 0.2}] [expr {$top - 0.2}]
 foreach {y0 y1} [list 0 2.5 $dm_y [expr {$dm_y + 1.7}] $dp_y [expr {$dp_y + 1.7}]] {
     rect metal2 [expr {$vss_left - 0.2}] $y0 0.5 $y1
     rect via1 [expr {$vss_left + 0.2}] [expr {$y0 + 0.2}] [expr {$vss_right - 0.2}] [expr {$y1 - 0.2}]
 }
 foreach {y0 y1} [list 45.5 48.0 [expr {$dm_y + $dac_h - 2.0}] [expr {$dm_y + $dac_h}] [expr {$top - 2.0}] $top] {
-    rect metal2 [expr {$vdd_left - 0.2}] $y0 0.5 $y1
-    rect via1 [expr {$vdd_left + 0.2}] [expr {$y0 + 0.2}] [expr {$vdd_right - 0.2}] [expr {$y1 - 0.2}]
+    rect metal2 $vdd_left $y0 0.5 $y1
 }
 rect metal2 [expr {$dac_w - 0.5}] $dm_y [expr {$mirrors_x + 1.2}] [expr {$dm_y + 1.7}]
 rect via1 [expr {$mirrors_x + 0.2}] [expr {$dm_y + 0.2}] [expr {$mirrors_x + 1.0}] [expr {$dm_y + 1.5}]
 rect metal2 [expr {$dac_w - 0.5}] [expr {$dm_y + $dac_h - 2.0}] [expr {$mirrors_x + 1.2}] [expr {$dm_y + $dac_h}]
 rect via1 [expr {$mirrors_x + 0.2}] [expr {$dm_y + $dac_h - 1.8}] [expr {$mirrors_x + 1.0}] [expr {$dm_y + $dac_h - 0.2}]
+
+# The mirrors' diodes must see the VDD of the amplifier's load row, which
+# draws 9 mA along the amplifier's strap. A wide metal3 bridge ties the
+# mirrors' left VDD strap straight down to that strap, so the reference
+# does not sit a few tens of millivolts above the devices it sets.
+set bridge_left [expr {$mirrors_x + 0.1}]
+set bridge_right [expr {$mirrors_x + 3.1}]
+set bridge_top [expr {$channel + 5.2}]
+rect metal3 $bridge_left 45.7 $bridge_right $bridge_top
+rect via2 [expr {$bridge_left + 0.1}] 45.8 [expr {$bridge_right - 0.1}] 47.8
+rect metal2 $bridge_left [expr {$channel + 3.2}] [expr {$mirrors_x + 1.2}] $bridge_top
+rect via2 [expr {$bridge_left + 0.1}] [expr {$channel + 3.3}] [expr {$mirrors_x + 1.1}] [expr {$bridge_top - 0.1}]
+rect via1 [expr {$bridge_left + 0.1}] [expr {$channel + 3.3}] [expr {$mirrors_x + 1.1}] [expr {$bridge_top - 0.1}]
 
 # PORTS
 rect metal3 $vdd_left 9.4 0.6 10.2

@@ -21,17 +21,17 @@ def test_table_marks_each_miss(tmp_path):
         "gain,hot,13.5,dB,extracted", "gain,cold,15.0,dB,extracted",
         "nf,hot,3.2,dB,extracted", "nf,cold,4.5,dB,extracted"]))
     table = records.corner_table(rows, records.limits_of(config(tmp_path / "rows.toml"))).splitlines()
-    assert table[0] == "| Row | Limit | Netlist | hot | cold |"
-    assert table[2] == "| gain | at least 14.0 dB | extracted | 13.5 (missed) | 15 |"
-    assert table[3] == "| nf | at most 4.0 dB | extracted | 3.2 | 4.5 (missed) |"
+    assert table[0] == "| Row | Limit | hot | cold |"
+    assert table[2] == "| gain | at least 14.0 dB | 13.5 (missed) | 15 |"
+    assert table[3] == "| nf | at most 4.0 dB | 3.2 | 4.5 (missed) |"
 
 
 def test_table_keeps_places_in_either_order(tmp_path):
     rows = records.load_values(values(tmp_path / "values.csv", [
         "gain,cold,15.0,dB,schematic", "gain,hot,13.5,dB,schematic", "nf,hot,3.2,dB,schematic"]))
     table = records.corner_table(rows, {}).splitlines()
-    assert table[0] == "| Row | Limit | Netlist | cold | hot |"
-    assert table[3] == "| nf |  dB | schematic | not run | 3.2 |"
+    assert table[0] == "| Row | Limit | cold | hot |"
+    assert table[3] == "| nf |  dB | not run | 3.2 |"
 
 
 @pytest.mark.parametrize("lines", [
@@ -64,3 +64,26 @@ def test_code_sweep_reads_each_run(tmp_path):
         records.code_sweep(tmp_path, "noise_hi", "tt", "dp", [8, 9], ["nf_300_db"])
     with pytest.raises(MeasureError):
         records.code_sweep(tmp_path, "noise_hi", "tt", "dp", [8, 10], ["nf_868_db"])
+
+
+def test_cells_say_what_each_block_simulated(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench ac_hi\n* lna_core, extracted by Magic\n.subckt lna_core A B\nX1 A B r\n.ends\n"
+        "* bias_cgm\n.subckt bias_cgm A\n.ends\n")
+    assert records.cells_of(tmp_path) == "lna_core extracted by Magic, bias_cgm from its schematic"
+    (tmp_path / "cells.spice").write_text(".subckt lna_core A B\n")
+    with pytest.raises(MeasureError):
+        records.cells_of(tmp_path)
+
+
+def test_compare_sets_runs_side_by_side(tmp_path):
+    for label, top in (("c", 0.92), ("rc", 1.05)):
+        (tmp_path / label).mkdir()
+        (tmp_path / label / "command.log").write_text(f"itop_ma = {top}\nratio = 4.1\n")
+    table = records.compare([("c", tmp_path / "c"), ("rc", tmp_path / "rc")], "command.log").splitlines()
+    assert table[0] == "| Figure | c | rc |"
+    assert table[2] == "| itop_ma | 0.92 | 1.05 |"
+
+    (tmp_path / "rc" / "command.log").write_text("itop_ma = 1.05\n")
+    with pytest.raises(MeasureError):
+        records.compare([("c", tmp_path / "c"), ("rc", tmp_path / "rc")], "command.log")

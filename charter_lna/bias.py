@@ -1,0 +1,161 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE_PATH = "xdut.xcore"  # lna_core inside the deck's charter_lna
+
+# Branches by model, gate net and the pair of source and drain nets, in the
+# flat net names that Magic gives the extraction (instance_net). Each entry
+# carries the total width that the schematic gives the branch.
+BRANCHES = {
+    "i1": [("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_d1", "vss"})],
+    "ibottom": [("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_ox", "vss"}),
+                ("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_dbb", "vss"})],
+    "itop": [("sky130_fd_pr__nfet_01v8_lvt", "xamp_g", {"xamp_ox", "vdd"}),
+             ("sky130_fd_pr__nfet_01v8_lvt", "xamp_g", {"xamp_ox", "xamp_dtb"})],
+}
+WIDTHS = {"i1": 139.2, "ibottom": 571.2, "itop": 24.0}
+
+# Bias point and the code sweep's end codes: name, mode, DM, DP
+CASES = [
+    ("hi", 1, 16, 16),
+    ("lo", 0, 16, 16),
+    ("dp0", 1, 16, 0),
+    ("dp31", 1, 16, 31),
+    ("dm0", 1, 0, 16),
+    ("dm31", 1, 31, 16),
+]
+
+
+# NETLIST
+
+def read_subcircuits(text):
+    """Subcircuits of a SPICE netlist as {name: (ports, [(instance, nodes, model, parameters)])}."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+
+    subcircuits = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            subcircuits[current] = ([port.lower() for port in fields[2:] if "=" not in port], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            words = [field for field in fields[1:] if "=" not in field]
+            parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            subcircuits[current][1].append((keyword, [node.lower() for node in words[:-1]], words[-1].lower(), parameters))
+    return subcircuits
+
+
+def flatten(subcircuits, name, path, nets, prefix=""):
+    """Every device below a subcircuit, with its instance path and flat net names."""
+    for instance, nodes, model, parameters in subcircuits[name][1]:
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model not in subcircuits:
+            yield f"{path}.{instance}", model, mapped, parameters
+            continue
+        ports = subcircuits[model][0]
+        if len(ports) != len(mapped):
+            raise MeasureError(f"{instance} of {name} has {len(mapped)} nodes, but {model} has {len(ports)} ports")
+        yield from flatten(subcircuits, model, f"{path}.{instance}", dict(zip(ports, mapped)), f"{prefix}{instance}_")
+
+
+def base(net):
+    """A net's name without the suffix of the pieces that a resistance extraction makes (NET__piece)."""
+    return net.split("__", 1)[0]
+
+
+def branches(netlist_text):
+    """The ngspice current probes of each branch, checked against the schematic's total width."""
+    subcircuits = read_subcircuits(netlist_text)
+    if "lna_core" not in subcircuits:
+        raise MeasureError("the netlist holds no subcircuit lna_core")
+    ports = subcircuits["lna_core"][0]
+    devices = list(flatten(subcircuits, "lna_core", CORE_PATH, dict(zip(ports, ports))))
+
+    probes = {}
+    for branch, rules in BRANCHES.items():
+        found, width = [], 0.0
+        for path, model, nodes, parameters in devices:
+            if len(nodes) != 4:
+                continue
+            drain, gate, source, _ = (base(node) for node in nodes)
+            for rule_model, rule_gate, rule_channel in rules:
+                if model == rule_model and gate == rule_gate and {drain, source} == rule_channel:
+                    found.append(f"@m.{path}.m{model}[id]")
+                    width += float(parameters.get("w", "nan")) * float(parameters.get("mult", parameters.get("m", "1")))
+        expected = WIDTHS[branch]
+        if not found or abs(width - expected) > 0.01 * expected:
+            raise MeasureError(f"branch {branch}: found {len(found)} devices of {width:.4g} um in all, "
+                               f"where the schematic has {expected:.4g} um")
+        probes[branch] = found
+    return probes
+
+
+# DECK
+
+def deck(header, netlist, probes):
+    lines = ["charter_lna bias point and end codes, from the core's own devices",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT}/netlist/charter_lna.spice",
+             f".include {ROOT}/benches/fixtures.spice",
+             ".param mode=1 dm=16 dp=16",
+             f".include {ROOT}/benches/dut.spice",
+             "vdd vdd 0 {vdd}", "vs vs 0 dc 0", "xsource vs rfin source50",
+             "vlo1 lo1 0 {vdd}", "vlo2 lo2 0 0", "vlo3 lo3 0 0", "vlo4 lo4 0 0",
+             ".control", "set num_threads=1"]
+    for case, mode, dm, dp in CASES:
+        lines += [f"alterparam mode={mode}", f"alterparam dm={dm}", f"alterparam dp={dp}", "reset", "op"]
+        for branch, names in probes.items():
+            lines.append(f"let {branch} = " + " + ".join(f"abs({name})" for name in names))
+        lines += ["let itop_ma = 1000*itop", "let ipar_share = (ibottom - itop)/ibottom",
+                  "let ratio = ibottom/i1",
+                  f'echo "itop_ma_{case} = $&itop_ma"',
+                  f'echo "ipar_over_ibottom_{case} = $&ipar_share"',
+                  f'echo "ibottom_over_i1_{case} = $&ratio"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"charter_lna.bias: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+        return 2
+    try:
+        probes = branches(Path(netlist).read_text())
+    except (MeasureError, OSError) as error:
+        print(f"charter_lna.bias: {error}", file=sys.stderr)
+        return 1
+
+    (folder / "bias.sp").write_text(deck(header, netlist, probes))
+    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "bias.log").write_text(result.stdout + result.stderr)
+    figures = [line for line in result.stdout.splitlines() if re.match(r"^[a-z0-9_]+ = -?[0-9.]", line)]
+    if result.returncode or len(figures) != 3 * len(CASES):
+        print(f"charter_lna.bias: ngspice failed or printed {len(figures)} of {3 * len(CASES)} figures; "
+              f"see {folder / 'bias.log'}", file=sys.stderr)
+        return 1
+    print("\n".join(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
