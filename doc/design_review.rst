@@ -15,17 +15,17 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R1
      - With OUT held near node A, M_top's gate needs 1.87 V at tt and 2.0 V at ss_cold. OUT falls, I_bottom drops by a fifth, I_top collapses and the noise figure passes 4 dB.
      - blocker
-     - OUT sits at M1's drain level (0.24 to 0.36 V over the corners). M_top is an nfet_01v8_lvt with its body tied to its source, so its gate sits 0.54 V below VDD at ss_hot, the tightest corner, and 0.61 V below at ss_cold.
-     - ac_hi prints ``mtop_gate_headroom_v`` and ``itop_ma`` at every corner; gain_hi and nf_hi at every corner
+     - OUT sits at M1's drain level (0.24 to 0.37 V over the corners). M_top is an nfet_01v8_lvt with its body tied to its source, so its gate sits 0.54 V below VDD at ss_hot, the tightest corner, and 0.61 V below at ss_cold.
+     - bias_headroom_hi and bias_headroom_lo in ``signoff/charter_lna_schematic.toml``; gain_hi and nf_hi at every corner
    * - R2
      - The noise budget used a channel-noise factor of 2/3, where the kit gives about 1.9 at 868 MHz and 2.5 at 300 MHz, so the noise figure came to 4.8 dB at tt.
      - blocker
-     - Rf about 715 ohm and about 7 mA in M_bottom. The noise figure is 2.39 dB at 868 MHz and 2.52 dB at 300 MHz at tt, 3.06 dB at worst (ss_hot).
+     - Rf about 715 ohm and about 7 mA in M_bottom. The noise figure is 2.34 dB at 868 MHz and 2.31 dB at 300 MHz at tt, 3.20 dB at worst (ss_hot).
      - nf_hi, nf_lo, nf_hi_mismatch; noise_hi prints the noise figure at 300, 868 and 960 MHz
    * - R3
      - The gain budget took 2Rf/Rs unloaded and left out gmb, every gds at OUT and the mixer, so the gain came to 14.2 dB at tt.
      - major
-     - The body of M_top is tied to its source (no gmb), and Rf is 715 ohm. The least in-band gain is 16.4 dB (ff_cold).
+     - The body of M_top is tied to its source (no gmb), and Rf is 715 ohm. The least in-band gain is 17.9 dB in high mode and 17.1 dB in low mode (ss_hot).
      - gain_hi at every corner; ac_hi prints ``gain_868_db``
    * - R4
      - A 30 pF on-chip input capacitor leaves uncancelled M1 noise at 300 MHz and costs 0.5 dB of gain.
@@ -35,18 +35,18 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R5
      - M1 at Vds 0.4 V and M_bottom at 0.85 V made I_bottom 14 to 31% high and doubled I_top.
      - major
-     - OUT is held at M1's drain level by M_top's gate-bias replica. I_bottom/I1 is 4.03 to 4.21 against a width ratio of 4.10.
-     - ac_hi prints ``ibottom_over_i1`` and ``out_minus_m1_drain_mv`` at every corner
+     - OUT is held at M1's drain level by M_top's gate-bias replica. I_bottom/I1 is 3.99 to 4.18 against a width ratio of 4.10 (bias_hi, schematic).
+     - bias_hi prints ``ibottom_over_i1`` and ``out_minus_m1_drain_mv`` at every corner
    * - R6
      - I_top as an open-loop difference of two larger currents multiplies every error by five, and a source-side mode switch moves I_top by 20%.
      - major
      - I_par is a width ratio of M1's load current, and M1, which shares node A and M_bottom's drain level, is the replica of M_bottom, so I_par is a fixed fraction of I_bottom with no extra branch. Cascodes hold M_par's drain near the load's (S2). Every mode switch is in a drain.
-     - ac_hi and ac_lo print ``itop_ma``; the codes bench
+     - bias_hi and bias_lo print ``itop_ma``; the codes bench
    * - R7
      - Unit and mirror mismatch gave a sigma of 15% in I_top and left 0.1 dB on the mismatch row.
      - major
-     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt the sigma of I_top is 12%, set by M1 against M_bottom, and the worst noise figure is 2.44 dB. The plan's 5% budget for I_top is not met. We accept that for now, because the noise figure barely moves with I_top (see C1).
-     - nf_hi_mismatch (30 seeds); ``signoff sim ... ac_hi --samples 30``
+     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt on the extracted core the sigma of I_top is 9%, set by M1 against M_bottom, and the worst noise figure is 2.39 dB. The plan's 5% budget for I_top is not met. We accept that, because the noise figure barely moves with I_top (see C1).
+     - nf_hi_mismatch (30 seeds); ``signoff sim signoff/charter_lna.toml bias --corner tt --samples 30``
    * - R8
      - DP = 22 made I_par larger than I_bottom and DP = 31 cut M_top off, so a third of the codes left the amplifier dead.
      - major
@@ -55,13 +55,13 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R9
      - The whole-circuit transient from 0 V with a 10 us ramp at an RF time step took about 100 minutes a corner.
      - major
-     - The function bench ramps in 1 us, settles at a coarse step and runs 100 ns of RF, 21 to 25 s of CPU a corner. The 10 us ramp is the startup bench's alone.
-     - function and function_typical; the CPU times in the README
+     - The function bench ramps in 1 us, settles at a coarse step and runs 100 ns of RF. On the extracted core it took 122 s at tt (``signoff sim signoff/charter_lna.toml function --corner tt``, timed by the shell on one thread), against 21 s on the schematic. The 10 us ramp is the startup bench's alone.
+     - function and function_typical
    * - C1
      - A 1 um^2 replica of M_bottom would give I_top a sigma near 25%, half of I_top on the worst of 30 seeds, and a noise figure near 4 dB.
      - major
-     - There is no small replica. M1 serves as M_bottom's replica at a quarter of its area, and the worst of 30 seeds gives 0.69 mA of I_top against 0.93 mA nominal and a noise figure of 2.44 dB.
-     - nf_hi_mismatch; the 30-seed ac_hi run above
+     - There is no small replica. M1 serves as M_bottom's replica at a quarter of its area, and the worst of 30 seeds gives 0.78 mA of I_top against 0.92 mA nominal and a noise figure of 2.39 dB (extracted core).
+     - nf_hi_mismatch; the 30-seed bias run above
    * - C2
      - No bench moves a code away from 16, so DP's low bits could be wired in reverse and every row would still pass.
      - major
@@ -70,7 +70,7 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - S1
      - Rollett K was 0.55 near 9 GHz, because both ports turn reactive above the band.
      - major
-     - A 20 ohm series resistor at OUT. K is at least 2.2 at every corner in both modes.
+     - A 20 ohm series resistor at OUT. K is at least 1.97 at every corner in both modes (extracted core).
      - stability_hi, stability_lo; ``doc/failure_stability.md``
    * - S2
      - I_par drifted against I_bottom at ss_cold, where I_top over all codes fell to 0.095 mA.

@@ -1,13 +1,4 @@
-units internal
-snap internal
 load core_mirrors
-
-proc u {v} { return [expr {round($v * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
 
 proc pad {layer x y hw hh} { rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}] }
 

@@ -1,13 +1,4 @@
-units internal
-snap internal
 load idac5
-
-proc u {value} { return [expr {round($value * 200)}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    paint $layer
-}
 
 proc cut {layer x y size} {
     set half [expr {$size / 2.0}]

@@ -1,11 +1,6 @@
 load lna_amp
 
 # HELPERS
-proc um {v} { return "[format %.3f $v]um" }
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 set metals {m1 m2 m3 m4}
 set vias {via1 via2 via3}
@@ -47,7 +42,7 @@ proc place {name device x y args} {
         lappend bb [expr {$v / 200.0}]
     }
     select cell $name
-    move to [um [expr {$x + [lindex $bb 0]}]] [um [expr {$y + [lindex $bb 1]}]]
+    move to [u [expr {$x + [lindex $bb 0]}]] [u [expr {$y + [lindex $bb 1]}]]
     select clear
     return $bb
 }
@@ -75,6 +70,24 @@ proc tap2 {x y1 y2} {
 }
 proc tap3 {x y1 y2} {
     stack [expr {$x - 0.15}] [expr {$y1 + 0.06}] [expr {$x + 0.15}] [expr {$y2 - 0.06}] 1 3
+}
+
+# A thin-oxide nfet centred at x y, gate bars at both ends, odd stripes tapped
+# to metal2 between odd_low and odd_high and even stripes between even_low and
+# even_high. Returns its half width.
+proc gate_row {name x y w nf odd_low odd_high even_low even_high} {
+    set bb [place $name sky130_fd_pr__nfet_01v8 $x $y w $w l 0.15 nf $nf guard 0 topc 1 botc 1]
+    set p [pitch $bb $nf 0]
+    set h [expr {$w / 2.0}]
+    polybars $x $y $h $p $nf
+    set half [expr {($nf * $p + 0.29) / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {$y + $h + 0.21}] [expr {$x + $half}] [expr {$y + $h + 1.0}]
+    rect m1 [expr {$x - $half}] [expr {$y - $h - 1.0}] [expr {$x + $half}] [expr {$y - $h - 0.21}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2} { tap2 [stripe $x $p $nf $k] $odd_low $odd_high } \
+        else { tap2 [stripe $x $p $nf $k] $even_low $even_high }
+    }
+    return $half
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -182,17 +195,9 @@ rect m4 [expr {$L1 - 1.1}] 15.4 89.0 16.2
 set yB 18.5
 # SWB
 set x 46.0
-set bb [place XSWB sky130_fd_pr__nfet_01v8 $x [expr {$yB + 5.0}] w 10 l 0.15 nf 20 guard 0 topc 1 botc 1]
-set p [pitch $bb 20 0]
-polybars $x [expr {$yB + 5.0}] 5.0 $p 20
-set swb1 [expr {$x - 4.945}]
-set swb2 [expr {$x + 4.945}]
-rect m1 $swb1 [expr {$yB + 10.21}] $swb2 [expr {$yB + 11.0}]
-rect m1 $swb1 [expr {$yB - 1.0}] $swb2 [expr {$yB - 0.21}]
-for {set k 0} {$k <= 20} {incr k} {
-    if {$k % 2} { tap2 [stripe $x $p 20 $k] [expr {$yB + 0.3}] [expr {$yB + 3.3}] } \
-    else { tap2 [stripe $x $p 20 $k] [expr {$yB + 3.9}] [expr {$yB + 9.7}] }
-}
+set half [gate_row XSWB $x [expr {$yB + 5.0}] 10 20 [expr {$yB + 0.3}] [expr {$yB + 3.3}] [expr {$yB + 3.9}] [expr {$yB + 9.7}]]
+set swb1 [expr {$x - $half}]
+set swb2 [expr {$x + $half}]
 rect m2 $swb1 [expr {$yB + 3.9}] $swb2 [expr {$yB + 9.7}]
 rect m2 $swb1 [expr {$yB + 0.3}] $swb2 [expr {$yB + 3.3}]
 
@@ -262,17 +267,9 @@ rect m3 [expr {$xsrc(DB) - 0.36}] 34.7 95.71 35.3
 
 # M1C with RF beside it
 set x 83.0
-set bb [place XM1C sky130_fd_pr__nfet_01v8 $x [expr {$yB + 3.0}] w 6 l 0.15 nf 10 guard 0 topc 1 botc 1]
-set p [pitch $bb 10 0]
-polybars $x [expr {$yB + 3.0}] 3.0 $p 10
-set m1c1 [expr {$x - 2.545}]
-set m1c2 [expr {$x + 2.545}]
-rect m1 $m1c1 [expr {$yB + 6.21}] $m1c2 [expr {$yB + 7.0}]
-rect m1 $m1c1 [expr {$yB - 1.0}] $m1c2 [expr {$yB - 0.21}]
-for {set k 0} {$k <= 10} {incr k} {
-    if {$k % 2} { tap2 [stripe $x $p 10 $k] [expr {$yB + 2.9}] [expr {$yB + 5.7}] } \
-    else { tap2 [stripe $x $p 10 $k] [expr {$yB + 0.3}] [expr {$yB + 2.3}] }
-}
+set half [gate_row XM1C $x [expr {$yB + 3.0}] 6 10 [expr {$yB + 2.9}] [expr {$yB + 5.7}] [expr {$yB + 0.3}] [expr {$yB + 2.3}]]
+set m1c1 [expr {$x - $half}]
+set m1c2 [expr {$x + $half}]
 rect m2 75.8 [expr {$yB + 0.3}] $m1c2 [expr {$yB + 2.3}]
 rect m2 $m1c1 [expr {$yB + 2.9}] $m1c2 [expr {$yB + 5.7}]
 # D1 riser

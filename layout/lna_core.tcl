@@ -1,4 +1,16 @@
 drc off
+units internal
+snap internal
+
+# DRAWING
+# Coordinates are in um, rounded to Magic's 5 nm internal grid. The leaf
+# scripts use these too.
+proc u {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
 
 # LEAF CELLS
 # Each leaf script draws its own cell. Their globals are cleared after each
@@ -13,15 +25,6 @@ proc draw {cell} {
 foreach cell {idac5 core_mirrors lna_amp} { draw $cell }
 
 load lna_core
-units internal
-snap internal
-
-proc u {value} { return [expr {round($value * 200)}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    paint $layer
-}
 
 # A via stack from metal lo to metal hi, centred at x y
 proc stack {x y lo hi} {

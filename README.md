@@ -19,30 +19,75 @@ The amplifier is the common-source/source-follower noise canceller. M1, a shunt-
 
 ## Results
 
-Every figure below is from the schematic (no layout has been drawn yet), from `signoff run signoff/charter_lna.toml` at the four corners of the specification: tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C), at the nominal codes DM = DP = 16.
+The core (lna_amp, core_mirrors and both idac5) is drawn in Magic and signed off on its layout. bias_cgm stays a schematic beside it. The figures below come from one `signoff run` on each configuration in signoff/, at the nominal codes DM = DP = 16, at the five corners of the locked limits:
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Noise figure, high mode, 300 to 960 MHz, worst (dB) | 4.0 | 2.52 | 3.06 | 2.35 | 2.07 |
-| Noise figure, high mode, 868 MHz (dB) | | 2.39 | 3.02 | 2.27 | 1.76 |
-| Gain into the mixer, high mode, 300 to 960 MHz, least (dB) | 14 | 17.97 | 18.11 | 17.78 | 16.39 |
-| S11, high mode, 300 to 960 MHz, worst (dB) | -8 | -12.6 | -10.7 | -10.3 | -13.8 |
-| S11, low mode, 300 to 960 MHz, worst (dB) | -8 | -12.2 | -9.9 | -9.6 | -14.3 |
-| Noise figure, low mode, 868 MHz (dB) | 6.0 | 3.42 | 4.13 | 3.14 | 2.65 |
-| Least Rollett K, 10 MHz to 10 GHz, high / low mode | 1 | 2.57 / 2.25 | 2.63 / 2.25 | 2.52 / 2.21 | 2.67 / 2.44 |
-| Gain at 868 MHz from power-up with the LO running (dB) | 14 | 18.07 | 17.95 | 17.62 | 16.47 |
-| Bias reference 20 us after a 10 us ramp (uA) | 5 | 20.1 | 19.1 | 13.3 | 20.4 |
+| Corner | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ff_hot | ff | 1.62 V | 85 C | low |
 
-| Figure at tt | Limit | Value |
+In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from its capacitance-only extraction and bias_cgm from its schematic. signoff prints these rows as "met on the schematic", because bias_cgm in the bench is a schematic.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| nf_hi: noise figure, high mode, 300 to 960 MHz, worst (dB) | 4.0 | 2.38 | 3.20 | 2.25 | 1.80 | 2.62 |
+| Noise figure, high mode, 868 MHz (dB) | | 2.34 | 3.13 | 2.20 | 1.68 | 2.59 |
+| gain_hi: gain into the mixer, high mode, 300 to 960 MHz, least (dB) | 14 | 19.59 | 17.92 | 18.10 | 20.16 | 18.45 |
+| gain_lo: the same in low mode (dB) | 14 | 18.62 | 17.06 | 17.13 | 19.18 | 17.74 |
+| s11_hi: S11, high mode, 300 to 960 MHz, worst (dB) | -8 | -13.1 | -9.9 | -10.2 | -14.8 | -12.3 |
+| s11_lo: S11, low mode, 300 to 960 MHz, worst (dB) | -8 | -12.6 | -8.8 | -9.1 | -17.8 | -12.9 |
+| nf_lo: noise figure, low mode, 868 MHz (dB) | 6.0 | 3.38 | 4.30 | 3.07 | 2.54 | 3.80 |
+| stability_hi, stability_lo: least Rollett K, 10 MHz to 10 GHz | 1 | 2.20 / 1.99 | 2.35 / 2.11 | 2.26 / 2.05 | 2.13 / 1.98 | 2.33 / 2.14 |
+| function: gain at 868 MHz from power-up, LO running (dB) | 14 | 19.76 | 17.80 | 17.98 | 20.34 | 18.61 |
+| startup: bias_cgm 20 us after a 10 us ramp (uA), schematic | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
+| Upper -3 dB edge, high mode, from the 35 MHz peak (MHz) | | 957 | 851 | 879 | 1218 | 1175 |
+
+| Row at tt | Limit | Value |
 |---|---|---|
-| Supply power, high mode | 22 mW | 16.5 mW |
-| Supply power, low mode | | 10.2 mW |
-| Worst noise figure at 868 MHz over 30 mismatch seeds, high mode | 3.5 dB | 2.44 dB |
-| Noise figure, 300 to 960 MHz, high mode (stretch) | 3.0 dB | 2.52 dB |
-| IIP3 from the model (stretch) | -10 dBm | not built yet |
-| Model against the extracted core at 868 MHz | 0.5 dB | not built yet |
+| power_hi: supply power, high mode | 22 mW | 16.4 mW |
+| Supply power, low mode | | 10.1 mW |
+| nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted core | 3.5 dB | 2.39 dB |
+| nf_hi_typical: noise figure, 300 to 960 MHz (stretch) | 3.0 dB | 2.38 dB |
+| iip3: from the model (stretch) | -10 dBm | not built yet |
+| model_agreement: model against the extracted core at 868 MHz | 0.5 dB | not built yet |
 
-The plots in doc/ (gain.png, noise_figure.png, s11.png) were written by `make plots` from the same run. The trim-code sweep at tt and ss_cold is in doc/code_sweep.md, written by `make codes`. The function bench took 21.4 s of CPU at tt, 24.5 s at ss_hot, 22.2 s at ss_cold and 24.6 s at ff_cold (the sign-off run's own decks rerun in ngspice on one thread under /usr/bin/time).
+Against the schematic the extraction costs about 1 dB of gain at 960 MHz (20.55 to 19.59 dB at tt), because node B carries about 55 fF of wiring to AC ground and OX about 140 fF. The noise figure barely moves (2.40 to 2.38 dB at tt, 3.20 to 3.20 dB at ss_hot). S11 in low mode is the tightest row, -8.8 dB at ss_hot. In that mode the switched half of M_bottom sits in triode with its full gate capacitance on node A. The kit's models carry no gate resistance. doc/gate_resistance.md estimates it at 0.11 dB more noise figure in high mode, and the table does not include it.
+
+`signoff run signoff/lna_core.toml` holds the core alone to the layout checks and to nf_hi_core:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout's deck and Magic's full rules | zero errors |
+| LVS against build/xschem/lna_core.spice (Netgen) | match |
+| nf_hi_core, on the extraction | 3.20 dB at worst (ss_hot), met at all five corners |
+| Planted layout fault (one DAC unit in the wrong group) | caught by LVS |
+| Core area | 34,303 um2 (206.2 x 166.3 um) |
+
+![lna_core](doc/layout.png)
+
+`signoff run signoff/charter_lna_schematic.toml` keeps lna_core on its schematic. Its benches read branch currents from devices by their schematic names, which the extraction renumbers. All its rows are met at the five corners, and the DP fault is caught:
+
+| Row | Limit | Worst over the five corners |
+|---|---|---|
+| bias_headroom_hi, bias_headroom_lo: VDD less M_top's gate | 0.3 V | 0.54 V (ss_hot) |
+| codes_dm_step: largest DM step | 3% | 2.43% |
+| codes_dm_down, codes_dm_up: DM range from code 16 | 30% | -37.5%, +33.0% |
+| codes_dp_step: largest DP step | 5% | 4.13% |
+| codes_dp_up, codes_dp_down: DP range of I_top from code 16 | 35% | +47.2%, -40.0% |
+| codes_itop: least I_top over every code | 0.1 mA | 0.18 mA |
+| codes_ipar_share: largest I_par/I_bottom | 0.95 | 0.944 |
+| codes_out_level: highest OUT over every code | 0.6 V | 0.44 V |
+
+Recorded runs outside CI, each written by a make target:
+- doc/crossings.md (`make crossings`): the short benches at seven crossings of the ranges, extracted core. Every row is met. The tightest is S11 in low mode, -8.9 dB at ff, 85 C, 1.62 V with high R and C.
+- doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, extracted core.
+- doc/rc_extraction.md (`make rc`): branch currents on the schematic, the capacitance-only and the resistance-and-capacitance extraction.
+- doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
+
+The plots in doc/ (gain.png, noise_figure.png, s11.png) were written by `make plots` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`.
 
 ## Using it
 
@@ -59,7 +104,7 @@ RFIN is DC-coupled to the amplifier's input node, so the integrator must place a
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While the core is not drawn, the run ends in SIGNOFF OPEN at best, and signoff/pending lists what is still open.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Until the model is built, the run of signoff/charter_lna.toml ends in SIGNOFF OPEN at best, and signoff/pending lists what is still open.
 
 On a fresh machine, this installs what the project uses and runs the tests and the whole sign-off:
 
@@ -73,24 +118,31 @@ Other targets:
 
 | Target | Does |
 |---|---|
+| `make layout` | the core's GDS in build/layout/ from layout/lna_core.tcl |
 | `make ac MODE=hi CORNER=ss` | gain and bandwidth into the mixer (CORNER=ss runs ss_hot and ss_cold) |
 | `make noise MODE=lo CORNER=ff` | noise figure from .noise |
 | `make sp MODE=hi` | S11, K and Delta through scikit-rf, and a Touchstone file in build/sim/ |
 | `make mc` | 30 fixed-seed mismatch samples of the high-mode noise bench at tt |
+| `make pex CORNER=tt` | extracts the core and reruns the six benches behind the extracted rows |
+| `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md |
+| `make crossings` | the short benches at the crossings of the ranges, into doc/crossings.md |
+| `make dp-noise` | the noise figure over DP codes 8 to 24, into doc/dp_noise.md |
 | `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | the PNG plots in doc/ from the last sign-off run |
+| `make picture` | doc/layout.png from the core's GDS |
 
 ## Layout of the repository
 
 | Place | Holds |
 |---|---|
 | xschem/ | leaf schematics and symbols: lna_amp, core_mirrors, idac5 (written by gen_idac5.py), bias_cgm, and lna_core above them |
+| layout/ | the Magic scripts of lna_core and its three leaves, and picture.py |
 | netlist/charter_lna.spice | the SPICE top level |
 | benches/ | the ngspice decks, fixtures.spice (source, pad and mixer) and dut.spice |
 | charter_lna/ | measurement code: raw files, noise figure, S-parameters, code sweep, plots |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 
 scikit-rf is installed from PyPI under that name.

@@ -1,24 +1,25 @@
 # charter-lna datasheet
 
-charter-lna amplifies 300 to 960 MHz from a 50 ohm antenna port into the radio's passive mixer. It is a noise-cancelling LNA: the matching stage M1 sets the input resistance near 1/gm1, and M1's channel noise reaches OUT through M_bottom and through M_top in opposite phases, so it cancels when gm_bottom/gm_top = 1 + Rf/Rs. Every figure here is from the schematic. The run behind each table is named above it.
+charter-lna amplifies 300 to 960 MHz from a 50 ohm antenna port into the radio's passive mixer. It is a noise-cancelling LNA: the matching stage M1 sets the input resistance near 1/gm1, and M1's channel noise reaches OUT through M_bottom and through M_top in opposite phases, so it cancels when gm_bottom/gm_top = 1 + Rf/Rs. The core is drawn in Magic, and bias_cgm stays a schematic beside it. Each table names the run behind it and says whether its figures come from the schematic or from the extracted core.
 
 ## Operation
 
-In high mode the amplifier draws 9.2 mA at tt. The table gives the branch currents from the operating points of the ac_hi and ac_lo benches at tt, DM = DP = 16 (`signoff sim`, schematic).
+In high mode the amplifier draws 9.1 mA at tt. The table gives the branch currents from the bias_hi and bias_lo benches at tt, DM = DP = 16 (`signoff run signoff/charter_lna_schematic.toml`, schematic). The supply power comes from the power bench in `signoff run signoff/charter_lna.toml` (extracted core).
 
 | Branch | High mode | Low mode |
 |---|---|---|
 | M1, cascode and load | 1.73 mA | 1.73 mA |
-| M_bottom | 7.07 mA | 3.55 mA |
-| of which M_top | 0.93 mA | 0.48 mA |
+| M_bottom | 7.04 mA | 3.53 mA |
+| of which M_top | 0.92 mA | 0.48 mA |
 | bias_cgm, DACs, mirrors and replicas | about 0.35 mA | about 0.35 mA |
-| Supply power (power bench) | 16.5 mW | 10.2 mW |
+| Supply power | 16.4 mW | 10.1 mW |
 
 The main sizes are these:
-- M1 is 116/0.15 um, for gm1 of 20 mS at gm/Id near 12.
-- M_bottom is two halves of 238/0.15 um, 4.1 times M1, at M1's Vgs and Vds.
+- M1 is 139.2/0.18 um, for gm1 of 20 mS at gm/Id near 12.
+- M_bottom is two halves of 285.6/0.18 um, 4.1 times M1, at M1's Vgs and Vds. The 0.18 um length halves M_bottom's output conductance at OX against 0.15 um, which holds the gain at ff_hot.
 - Rf is 715 ohm of res_high_po, which gives a cancelling ratio of 15.
-- M_top is two halves of 12/0.15 um nfet_01v8_lvt with the body tied to the source. The layout must place it in a deep n-well.
+- M_par is two halves, each of 20 units of 6/0.5 um pfet_01v8_lvt mirrored from the DM diode and 10 units mirrored from the DP diode, each behind its cascode.
+- M_top is two halves of 12/0.15 um nfet_01v8_lvt with the body tied to the source, drawn in a deep n-well.
 - Cb is 1.8 pF and Rb is 21 kohm, for a high-pass corner near 4 MHz.
 - OUT leaves through a 20 ohm series resistor that keeps Rollett K above 2.
 
@@ -30,32 +31,36 @@ Both codes go through current DACs of 2/8 um nfet_01v8 units. Each DAC gives (24
 
 | Pin | Sets | Direction | Range from code 16 | Step |
 |---|---|---|---|---|
-| DM4 to DM0 | M1's current, and with it every current of the amplifier | rises with the code | -38% at code 0, +35% at code 31 | 2.4% |
-| DP4 to DP0 | M_par's share of I_bottom, so I_top | I_top falls as the code rises | +49 to +60% at code 0, -41 to -51% at code 31 | 3.9% or less |
+| DM4 to DM0 | M1's current, and with it every current of the amplifier | rises with the code | -37 to -38% at code 0, +33 to +35% at code 31 | 2.4% or less |
+| DP4 to DP0 | M_par's share of I_bottom, so I_top | I_top falls as the code rises | +47 to +64% at code 0, -40 to -54% at code 31 | 4.2% or less |
 
-These ranges are the worst of the four corners in `signoff run signoff/charter_lna.toml` (codes bench, both modes). Over every code of either pin I_par stays below 0.94 of I_bottom and I_top above 0.16 mA, so no code leaves the amplifier dead. doc/code_sweep.md lists I_top and OUT's level against each code at tt and ss_cold.
+These ranges span the five corners in `signoff run signoff/charter_lna_schematic.toml` (codes bench, both modes, schematic). Over every code of either pin I_par stays at or below 0.945 of I_bottom and I_top at or above 0.18 mA, so no code leaves the amplifier dead. doc/code_sweep.md lists I_top and OUT's level against each code at tt and ss_cold.
 
 ## Bias point over corners
 
-From the ac_hi bench in `signoff run signoff/charter_lna.toml`, high mode, DM = DP = 16.
+From the bias_hi bench in `signoff run signoff/charter_lna_schematic.toml` (schematic), high mode, DM = DP = 16, and the -3 dB band from the ac_hi bench in `signoff run signoff/charter_lna.toml` (extracted core).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| I_bottom (mA) | 7.07 | 6.38 | 4.38 | 7.74 |
-| I_bottom/I1 (width ratio 4.10) | 4.08 | 4.03 | 4.05 | 4.21 |
-| I_top (mA) | 0.93 | 0.94 | 0.62 | 1.03 |
-| OUT (V) | 0.34 | 0.29 | 0.24 | 0.36 |
-| OUT less M1's drain (mV) | -7 | -42 | -12 | +28 |
-| VDD less M_top's gate (V) | 0.74 | 0.54 | 0.61 | 0.97 |
-| Supply current (mA) | 9.16 | 8.29 | 5.69 | 9.96 |
-| -3 dB band (MHz) | 2.1 to 1340 | 1.7 to 1065 | 1.8 to 1094 | 2.5 to 2051 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| I_bottom (mA) | 7.04 | 6.33 | 4.38 | 7.63 | 9.99 |
+| I_bottom/I1 (width ratio 4.10) | 4.07 | 3.99 | 4.05 | 4.18 | 4.05 |
+| I_top (mA) | 0.92 | 0.88 | 0.64 | 0.97 | 1.37 |
+| OUT (V) | 0.34 | 0.30 | 0.24 | 0.37 | 0.34 |
+| OUT less M1's drain (mV) | -6 | -34 | -13 | +30 | -9 |
+| VDD less M_top's gate (V) | 0.74 | 0.54 | 0.61 | 0.97 | 0.58 |
+| Supply current (mA) | 9.13 | 8.24 | 5.70 | 9.84 | 12.97 |
+| -3 dB band, from the peak near 35 MHz (MHz) | 2.0 to 957 | 1.6 to 851 | 1.7 to 879 | 2.6 to 1218 | 2.3 to 1175 |
 
-The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values.
+The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values. At ff_hot the low resistors raise every current by about 40%. The gain falls by about 3 dB from its peak near 35 MHz to 960 MHz, so the -3 dB edge lies near the top of the band. Every in-band gain stays above 17 dB (README).
 
 ## Mismatch
 
-Over 30 fixed seeds at tt (`signoff sim signoff/charter_lna.toml ac_hi --corner tt --samples 30`), I_top has a sigma of 0.11 mA (12%) and ranges from 0.69 to 1.14 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.4%. The gain's sigma is 0.10 dB. The noise figure at 868 MHz ranges from 2.34 to 2.44 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread.
+Over 30 fixed seeds at tt on the extracted core (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.084 mA (9%) and ranges from 0.78 to 1.11 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.2%. The noise figure at 868 MHz ranges from 2.30 to 2.39 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.958 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.3 mA there.
+
+## Noise not simulated
+
+The kit's transistor models have no gate resistance, and the extraction adds none. doc/gate_resistance.md estimates the noise of M_bottom's gate at 0.11 dB more noise figure in high mode and 0.17 dB in low mode at ss_hot, with every gate finger contacted at both ends. The simulated figures do not include it.
 
 ## Not yet built
 
-The core's layout and extraction, the Verilog-A model with its two-tone run, and the faults that go with them are listed in signoff/pending.
+The Verilog-A model with its two-tone run, and the circuit fault that goes with it, are listed in signoff/pending.
