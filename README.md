@@ -49,7 +49,7 @@ In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from it
 |---|---|---|
 | power_hi: supply power, high mode | 22 mW | 16.4 mW |
 | Supply power, low mode | | 10.1 mW |
-| nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted core | 3.5 dB | 2.39 dB |
+| nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted core | 3.5 dB | 2.40 dB |
 | nf_hi_typical: noise figure, 300 to 960 MHz (stretch) | 3.0 dB | 2.38 dB |
 | iip3: from the model (stretch) | -10 dBm | not built yet |
 | model_agreement: model against the extracted core at 868 MHz | 0.5 dB | not built yet |
@@ -109,6 +109,8 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 On a fresh machine, this installs what the project uses and runs the tests and the whole sign-off:
 
     bash .ci/run
+
+On a clean clone with an empty HOME it took 11 minutes on 8 cores, most of it in the three sign-off runs.
 
 This runs the tests alone:
 
