@@ -13,7 +13,7 @@ FIGURE_LINE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 # SIGN-OFF VALUES
 
 def load_values(path):
-    """Rows of a signoff values.csv as {row: {where: (value, unit, netlist)}}, in file order."""
+    """Rows of a signoff values.csv as {row: {where: (value, unit)}}, in file order."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -30,7 +30,7 @@ def load_values(path):
             value = float(record["value"])
         except (TypeError, ValueError) as error:
             raise MeasureError(f"line {number} of {path} has no numeric value: {record}") from error
-        rows.setdefault(record["row"], {})[record["where"]] = (value, record["unit"], record["netlist"])
+        rows.setdefault(record["row"], {})[record["where"]] = (value, record["unit"])
     if not rows:
         raise MeasureError(f"{path} holds no values")
     return rows
