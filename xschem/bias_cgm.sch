@@ -4,111 +4,178 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -700 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -670 0 0 {name=p2 lab=VSS}
-C {devices/opin.sym} -380 -640 0 0 {name=p3 lab=IOUT}
-T {CORE} -100 -620 0 0 0.4 0.4 {}
-T {START-UP} 2000 -620 0 0 0.4 0.4 {}
-T {WIRE LOADS} 2000 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP2 W=10 L=4 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {8 x 10/4 diode. L = 4 has the lowest gds/Id of the pfet lengths from 2 to 20, width keeps Vsg near 1.23 V at ss_cold} 110 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MP1 W=10 L=4 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -530 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 -500 0 0 {name=l6 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 720 -470 0 1 {name=l7 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 720 -500 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {8 x 10/4, matched to MP2} 810 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MP3 W=10 L=4 nf=1 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l10 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 1420 -470 0 1 {name=l11 sig_type=std_logic lab=IOUT}
-C {devices/lab_pin.sym} 1420 -500 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {16 x 10/4, twice MP2 for 20 uA out} 1510 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MN3 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l13 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l14 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l15 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {8 x 4/4 cascode of MN2, wide for a low Vgs at ss_cold} 110 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -250 0 0 {name=R2 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 -280 0 1 {name=l17 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 700 -220 0 1 {name=l18 sig_type=std_logic lab=tap1}
-C {devices/lab_pin.sym} 680 -250 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {R2 to R4 are three R1 units, 3 IR above ngate for the cascode gate} 810 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -250 0 0 {name=R3 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 -280 0 1 {name=l20 sig_type=std_logic lab=tap1}
-C {devices/lab_pin.sym} 1300 -220 0 1 {name=l21 sig_type=std_logic lab=tap2}
-C {devices/lab_pin.sym} 1280 -250 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {R1 unit} 1410 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -250 0 0 {name=R4 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1600 -280 0 1 {name=l23 sig_type=std_logic lab=tap2}
-C {devices/lab_pin.sym} 1600 -220 0 1 {name=l24 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1580 -250 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {R1 unit} 1710 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN2 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l26 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l27 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l28 sig_type=std_logic lab=degen}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {8 x 4/4, K = 4 against MN1} 110 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN1 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l30 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l31 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {2 x 4/4 diode, long for matching and low flicker} 810 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 220 0 1 {name=l34 sig_type=std_logic lab=degen}
-C {devices/lab_pin.sym} 0 280 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {1.41 wide for matching, L = 36 sets 10 uA per branch at tt} 110 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -500 0 0 {name=MS1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -530 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 -500 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 -470 0 1 {name=l39 sig_type=std_logic lab=pull1}
-C {devices/lab_pin.sym} 2120 -500 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {MS1 to MS3: 0.5/20 in series, pull-up under 0.4 uA at ff_cold} 2210 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -350 0 0 {name=MS2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -380 0 1 {name=l41 sig_type=std_logic lab=pull1}
-C {devices/lab_pin.sym} 2080 -350 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 -320 0 1 {name=l43 sig_type=std_logic lab=pull2}
-C {devices/lab_pin.sym} 2120 -350 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {0.42/20 fails the ss model check, so 0.5 wide} 2210 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MS3 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -230 0 1 {name=l45 sig_type=std_logic lab=pull2}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 -170 0 1 {name=l47 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2120 -200 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {third pull-up unit} 2210 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -50 0 0 {name=MS4 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -80 0 1 {name=l49 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2080 -50 0 0 {name=l50 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 2120 -20 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 -50 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {4/4, sinks many times the pull-up once ngate is up} 2210 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MS5 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 70 0 1 {name=l53 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 2080 100 0 0 {name=l54 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 2120 130 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 100 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {1/2, pulls pgate down until the loop runs. 1/1 draws a model warning at ss} 2210 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 350 0 0 {name=CwPGATE m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2100 320 0 1 {name=l57 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 2100 380 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {spans the 32 pfet units of the mirror} 2170 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 350 0 0 {name=CwNGATE m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 320 0 1 {name=l59 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 2400 380 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {gates of MN1, MN2 and MS4} 2470 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 350 0 0 {name=CwCASC m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2700 320 0 1 {name=l61 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 2700 380 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {MP1 to MN3 and R2} 2770 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 350 0 0 {name=CwIOUT m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3000 320 0 1 {name=l63 sig_type=std_logic lab=IOUT}
-C {devices/lab_pin.sym} 3000 380 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {route to the idac5 reference} 3070 340 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -150 -600 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -150 150 0 0 {name=p2 lab=VSS}
+C {devices/opin.sym} 1950 -400 0 0 {name=p3 lab=IOUT}
+T {START-UP} -150 -700 0 0 0.4 0.4 {}
+T {CORE} 700 -700 0 0 0.4 0.4 {}
+T {OUTPUT} 1700 -700 0 0 0.4 0.4 {}
+N -150 -600 1820 -600 {lab=VDD}
+N -150 150 1320 150 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MS1 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -530 20 -600 {lab=VDD}
+N 20 -500 70 -500 {lab=VDD}
+C {devices/lab_pin.sym} 70 -500 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N -20 -500 -60 -500 {lab=VSS}
+N 20 -470 20 -410 {lab=pull1}
+C {devices/lab_wire.sym} 20 -440 0 1 {name=l2 sig_type=std_logic lab=pull1}
+T {MS1 to MS3, 0.5/20 in series,
+pull-up under 0.4 uA at ff_cold} 140 -520 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MS2 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -380 70 -380 {lab=VDD}
+C {devices/lab_pin.sym} 70 -380 0 1 {name=l3 sig_type=std_logic lab=VDD}
+N -20 -380 -60 -380 {lab=VSS}
+N 20 -350 20 -290 {lab=pull2}
+C {devices/lab_wire.sym} 20 -320 0 1 {name=l4 sig_type=std_logic lab=pull2}
+T {0.42/20 fails the ss model
+check, so 0.5 wide} 140 -400 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MS3 W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 20 -260 70 -260 {lab=VDD}
+C {devices/lab_pin.sym} 70 -260 0 1 {name=l5 sig_type=std_logic lab=VDD}
+N -20 -260 -60 -260 {lab=VSS}
+N 20 -230 20 -180 {lab=kick}
+N 20 -180 20 -110 {lab=kick}
+N 20 -180 380 -180 {lab=kick}
+C {devices/lab_wire.sym} 200 -180 0 1 {name=l6 sig_type=std_logic lab=kick}
+T {third pull-up unit} 140 -280 0 0 0.25 0.25 {}
+
+N -60 -500 -60 -380 {lab=VSS}
+N -60 -380 -60 -260 {lab=VSS}
+N -60 -260 -60 -80 {lab=VSS}
+N -60 -80 -60 150 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 40 -80 0 1 {name=MS4 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -80 -60 -80 {lab=VSS}
+N 20 -50 20 150 {lab=VSS}
+N 60 -80 860 -80 {lab=ngate}
+T {4/4, sinks many times the
+pull-up once ngate is up} 90 -50 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MS5 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 -210 420 -420 {lab=pgate}
+N 420 -180 470 -180 {lab=VSS}
+C {devices/lab_pin.sym} 470 -180 0 1 {name=l7 sig_type=std_logic lab=VSS}
+N 420 -150 420 150 {lab=VSS}
+T {1/2, pulls pgate down until the
+loop runs. 1/1 draws a model
+warning at ss} 540 -230 0 0 0.25 0.25 {}
+
+N 420 -420 1280 -420 {lab=pgate}
+C {devices/lab_wire.sym} 650 -420 0 1 {name=l8 sig_type=std_logic lab=pgate}
+C {devices/lab_wire.sym} 650 -80 0 1 {name=l9 sig_type=std_logic lab=ngate}
+
+C {sky130_fd_pr/pfet_01v8.sym} 920 -500 0 1 {name=MP1 W=10 L=4 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 900 -530 900 -600 {lab=VDD}
+N 900 -500 850 -500 {lab=VDD}
+C {devices/lab_pin.sym} 850 -500 0 0 {name=l10 sig_type=std_logic lab=VDD}
+N 900 -470 900 -380 {lab=casc}
+N 900 -380 900 -370 {lab=casc}
+N 900 -380 1260 -380 {lab=casc}
+N 1260 -380 1260 -360 {lab=casc}
+N 1260 -360 1280 -360 {lab=casc}
+C {devices/lab_wire.sym} 1100 -380 0 1 {name=l11 sig_type=std_logic lab=casc}
+T {8 x 10/4, matched to MP2} 960 -560 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -340 0 0 {name=R2 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+N 880 -340 850 -340 {lab=VSS}
+C {devices/lab_pin.sym} 850 -340 0 0 {name=l12 sig_type=std_logic lab=VSS}
+N 900 -310 900 -270 {lab=tap1}
+C {devices/lab_wire.sym} 900 -290 0 1 {name=l13 sig_type=std_logic lab=tap1}
+T {R2 to R4 are three R1 units,
+3 IR above ngate for the
+cascode gate} 1010 -350 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -240 0 0 {name=R3 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+N 880 -240 850 -240 {lab=VSS}
+C {devices/lab_pin.sym} 850 -240 0 0 {name=l14 sig_type=std_logic lab=VSS}
+N 900 -210 900 -170 {lab=tap2}
+C {devices/lab_wire.sym} 900 -190 0 1 {name=l15 sig_type=std_logic lab=tap2}
+T {R1 unit} 1010 -250 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -140 0 0 {name=R4 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+N 880 -140 850 -140 {lab=VSS}
+C {devices/lab_pin.sym} 850 -140 0 0 {name=l16 sig_type=std_logic lab=VSS}
+N 900 -110 900 -80 {lab=ngate}
+T {R1 unit} 1010 -150 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MN1 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 900 -80 900 -30 {lab=ngate}
+N 860 0 860 -80 {lab=ngate}
+N 860 -80 900 -80 {lab=ngate}
+N 900 0 950 0 {lab=VSS}
+C {devices/lab_pin.sym} 950 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
+N 900 30 900 150 {lab=VSS}
+T {2 x 4/4 diode, long for
+matching and low flicker} 1010 -20 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -500 0 0 {name=MP2 W=10 L=4 nf=1 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1320 -530 1320 -600 {lab=VDD}
+N 1320 -500 1370 -500 {lab=VDD}
+C {devices/lab_pin.sym} 1370 -500 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 940 -500 1280 -500 {lab=pgate}
+N 1280 -500 1280 -420 {lab=pgate}
+N 1280 -420 1320 -420 {lab=pgate}
+N 1320 -470 1320 -420 {lab=pgate}
+N 1320 -420 1320 -390 {lab=pgate}
+T {8 x 10/4 diode. L = 4 has the
+lowest gds/Id of the pfet lengths
+from 2 to 20, width keeps Vsg
+near 1.23 V at ss_cold} 1430 -540 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -360 0 0 {name=MN3 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 -360 1370 -360 {lab=VSS}
+C {devices/lab_pin.sym} 1370 -360 0 1 {name=l19 sig_type=std_logic lab=VSS}
+N 1320 -330 1320 -170 {lab=mid}
+C {devices/lab_wire.sym} 1320 -250 0 1 {name=l20 sig_type=std_logic lab=mid}
+T {8 x 4/4 cascode of MN2,
+wide for a low Vgs at ss_cold} 1430 -380 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -140 0 0 {name=MN2 W=4 L=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 900 -80 1260 -80 {lab=ngate}
+N 1260 -80 1260 -140 {lab=ngate}
+N 1260 -140 1280 -140 {lab=ngate}
+N 1320 -140 1370 -140 {lab=VSS}
+C {devices/lab_pin.sym} 1370 -140 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 1320 -110 1320 -30 {lab=degen}
+C {devices/lab_wire.sym} 1320 -70 0 1 {name=l22 sig_type=std_logic lab=degen}
+T {8 x 4/4, K = 4 against MN1} 1430 -160 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1320 0 0 0 {name=R1 W=1.41 L=36 model=res_high_po spiceprefix=X mult=1}
+N 1300 0 1270 0 {lab=VSS}
+C {devices/lab_pin.sym} 1270 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
+N 1320 30 1320 150 {lab=VSS}
+T {1.41 wide for matching,
+L = 36 sets 10 uA per
+branch at tt} 1430 -20 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=MP3 W=10 L=4 nf=1 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1820 -530 1820 -600 {lab=VDD}
+N 1820 -500 1870 -500 {lab=VDD}
+C {devices/lab_pin.sym} 1870 -500 0 1 {name=l24 sig_type=std_logic lab=VDD}
+N 1320 -420 1780 -420 {lab=pgate}
+N 1780 -420 1780 -500 {lab=pgate}
+N 1820 -470 1820 -400 {lab=IOUT}
+N 1820 -400 1950 -400 {lab=IOUT}
+T {16 x 10/4, twice MP2
+for 20 uA out} 1930 -540 0 0 0.25 0.25 {}
+
+T {WIRE LOADS} -150 250 0 0 0.4 0.4 {}
+C {devices/capa.sym} -50 400 0 0 {name=CwPGATE m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} -50 370 0 1 {name=l57 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} -50 430 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {spans the 32 pfet units of the mirror} 20 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 400 0 0 {name=CwNGATE m=1 value=10f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 250 370 0 1 {name=l59 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 250 430 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {gates of MN1, MN2 and MS4} 320 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 550 400 0 0 {name=CwCASC m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 550 370 0 1 {name=l61 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 550 430 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {MP1 to MN3 and R2} 620 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 850 400 0 0 {name=CwIOUT m=1 value=30f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 850 370 0 1 {name=l63 sig_type=std_logic lab=IOUT}
+C {devices/lab_pin.sym} 850 430 0 1 {name=l64 sig_type=std_logic lab=VSS}
+T {route to the idac5 reference} 920 390 0 0 0.2 0.2 {}

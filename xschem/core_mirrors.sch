@@ -4,100 +4,184 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -300 -360 0 0 {name=p3 lab=NDM}
-C {devices/iopin.sym} -300 -340 0 0 {name=p4 lab=NDP}
-C {devices/opin.sym} -300 -320 0 0 {name=p5 lab=IREFDP}
-C {devices/opin.sym} -300 -300 0 0 {name=p6 lab=VCAS}
-C {devices/opin.sym} -300 -280 0 0 {name=p7 lab=VGT}
-C {devices/opin.sym} -300 -260 0 0 {name=p8 lab=VGP}
-C {devices/opin.sym} -300 -240 0 0 {name=p9 lab=VGPD}
-C {devices/ipin.sym} -300 -220 0 0 {name=p10 lab=MODE}
-C {devices/opin.sym} -300 -200 0 0 {name=p11 lab=MODEB}
-T {Written by gen_amplifier.py: edit the script and run it again rather than this file} -300 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MDM W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=NDM}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=NDM}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {DM diode: one 6 um unit carries the DM DAC's 100 uA} 60 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 0 0 0 {name=RGP W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=NDM}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l6 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {gate filter, about 190 kohm} 580 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l8 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-T {1.8 pF to VDD: corner near 450 kHz, so the x17 to x42 mirrors add no RF noise} 1100 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=MDP W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -30 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l11 sig_type=std_logic lab=NDP}
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l12 sig_type=std_logic lab=NDP}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l13 sig_type=std_logic lab=VDD}
-T {DP diode: one unit carries the DP DAC's 100 uA} 1620 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RGD W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l14 sig_type=std_logic lab=NDP}
-C {devices/lab_pin.sym} 0 290 0 1 {name=l15 sig_type=std_logic lab=VGPD}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {gate filter, about 190 kohm} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 260 0 0 {name=CGD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l17 sig_type=std_logic lab=VGPD}
-C {devices/lab_pin.sym} 520 290 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {1.8 pF to VDD, corner near 450 kHz} 580 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 260 0 0 {name=MRD W=1.2 L=0.5 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 260 0 0 {name=l20 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l21 sig_type=std_logic lab=IREFDP}
-C {devices/lab_pin.sym} 1060 260 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {DP reference: one fifth of the DM current, so DP scales with DM} 1100 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 260 0 0 {name=MSC W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 230 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1540 260 0 0 {name=l24 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 1580 290 0 1 {name=l25 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 1580 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
-T {50 uA into the cascode replica} 1620 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=MST W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l28 sig_type=std_logic lab=VGP}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l29 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l30 sig_type=std_logic lab=VDD}
-T {50 uA into the M_top replica} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MCR W=1.76 L=0.15 nf=1 mult=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 490 0 1 {name=l31 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 500 520 0 0 {name=l32 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 540 550 0 1 {name=l33 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 540 520 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {cascode replica at M1C's current density} 580 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 520 0 0 {name=MTR W=3.0 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 490 0 1 {name=l35 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 1020 520 0 0 {name=l36 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 1060 550 0 1 {name=l37 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1060 520 0 1 {name=l38 sig_type=std_logic lab=S}
-T {M_top replica: width set so OUT sits at M1's drain level at tt} 1100 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1560 520 0 0 {name=RS W=1.41 L=15.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1560 490 0 1 {name=l39 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1560 550 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {about 4 kohm: 100 uA puts the replicas' sources at 0.35 V, M1's drain level} 1620 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CCAS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l42 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {0.8 pF, holds the cascode gate at RF ground} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 780 0 0 {name=CGT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 750 0 1 {name=l44 sig_type=std_logic lab=VGT}
-C {devices/lab_pin.sym} 520 810 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {0.8 pF, filters the replica's noise before Rb} 580 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 780 0 0 {name=MIP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 750 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 780 0 0 {name=l47 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 1060 810 0 1 {name=l48 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} 1060 780 0 1 {name=l49 sig_type=std_logic lab=VDD}
-T {mode inverter} 1100 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 780 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 750 0 1 {name=l50 sig_type=std_logic lab=MODEB}
-C {devices/lab_pin.sym} 1540 780 0 0 {name=l51 sig_type=std_logic lab=MODE}
-C {devices/lab_pin.sym} 1580 810 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 780 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {mode inverter} 1620 740 0 0 0.2 0.2 {}
+T {DM DIODE AND FILTER} -300 -640 0 0 0.4 0.4 {}
+T {MIRRORS AND REPLICAS} 650 -640 0 0 0.4 0.4 {}
+T {DP DIODE AND FILTER} -300 240 0 0 0.4 0.4 {}
+T {MODE INVERTER} 850 240 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -300 100 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -300 -300 0 0 {name=p3 lab=NDM}
+C {devices/iopin.sym} -300 550 0 0 {name=p4 lab=NDP}
+C {devices/opin.sym} 820 -340 0 0 {name=p5 lab=IREFDP}
+C {devices/opin.sym} 1250 -250 0 0 {name=p6 lab=VCAS}
+C {devices/opin.sym} 2050 -250 0 0 {name=p7 lab=VGT}
+C {devices/opin.sym} 560 -220 0 0 {name=p8 lab=VGP}
+C {devices/opin.sym} 560 550 0 0 {name=p9 lab=VGPD}
+C {devices/ipin.sym} 900 550 0 0 {name=p10 lab=MODE}
+C {devices/opin.sym} 1300 550 0 0 {name=p11 lab=MODEB}
+N -300 -500 1520 -500 {lab=VDD}
+N -300 100 1950 100 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MDM W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 -430 20 -500 {lab=VDD}
+N 20 -400 70 -400 {lab=VDD}
+C {devices/lab_pin.sym} 70 -400 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N -20 -400 -60 -400 {lab=NDM}
+N -60 -400 -60 -300 {lab=NDM}
+N -300 -300 -60 -300 {lab=NDM}
+N -60 -300 20 -300 {lab=NDM}
+N 20 -370 20 -300 {lab=NDM}
+T {DM diode, one 6 um unit carries
+the DM DAC's 100 uA} 130 -450 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 250 -300 3 0 {name=RGP W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 20 -300 220 -300 {lab=NDM}
+N 250 -280 250 -250 {lab=VSS}
+C {devices/lab_pin.sym} 250 -250 0 1 {name=l2 sig_type=std_logic lab=VSS}
+T {gate filter, about 190 kohm} 130 -215 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 2 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 280 -300 400 -300 {lab=VGP}
+N 400 -370 400 -300 {lab=VGP}
+N 400 -430 400 -500 {lab=VDD}
+N 400 -300 500 -300 {lab=VGP}
+N 500 -300 500 -220 {lab=VGP}
+N 500 -220 560 -220 {lab=VGP}
+T {1.8 pF to VDD, corner near
+450 kHz, so the x17 to x42
+mirrors add no RF noise} 430 -470 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=MRD W=1.2 L=0.5 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 500 -300 680 -300 {lab=VGP}
+N 680 -300 680 -400 {lab=VGP}
+N 720 -430 720 -500 {lab=VDD}
+N 720 -400 770 -400 {lab=VDD}
+C {devices/lab_pin.sym} 770 -400 0 1 {name=l3 sig_type=std_logic lab=VDD}
+N 720 -370 720 -340 {lab=IREFDP}
+N 720 -340 820 -340 {lab=IREFDP}
+T {DP reference, one fifth of
+the DM current, so DP
+scales with DM} 850 -470 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MSC W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 680 -300 1080 -300 {lab=VGP}
+N 1080 -300 1080 -400 {lab=VGP}
+N 1120 -430 1120 -500 {lab=VDD}
+N 1120 -400 1170 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1170 -400 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N 1120 -370 1120 -250 {lab=VCAS}
+N 1120 -250 1120 -200 {lab=VCAS}
+N 1120 -200 1120 -150 {lab=VCAS}
+N 1120 -250 1250 -250 {lab=VCAS}
+T {50 uA into the
+cascode replica} 1250 -450 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 -200 0 0 {name=CCAS model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 1120 -250 950 -250 {lab=VCAS}
+N 950 -250 950 -230 {lab=VCAS}
+N 950 -170 950 100 {lab=VSS}
+T {0.8 pF, holds the cascode
+gate at RF ground} 760 -140 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -120 0 0 {name=MCR W=1.76 L=0.15 nf=1 mult=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1080 -120 1080 -200 {lab=VCAS}
+N 1080 -200 1120 -200 {lab=VCAS}
+N 1120 -120 1170 -120 {lab=VSS}
+C {devices/lab_pin.sym} 1170 -120 0 1 {name=l5 sig_type=std_logic lab=VSS}
+N 1120 -90 1120 -50 {lab=S}
+T {cascode replica at M1C's
+current density} 1240 -160 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -400 0 0 {name=MST W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1080 -300 1480 -300 {lab=VGP}
+N 1480 -300 1480 -400 {lab=VGP}
+N 1520 -430 1520 -500 {lab=VDD}
+N 1520 -400 1570 -400 {lab=VDD}
+C {devices/lab_pin.sym} 1570 -400 0 1 {name=l6 sig_type=std_logic lab=VDD}
+N 1520 -370 1520 -250 {lab=VGT}
+N 1520 -250 1520 -200 {lab=VGT}
+N 1520 -200 1520 -150 {lab=VGT}
+N 1520 -250 1950 -250 {lab=VGT}
+T {50 uA into the
+M_top replica} 1650 -450 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -120 0 0 {name=MTR W=3.0 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 1480 -120 1480 -200 {lab=VGT}
+N 1480 -200 1520 -200 {lab=VGT}
+N 1520 -120 1630 -120 {lab=S}
+N 1630 -120 1630 -50 {lab=S}
+N 1520 -90 1520 -50 {lab=S}
+T {M_top replica, width set
+so OUT sits at M1's
+drain level at tt} 1660 -160 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RS W=1.41 L=15.5 model=res_high_po spiceprefix=X mult=1}
+N 1120 -50 1300 -50 {lab=S}
+N 1300 -50 1520 -50 {lab=S}
+N 1520 -50 1630 -50 {lab=S}
+C {devices/lab_wire.sym} 1220 -50 0 1 {name=l7 sig_type=std_logic lab=S}
+N 1300 -50 1300 -30 {lab=S}
+N 1300 30 1300 100 {lab=VSS}
+N 1280 0 1250 0 {lab=VSS}
+C {devices/lab_pin.sym} 1250 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {about 4 kohm, 100 uA puts the
+replicas' sources at 0.35 V,
+M1's drain level} 1400 10 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 -200 0 0 {name=CGT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 1950 -250 1950 -230 {lab=VGT}
+N 1950 -250 2050 -250 {lab=VGT}
+N 1950 -170 1950 100 {lab=VSS}
+T {0.8 pF, filters the
+replica's noise before Rb} 2060 -200 0 0 0.25 0.25 {}
+
+N -100 350 1200 350 {lab=VDD}
+C {devices/lab_pin.sym} -100 350 0 0 {name=l9 sig_type=std_logic lab=VDD}
+N -100 750 1200 750 {lab=VSS}
+C {devices/lab_pin.sym} -100 750 0 0 {name=l10 sig_type=std_logic lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MDP W=6 L=0.5 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 20 420 20 350 {lab=VDD}
+N 20 450 70 450 {lab=VDD}
+C {devices/lab_pin.sym} 70 450 0 1 {name=l11 sig_type=std_logic lab=VDD}
+N -20 450 -60 450 {lab=NDP}
+N -60 450 -60 550 {lab=NDP}
+N -300 550 -60 550 {lab=NDP}
+N -60 550 20 550 {lab=NDP}
+N 20 480 20 550 {lab=NDP}
+T {DP diode, one unit carries
+the DP DAC's 100 uA} 130 400 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 250 550 3 0 {name=RGD W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+N 20 550 220 550 {lab=NDP}
+N 250 570 250 600 {lab=VSS}
+C {devices/lab_pin.sym} 250 600 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {gate filter, about 190 kohm} 130 635 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 2 0 {name=CGD model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 280 550 400 550 {lab=VGPD}
+N 400 480 400 550 {lab=VGPD}
+N 400 420 400 350 {lab=VDD}
+N 400 550 560 550 {lab=VGPD}
+T {1.8 pF to VDD,
+corner near 450 kHz} 430 390 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1100 450 0 0 {name=MIP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1120 420 1120 350 {lab=VDD}
+N 1120 450 1170 450 {lab=VDD}
+C {devices/lab_pin.sym} 1170 450 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N 1080 450 1040 450 {lab=MODE}
+N 1040 450 1040 550 {lab=MODE}
+N 900 550 1040 550 {lab=MODE}
+N 1040 550 1040 650 {lab=MODE}
+N 1040 650 1080 650 {lab=MODE}
+N 1120 480 1120 550 {lab=MODEB}
+N 1120 550 1300 550 {lab=MODEB}
+T {mode inverter} 1250 430 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 550 1120 620 {lab=MODEB}
+N 1120 650 1170 650 {lab=VSS}
+C {devices/lab_pin.sym} 1170 650 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 1120 680 1120 750 {lab=VSS}
+T {mode inverter} 1250 630 0 0 0.25 0.25 {}
