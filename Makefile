@@ -16,7 +16,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout ac noise sp mc pex rc codes dp-noise crossings test signoff plots picture
+.PHONY: netlists layout ac noise sp mc pex rc codes dp-noise crossings test signoff plots datasheet picture
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -116,6 +116,34 @@ signoff: netlists layout
 # The PNG plots in doc/ come from the last whole signoff run
 plots:
 	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
+
+# DATASHEET
+# Every row at every corner from the last run of each configuration, spliced
+# into doc/datasheet.md, the plots, and the settling bench on the extraction
+# at SETTLING_CORNERS, two at a time, into doc/settling.md. The table fails
+# if a run is missing or its inputs have changed since.
+DATASHEET_CONFIGS := $(CONFIG) $(SCHEMATIC_CONFIG) signoff/lna_core.toml
+SETTLING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+datasheet: netlists layout
+	$(PYTHON) -m charter_lna.datasheet doc/datasheet.md $(DATASHEET_CONFIGS)
+	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
+	@mkdir -p build/sim
+	printf '%s\n' $(SETTLING_CORNERS) | xargs -P 2 -I{} sh -c \
+	  'signoff sim $(CONFIG) settling --corner {} --samples 0 --out build/sim/settling_{} > build/sim/settling_{}.log 2>&1 \
+	   || { tail -5 build/sim/settling_{}.log; exit 1; }'
+	{ echo "# Settling"; echo; \
+	  echo "Written by \`make datasheet\` from the settling bench (benches/settling.sp) through $(CONFIG), run by"; \
+	  echo "\`signoff sim $(CONFIG) settling --corner CORNER --samples 0\` at each corner, DM = DP = 16."; \
+	  echo "The supply ramps from 0 V in 10 us, MODE falls at 60 us and rises again at 110 us."; \
+	  echo "A state has settled once the supply current stays within 1% of its final value and OUT's DC level"; \
+	  echo "within 10 mV of its own, the final values being the means over the last tenth of the state."; \
+	  echo "Times count from the end of the ramp or from the 50% point of the MODE edge. settle_ramp_us,"; \
+	  echo "settle_to_low_us and settle_to_high_us are the later of the two signals. The bench steps at 20 ns,"; \
+	  echo "so times below about 0.05 us only say that the signal never left its band by much. A zero after the"; \
+	  echo "ramp means that both signals were already within their bands when the ramp ended."; echo; \
+	  $(PYTHON) -m charter_lna.records compare post.log --cells \
+	    $(foreach corner,$(SETTLING_CORNERS),$(corner)=build/sim/settling_$(corner)/spec/settling/$(corner)); } > build/sim/settling.md
+	cp build/sim/settling.md doc/settling.md
 
 # doc/layout.png, the drawn core from its GDS
 picture: layout

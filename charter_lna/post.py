@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, codes as code_sweep, raw, rf
+from . import MeasureError, codes as code_sweep, raw, rf, settling as settling_time
 
 BAND = (300e6, 960e6)
 CHANNEL = 868e6
@@ -97,7 +97,11 @@ def codes(folder):
     return code_sweep.figures(folder / "codes.txt")
 
 
-BENCHES = {"ac": ac, "noise": noise, "sp": sp, "function": function, "codes": codes}
+def settling(folder):
+    return settling_time.figures(folder / "settling.raw")
+
+
+BENCHES = {"ac": ac, "noise": noise, "sp": sp, "function": function, "codes": codes, "settling": settling}
 
 
 # COMMAND

@@ -59,13 +59,25 @@ def corner_table(rows, limits):
     return "\n".join(lines)
 
 
-def limits_of(config):
-    """(min, max) of each [[spec]] row of a configuration."""
+def settings_of(config):
+    """The corner and spec lists of a configuration and of the files it includes, paths taken from the project's root."""
     try:
-        specs = tomllib.loads(Path(config).read_text()).get("spec", [])
+        settings = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"{config} can't be read: {error}") from error
-    return {spec["name"]: (spec.get("min"), spec.get("max")) for spec in specs}
+    included = settings.get("include", [])
+    merged = {"corner": [], "spec": []}
+    for path in [included] if isinstance(included, str) else included:
+        for key, values in settings_of(path).items():
+            merged[key] += values
+    for key in merged:
+        merged[key] += settings.get(key, [])
+    return merged
+
+
+def limits_of(config):
+    """(min, max) of each [[spec]] row of a configuration."""
+    return {spec["name"]: (spec.get("min"), spec.get("max")) for spec in settings_of(config)["spec"]}
 
 
 # RUN FOLDERS
@@ -150,6 +162,7 @@ def main(argv=None):
     runs = commands.add_parser("compare", help="the figures of several runs of one bench, side by side")
     runs.add_argument("log", help="the file that holds the figures in each run folder, such as command.log")
     runs.add_argument("runs", nargs="+", help="LABEL=FOLDER for each run")
+    runs.add_argument("--cells", action="store_true", help="say first what the runs simulated, from the first run's cells")
     arguments = parser.parse_args(argv)
 
     try:
@@ -158,7 +171,10 @@ def main(argv=None):
             print(f"Cells: {cells_of(Path(arguments.run) / 'spec' / arguments.example)}.\n")
             print(corner_table(rows, limits_of(arguments.config)))
         elif arguments.command == "compare":
-            print(compare([run.partition("=")[::2] for run in arguments.runs], arguments.log))
+            runs = [run.partition("=")[::2] for run in arguments.runs]
+            if arguments.cells:
+                print(f"Cells: {cells_of(runs[0][1])}.\n")
+            print(compare(runs, arguments.log))
         else:
             names = arguments.names.split(",")
             for run in arguments.runs:

@@ -87,3 +87,12 @@ def test_compare_sets_runs_side_by_side(tmp_path):
     (tmp_path / "rc" / "command.log").write_text("itop_ma = 1.05\n")
     with pytest.raises(MeasureError):
         records.compare([("c", tmp_path / "c"), ("rc", tmp_path / "rc")], "command.log")
+
+
+def test_compare_names_the_cells_first(tmp_path, capsys):
+    (tmp_path / "post.log").write_text("settle_ramp_us = 0.69\n")
+    (tmp_path / "cells.spice").write_text("* lna_core, extracted by Magic\n.subckt lna_core A\n.ends\n")
+    assert records.main(["compare", "post.log", "--cells", f"tt={tmp_path}"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "Cells: lna_core extracted by Magic."
+    assert lines[4] == "| settle_ramp_us | 0.69 |"

@@ -87,7 +87,7 @@ Recorded runs outside CI, each written by a make target:
 - doc/rc_extraction.md (`make rc`): branch currents on the schematic, the capacitance-only and the resistance-and-capacitance extraction.
 - doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
 
-The plots in doc/ (gain.png, noise_figure.png, s11.png) were written by `make plots` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`.
+The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`. The same target writes every row at every corner into doc/datasheet.md and the settling times after power-up and after each MODE edge into doc/settling.md.
 
 ## Using it
 
@@ -132,6 +132,7 @@ Other targets:
 | `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | the PNG plots in doc/ from the last sign-off run |
+| `make datasheet` | the plots, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md |
 | `make picture` | doc/layout.png from the core's GDS |
 
 ## Layout of the repository

@@ -64,3 +64,60 @@ The kit's transistor models have no gate resistance, and the extraction adds non
 ## Not yet built
 
 The Verilog-A model with its two-tone run, and the circuit fault that goes with it, are listed in signoff/pending.
+
+## Figures at every corner
+
+<!-- rows: written by make datasheet from the last sign-off run -->
+Written by `make datasheet` from the last `signoff run` of each configuration listed below the table. The source column says what the row's bench simulated:
+- extracted: lna_core from its layout's extraction, bias_cgm from its schematic
+- schematic: every cell from its schematic
+- model: the behavioural model
+
+An empty cell is a corner that the row does not cover. A figure that the run did not produce reads not run.
+
+| Row | Source | Configuration | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.381 dB | 3.196 dB | 2.248 dB | 1.798 dB | 2.623 dB |
+| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.59 dB | 17.92 dB | 18.1 dB | 20.16 dB | 18.45 dB |
+| s11_hi | extracted | charter_lna.toml | at most -8 dB | -13.08 dB | -9.939 dB | -10.17 dB | -14.82 dB | -12.27 dB |
+| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.63 dB | -8.832 dB | -9.09 dB | -17.8 dB | -12.85 dB |
+| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.379 dB | 4.296 dB | 3.071 dB | 2.543 dB | 3.798 dB |
+| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.404 dB, worst of 30 samples |  |  |  |  |
+| power_hi | extracted | charter_lna.toml | at most 22 mW | 16.4 mW |  |  |  |  |
+| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | not run |  |  |  |  |
+| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.381 dB |  |  |  |  |
+| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.76 dB |  |  |  |  |
+| function | extracted | charter_lna.toml | at least 14 dB | 19.76 dB | 17.8 dB | 17.98 dB | 20.34 dB | 18.61 dB |
+| stability_hi | extracted | charter_lna.toml | at least 1 | 2.2 | 2.35 | 2.256 | 2.133 | 2.325 |
+| stability_lo | extracted | charter_lna.toml | at least 1 | 1.989 | 2.105 | 2.051 | 1.975 | 2.143 |
+| startup | schematic | charter_lna.toml | at least 5 uA | 20.12 uA | 19.12 uA | 13.33 uA | 20.42 uA | 30.06 uA |
+| model_agreement | model | charter_lna.toml | at most 0.5 dB | not run |  |  |  |  |
+| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.62 dB | 17.06 dB | 17.13 dB | 19.18 dB | 17.74 dB |
+| bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
+| bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
+| codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.402 % | 2.412 % | 2.429 % | 2.387 % | 2.405 % |
+| codes_dm_down | schematic | charter_lna_schematic.toml | at least 30 % | 37.89 % | 37.96 % | 38.47 % | 37.63 % | 37.46 % |
+| codes_dm_up | schematic | charter_lna_schematic.toml | at least 30 % | 34.71 % | 34.41 % | 35.46 % | 34.5 % | 32.97 % |
+| codes_dm_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| codes_dp_step | schematic | charter_lna_schematic.toml | at most 5 % | 3.825 % | 3.053 % | 3.334 % | 4.135 % | 3.026 % |
+| codes_dp_up | schematic | charter_lna_schematic.toml | at least 35 % | 59.06 % | 47.23 % | 51.54 % | 63.64 % | 47.46 % |
+| codes_dp_down | schematic | charter_lna_schematic.toml | at least 35 % | 51.22 % | 41.09 % | 44.84 % | 54.29 % | 40 % |
+| codes_dp_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2318 mA | 0.2398 mA | 0.1781 mA | 0.2267 mA | 0.341 mA |
+| codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9391 | 0.9221 | 0.9237 | 0.9445 | 0.9211 |
+| codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4068 V | 0.3562 V | 0.2886 V | 0.436 V | 0.4038 V |
+| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.381 dB | 3.196 dB | 2.248 dB | 1.798 dB | 2.623 dB |
+
+The runs:
+- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/lna_core.gds sha256 d646355576fc
+- charter_lna_schematic.toml: `signoff run signoff/charter_lna_schematic.toml` into build/signoff/charter_lna_schematic, signoff 1.6c, verdict PASS
+- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 d646355576fc
+
+The curves come from the same run of signoff/charter_lna.toml, extracted core, both modes (solid high, dashed low), at every corner. The settling times after power-up and after each MODE edge, on the extracted core at every corner, are in [settling.md](settling.md) from the same target.
+
+![Gain into the mixer](gain.png)
+
+![Noise figure](noise_figure.png)
+
+![Input match](s11.png)
+<!-- end of rows -->
