@@ -139,7 +139,7 @@ Other targets:
 
 | Place | Holds |
 |---|---|
-| xschem/ | leaf schematics and symbols: lna_amp, core_mirrors, idac5 (written by gen_idac5.py), bias_cgm, and lna_core above them |
+| xschem/ | leaf schematics and symbols: lna_amp, core_mirrors, idac5, bias_cgm, and lna_core above them |
 | layout/ | the Magic scripts of lna_core and its three leaves, and picture.py |
 | netlist/charter_lna.spice | the SPICE top level |
 | benches/ | the ngspice decks, fixtures.spice (source, pad and mixer) and dut.spice |
