@@ -16,7 +16,9 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: netlists layout ac noise sp mc pex rc codes dp-noise crossings test signoff plots datasheet picture
+MODEL := build/model/charter_lna.osdi
+
+.PHONY: netlists layout model iip3 ac noise sp mc pex rc codes dp-noise crossings test signoff plots datasheet picture
 netlists: $(NETLISTS)
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -34,6 +36,19 @@ build/layout/lna_core.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
 	@test -s $@
+
+# MODEL
+model: $(MODEL)
+
+$(MODEL): model/charter_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Fits the model to the extracted core at tt, sweeps two tones through it and
+# runs the transistors once at -30 dBm a tone, into doc/iip3.md and doc/im3.png
+iip3: netlists layout model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/sim/iip3_fit
+	$(PYTHON) -m charter_lna.iip3 build/sim/iip3_fit/spec/model/tt build/sim/iip3 doc/iip3.md doc/im3.png --transistors -30
 
 # BENCHES
 ac noise sp: netlists layout
@@ -107,10 +122,10 @@ crossings: netlists layout
 	exit $$status
 
 # CHECKS
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The PNG plots in doc/ come from the last whole signoff run
