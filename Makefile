@@ -134,14 +134,16 @@ plots:
 
 # DATASHEET
 # Every row at every corner from the last run of each configuration, spliced
-# into doc/datasheet.md, the plots, and the settling bench on the extraction
+# into doc/datasheet.md, the plots, the model's compression and two-tone
+# sweeps, and the settling bench on the extraction
 # at SETTLING_CORNERS, two at a time, into doc/settling.md. The table fails
 # if a run is missing or its inputs have changed since.
 DATASHEET_CONFIGS := $(CONFIG) $(SCHEMATIC_CONFIG) signoff/lna_core.toml
 SETTLING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-datasheet: netlists layout
+datasheet: netlists layout iip3
 	$(PYTHON) -m charter_lna.datasheet doc/datasheet.md $(DATASHEET_CONFIGS)
 	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
+	$(PYTHON) -m charter_lna.iip3 build/signoff/charter_lna/spec/model/tt --compression doc/compression.png
 	@mkdir -p build/sim
 	printf '%s\n' $(SETTLING_CORNERS) | xargs -P 2 -I{} sh -c \
 	  'signoff sim $(CONFIG) settling --corner {} --samples 0 --out build/sim/settling_{} > build/sim/settling_{}.log 2>&1 \

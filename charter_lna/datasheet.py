@@ -9,7 +9,9 @@ from . import MeasureError, records
 BEGIN = "<!-- rows: written by make datasheet from the last sign-off run -->"
 END = "<!-- end of rows -->"
 SECTION = "## Figures at every corner"
-PLOTS = [("Gain into the mixer", "gain.png"), ("Noise figure", "noise_figure.png"), ("Input match", "s11.png")]
+PLOTS = [("Gain into the mixer", "gain.png"), ("Noise figure", "noise_figure.png"), ("Input match", "s11.png"),
+         ("Compression at 868 MHz", "compression.png"), ("Two-tone intermodulation", "im3.png"),
+         ("Layout of lna_core", "layout.png")]
 
 
 # SIGN-OFF RUNS
@@ -154,9 +156,12 @@ def section(runs):
         "The runs:",
         *run_lines(runs),
         "",
-        "The curves come from the same run of signoff/charter_lna.toml, extracted core, both modes "
-        "(solid high, dashed low), at every corner. The settling times after power-up and after each "
-        "MODE edge, on the extracted core at every corner, are in [settling.md](settling.md) from the same target.",
+        "The first three curves come from the same run of signoff/charter_lna.toml, extracted core, both modes "
+        "(solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that "
+        "run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's "
+        "two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling "
+        "times after power-up and after each MODE edge, on the extracted core at every corner, are in "
+        "[settling.md](settling.md) from the same target.",
         "",
         *[line for title, name in PLOTS for line in (f"![{title}]({name})", "")],
     ])

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import MeasureError, fit, model
+from . import MeasureError, fit, model, plots
 
 SWEEP_DBM = [-45, -40, -35, -30, -25, -20, -15, -10]
 
@@ -72,16 +72,38 @@ def plot(sweep, transistors, dbm, path):
         axis.plot([dbm], [transistors[1]], "D", color="black", label="fundamental, extracted transistors")
         axis.plot([dbm], [transistors[2]], "x", color="black", markersize=9, label="IM3, extracted transistors")
     axis.axvline(intercept, color="gray", linewidth=0.8)
-    axis.annotate(f"IIP3 {intercept:.1f} dBm", (intercept, im3[0]), xytext=(4, 0), textcoords="offset points",
-                  fontsize=8, color="gray")
+    axis.annotate(f"IIP3 {intercept:.1f} dBm", (intercept, fundamental[0] + intercept - level[0]), xytext=(-70, 6),
+                  textcoords="offset points", fontsize=8, color="gray")
     axis.set_xlabel("each tone, available from 50 ohm (dBm)")
     axis.set_ylabel("tone at OUT (dBV)")
     axis.set_title("Two tones at 868 and 869 MHz, high mode, typical corner", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    figure.text(0.01, 0.01, "Model fitted to the extracted core at tt. Run: make iip3.", fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    plots.save(figure, path)
+
+
+def compression_plot(fit_folder, path):
+    """The one-tone sweeps that the model bench ran on both views, both modes."""
+    level = np.array(model.COMPRESSION_DBM, float)
+    figure, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
+    styles = {"transistors": ("o", "extracted transistors"), "model": ("-", "model")}
+    colours = {"hi": "tab:blue", "lo": "tab:orange"}
+    for view, (style, label) in styles.items():
+        for mode_name, colour in colours.items():
+            amplitude_in, amplitude_out = model.compression(fit_folder, view, mode_name)
+            axis.plot(level, 20 * np.log10(amplitude_out / amplitude_in), style, color=colour,
+                      label=f"{label}, {'high' if mode_name == 'hi' else 'low'} mode")
+    axis.set_xlabel("tone at 868 MHz, available from 50 ohm (dBm)")
+    axis.set_ylabel("gain from RFIN to OUT (dB)")
+    axis.set_title("Compression at 868 MHz, typical corner", fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.text(0.01, 0.01, "Model bench of the last signoff run of signoff/charter_lna.toml, plotted by make datasheet.",
+                fontsize=6.5, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    plots.save(figure, path)
 
 
 # COMMAND
@@ -91,12 +113,23 @@ def main(argv=None):
         prog="charter_lna.iip3",
         description="Sweep two tones through the fitted model and write the IM3 table and plot.")
     parser.add_argument("fit", type=Path, help="run folder of the model bench, holding charter_lna_fit.lib")
-    parser.add_argument("folder", type=Path, help="folder for this sweep's decks and raw files")
-    parser.add_argument("table", type=Path, help="markdown table to write")
-    parser.add_argument("plot", type=Path, help="PNG to write")
+    parser.add_argument("folder", type=Path, nargs="?", help="folder for this sweep's decks and raw files")
+    parser.add_argument("table", type=Path, nargs="?", help="markdown table to write")
+    parser.add_argument("plot", type=Path, nargs="?", help="PNG to write")
     parser.add_argument("--transistors", type=float, metavar="DBM",
                         help="also run the extracted transistors at this level a tone")
+    parser.add_argument("--compression", type=Path, metavar="PNG",
+                        help="only plot the model bench's one-tone sweeps into this PNG")
     arguments = parser.parse_args(argv)
+    if arguments.compression:
+        try:
+            compression_plot(arguments.fit, arguments.compression)
+        except (MeasureError, OSError) as error:
+            print(f"charter_lna.iip3: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not (arguments.folder and arguments.table and arguments.plot):
+        parser.error("the two-tone sweep needs a folder, a table and a plot")
     if arguments.transistors is not None and arguments.transistors not in SWEEP_DBM:
         parser.error(f"--transistors must be one of the sweep's levels, {SWEEP_DBM}")
 

@@ -89,6 +89,10 @@ def draw(out, title, ylabel, curves, limits):
     axis.legend(handles=handles, fontsize=7, ncol=2, loc="best")
     fig.text(0.01, 0.01, SOURCE, fontsize=6.5, color="0.35")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, out)
+
+
+def save(fig, out):
     # a 64-colour palette keeps each plot to a few tens of kB in the repository
     buffer = io.BytesIO()
     fig.savefig(buffer, format="png")
