@@ -1,29 +1,38 @@
 # charter-lna datasheet
 
-charter-lna amplifies 300 to 960 MHz from a 50 ohm antenna port into the radio's passive mixer. It is a noise-cancelling LNA: the matching stage M1 sets the input resistance near 1/gm1, and M1's channel noise reaches OUT through M_bottom and through M_top in opposite phases, so it cancels when gm_bottom/gm_top = 1 + Rf/Rs. The core is drawn in Magic, and bias_cgm stays a schematic beside it. Each table names the run behind it and says whether its figures come from the schematic or from the extracted core.
+charter-lna is the low-noise amplifier of a SKY130 microcontroller's sub-GHz radio. It takes 300 to 960 MHz from a 50 ohm antenna port and drives the radio's passive quadrature mixer, from one 1.62 to 1.98 V supply over -40 to 85 C. MODE selects high performance or low power, and two 5-bit codes trim the bias. The IP is lna_core, drawn in Magic, and its bias reference bias_cgm, which is delivered as a schematic.
 
-## Operation
+The amplifier is a noise canceller. M1, a common-source stage with the shunt feedback resistor Rf, sets the input resistance near 1/gm1. M1's channel noise appears at node A and, amplified and inverted, at M1's drain. M_bottom senses node A and the follower M_top takes M1's drain through a high-pass, so this noise reaches OUT twice in opposite phases and cancels when gm_bottom/gm_top = 1 + Rf/Rs, while the signal adds. A cascoded PMOS source M_par carries most of M_bottom's current, so M_top runs at the small transconductance that this ratio asks for.
 
-In high mode the amplifier draws 9.1 mA at tt. The table gives the branch currents from the bias_hi and bias_lo benches at tt, DM = DP = 16 (`signoff run signoff/charter_lna_schematic.toml`, schematic). The supply power comes from the power bench in `signoff run signoff/charter_lna.toml` (extracted core).
+Every figure here names the run that made it and says whether it comes from the extracted core (lna_core from its layout, bias_cgm from its schematic), from the schematic, or from the behavioural model.
 
-| Branch | High mode | Low mode |
-|---|---|---|
-| M1, cascode and load | 1.73 mA | 1.73 mA |
-| M_bottom | 7.04 mA | 3.53 mA |
-| of which M_top | 0.92 mA | 0.48 mA |
-| bias_cgm, DACs, mirrors and replicas | about 0.35 mA | about 0.35 mA |
-| Supply power | 16.4 mW | 10.1 mW |
+## Pins
 
-The main sizes are these:
-- M1 is 139.2/0.18 um, for gm1 of 20 mS at gm/Id near 12.
-- M_bottom is two halves of 285.6/0.18 um, 4.1 times M1, at M1's Vgs and Vds. The 0.18 um length halves M_bottom's output conductance at OX against 0.15 um, which holds the gain at ff_hot.
-- Rf is 715 ohm of res_high_po, which gives a cancelling ratio of 15.
-- M_par is two halves, each of 20 units of 6/0.5 um pfet_01v8_lvt mirrored from the DM diode and 10 units mirrored from the DP diode, each behind its cascode.
-- M_top is two halves of 12/0.15 um nfet_01v8_lvt with the body tied to the source, drawn in a deep n-well.
-- Cb is 1.8 pF and Rb is 21 kohm, for a high-pass corner near 4 MHz.
-- OUT leaves through a 20 ohm series resistor that keeps Rollett K above 2.
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | supply | 0 V | |
+| RFIN | input | DC 0.80 to 0.87 V, set inside | antenna port, 50 ohm, through an external series capacitor |
+| OUT | output | DC 0.24 to 0.36 V | into the mixer's coupling capacitor |
+| MODE | input | CMOS | 1 high performance, 0 low power |
+| DM4 to DM0 | input | CMOS | matching-stage current, nominal code 16 |
+| DP4 to DP0 | input | CMOS | cancelling-ratio trim, nominal code 16 |
 
-MODE switches M_bottom, M_top and M_par between full and half width together, so the DC levels and the cancelling ratio stay put and only the noise figure rises. Each switch sits in a drain. The switched halves of M_par are switched by their own cascodes. The matching stage does not change, so S11 is nearly the same in both modes.
+The control pins are static levels from the radio's register bank. The IP holds no logic and no state, and MODE's inverter is a transistor pair inside lna_core.
+
+## Modes
+
+MODE switches M_bottom, M_top and M_par between full and half width together. The DC levels and the cancelling ratio stay put, so only the noise figure and the supply current move. The matching stage does not switch, so S11 is nearly the same in both modes.
+
+| Figure at tt, extracted core | MODE = 1, high | MODE = 0, low | Run |
+|---|---|---|---|
+| Supply current | 9.11 mA | 5.61 mA | settling bench, `make datasheet` |
+| Supply power at 1.8 V | 16.4 mW | 10.1 mW | power bench, `signoff run signoff/charter_lna.toml` |
+| Gain into the mixer at 868 MHz | 19.9 dB | 18.9 dB | ac_hi, ac_lo, same run |
+| Noise figure at 868 MHz | 2.34 dB | 3.38 dB | noise_hi, noise_lo, same run |
+| Input P1dB at 868 MHz | -20.3 dBm | -20.4 dBm | model bench, transistors' one-tone sweep, same run |
+
+Over the corners the supply current in high mode runs from 5.64 mA (ss_cold) to 12.96 mA (ff_hot), and in low mode from 3.48 to 8.02 mA (settling bench, extracted core, doc/settling.md).
 
 ## Trim codes
 
@@ -34,11 +43,57 @@ Both codes go through current DACs of 2/8 um nfet_01v8 units. Each DAC gives (24
 | DM4 to DM0 | M1's current, and with it every current of the amplifier | rises with the code | -37 to -38% at code 0, +33 to +35% at code 31 | 2.4% or less |
 | DP4 to DP0 | M_par's share of I_bottom, so I_top | I_top falls as the code rises | +47 to +64% at code 0, -40 to -54% at code 31 | 4.2% or less |
 
-These ranges span the five corners in `signoff run signoff/charter_lna_schematic.toml` (codes bench, both modes, schematic). Over every code of either pin I_par stays at or below 0.945 of I_bottom and I_top at or above 0.18 mA, so no code leaves the amplifier dead. doc/code_sweep.md lists I_top and OUT's level against each code at tt and ss_cold.
+These ranges span the five corners of `signoff run signoff/charter_lna_schematic.toml` (codes bench, both modes, schematic). Over every code of either pin I_par stays at or below 0.945 of I_bottom and I_top at or above 0.18 mA, so no code leaves the amplifier dead. doc/code_sweep.md lists I_top and OUT's level against each code at tt and ss_cold. The nominal code 16 is where the noise figure sits within 0.02 dB of its best over DP (doc/dp_noise.md).
+
+## Application circuit
+
+```
+                    board                        |  charter-lna                     radio
+  antenna  50 ohm --| 1 nF |--+-- pad --- RFIN --|--> lna_core --> OUT --|-- 2 pF --> mixer switches
+  network                     |                  |        ^   ^          |            (4 phases of LO)
+                           ESD, 0.3 pF           |  bias_cgm  MODE, DM, DP
+```
+
+- RFIN is DC-coupled to M1's gate, which the feedback resistor biases one Vgs above VSS. A series capacitor of 1 nF or more must sit between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz.
+- The benches load RFIN with 0.3 pF of MIM for the pad and its ESD structure.
+- OUT drives the mixer through the mixer's own 2 pF coupling capacitor, and each switch sees 500 ohm of baseband load. The gain in this datasheet is measured into that load, from RFIN to OUT.
+- MODE may change while the radio is idle. The amplifier's currents settle within 1.12 us of a MODE edge at every corner (below).
+
+## Performance at the typical corner
+
+From `signoff run signoff/charter_lna.toml` (extracted core, tt, DM = DP = 16) unless a line says otherwise.
+
+| Figure | High mode | Low mode |
+|---|---|---|
+| Gain into the mixer, least from 300 to 960 MHz | 19.59 dB | 18.62 dB |
+| -3 dB band, from the peak near 35 MHz | 2.0 to 957 MHz | 2.0 to 684 MHz |
+| Noise figure at 300, 868 and 960 MHz | 2.31, 2.34, 2.38 dB | 3.47, 3.38, 3.41 dB |
+| S11, worst from 300 to 960 MHz | -13.1 dB | -12.6 dB |
+| Least Rollett K, 10 MHz to 10 GHz | 2.20 | 1.99 |
+| Input P1dB at 868 MHz, extracted transistors | -20.3 dBm | -20.4 dBm |
+| Input P1dB at 868 MHz, model | -20.1 dBm | -20.2 dBm |
+| IIP3 from two tones at 868 and 869 MHz, -30 dBm each, model | -10.4 dBm | -10.5 dBm |
+| IIP3, the same two tones on the extracted transistors (`make iip3`) | -9.4 dBm | not run |
+
+The gain falls by about 3 dB from its peak near 35 MHz to the top of the band, so in low mode the -3 dB edge lies inside the band while the gain there still exceeds 17 dB at every corner. The power levels are the power available from the 50 ohm source.
+
+`make sp MODE=hi` and `make sp MODE=lo` write the two-port at tt, from the extracted core with the pad at port 1 and the mixer beside port 2, as Touchstone files build/sim/charter_lna_hi_tt.s2p and build/sim/charter_lna_lo_tt.s2p. They are built, not kept in the repository.
+
+## Settling
+
+After the supply ramps from 0 V in 10 us, and after each MODE edge, the settling bench waits until the supply current stays within 1% of its final value and OUT's DC level within 10 mV of its own (`make datasheet`, extracted core, doc/settling.md).
+
+| Event | tt | Worst over the five corners |
+|---|---|---|
+| End of the supply ramp | 0.69 us | 2.54 us (ss_cold) |
+| MODE from 1 to 0 | 0.98 us | 1.10 us (ss_hot) |
+| MODE from 0 to 1 | 0.99 us | 1.12 us (ss_hot) |
+
+After a MODE edge OUT settles within 0.13 us, and the slower part is the supply current.
 
 ## Bias point over corners
 
-From the bias_hi bench in `signoff run signoff/charter_lna_schematic.toml` (schematic), high mode, DM = DP = 16, and the -3 dB band from the ac_hi bench in `signoff run signoff/charter_lna.toml` (extracted core).
+From the bias_hi bench of `signoff run signoff/charter_lna_schematic.toml` (schematic), high mode, DM = DP = 16, and the -3 dB band from the ac_hi bench of `signoff run signoff/charter_lna.toml` (extracted core).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -49,9 +104,9 @@ From the bias_hi bench in `signoff run signoff/charter_lna_schematic.toml` (sche
 | OUT less M1's drain (mV) | -6 | -34 | -13 | +30 | -9 |
 | VDD less M_top's gate (V) | 0.74 | 0.54 | 0.61 | 0.97 | 0.58 |
 | Supply current (mA) | 9.13 | 8.24 | 5.70 | 9.84 | 12.97 |
-| -3 dB band, from the peak near 35 MHz (MHz) | 2.0 to 957 | 1.6 to 851 | 1.7 to 879 | 2.6 to 1218 | 2.3 to 1175 |
+| -3 dB band, high mode (MHz) | 2.0 to 957 | 1.6 to 851 | 1.7 to 879 | 2.6 to 1218 | 2.3 to 1175 |
 
-The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values. At ff_hot the low resistors raise every current by about 40%. The gain falls by about 3 dB from its peak near 35 MHz to 960 MHz, so the -3 dB edge lies near the top of the band. Every in-band gain stays above 17 dB (README).
+The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values. At ff_hot the low resistors raise every current by about 40%.
 
 ## Mismatch
 
@@ -61,9 +116,28 @@ Over 30 fixed seeds at tt on the extracted core (`signoff sim signoff/charter_ln
 
 The kit's transistor models have no gate resistance, and the extraction adds none. doc/gate_resistance.md estimates the noise of M_bottom's gate at 0.11 dB more noise figure in high mode and 0.17 dB in low mode at ss_hot, with every gate finger contacted at both ends. The simulated figures do not include it.
 
-## Not yet built
+## Behavioural model
 
-The Verilog-A model with its two-tone run, and the circuit fault that goes with it, are listed in signoff/pending.
+model/charter_lna.va is the view for system simulation. `make model` compiles it with OpenVAF into build/model/charter_lna.osdi, which ngspice loads with `pre_osdi`. The module charter_lna_model has the pins VDD, VSS, RFIN, OUT and MODE, and its equations are these:
+- RFIN sinks V/rin + cin dV/dt.
+- The input voltage passes a cubic term, v + c3 v^3, which holds its peak beyond the turning point.
+- A pole pair, gain / (1 + s/(q w0) + s^2/w0^2), takes it to OUT, which sits at vout_dc.
+- VDD draws idd.
+- Each parameter has a high-mode and a low-mode value, blended by a smooth step of MODE at half the supply.
+
+The model bench of `signoff run signoff/charter_lna.toml` fits the model to the extracted core at tt. The gain's magnitude from 100 MHz to 3 GHz gives gain, f0 and q. The input admittance at 868 MHz, less the pad's, gives rin and cin. A one-tone sweep at 868 MHz gives c3 from the points within 1 dB of the small-signal gain. The fitted card is written to build/signoff/charter_lna/spec/model/tt/charter_lna_fit.lib. It models the IP at DM = DP = 16, and it carries no noise.
+
+| Parameter | High mode | Low mode |
+|---|---|---|
+| gain | -12.37 | -11.41 |
+| f0 | 2266 MHz | 2542 MHz |
+| q | 0.418 | 0.366 |
+| c3 | -147 /V^2 | -121 /V^2 |
+| rin | 50.5 ohm | 61.3 ohm |
+| cin | 1.21 pF | 0.56 pF |
+| idd | 9.11 mA | 5.61 mA |
+
+In the same fixtures the model's gain at 868 MHz is within 0.03 dB of the extracted core in both modes, and its P1dB within 0.2 dB. Past P1dB it compresses harder than the transistors. At -30 dBm a tone its IM3 is 2.0 dB above the transistors', so its IIP3 is about 1 dB pessimistic (doc/iip3.md). The cubic term is fitted from compression rather than from two tones, because a two-tone run on the transistors takes 9 minutes.
 
 ## Figures at every corner
 
