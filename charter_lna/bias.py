@@ -1,10 +1,9 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import MeasureError
+from . import MeasureError, bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_PATH = "xdut.xcore"  # lna_core inside the deck's charter_lna
@@ -133,12 +132,10 @@ def deck(header, netlist, probes):
 # COMMAND
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"charter_lna.bias: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+    environment = bench_environment("charter_lna.bias")
+    if environment is None:
         return 2
+    folder, header, netlist = environment
     try:
         probes = branches(Path(netlist).read_text())
     except (MeasureError, OSError) as error:

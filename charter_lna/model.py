@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, fit, raw, rf
+from . import MeasureError, bench_environment, fit, raw, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "charter_lna.osdi"
@@ -260,12 +259,10 @@ def main(argv=None):
         description="Fit the behavioural model to the transistors at one corner, run it in the same fixtures "
                     "and print its figures. Runs as a signoff command bench.")
     parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"charter_lna.model: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
+    environment = bench_environment("charter_lna.model")
+    if environment is None:
         return 2
+    folder, header, netlist = environment
     try:
         figures = run(folder, header, netlist)
     except (MeasureError, OSError) as error:

@@ -140,3 +140,33 @@ The first landing, all on the schematic, was read again before the core was draw
      - The VDD spine is 8 um of metal1 and metal2, and a metal3 bridge ties the mirrors' VDD straight down to the amplifier's strap.
      - ``make rc``; ``doc/failure_supply_drop.md``
 
+Review of the model and the drawings
+------------------------------------
+
+The leaf schematics had been written by Python scripts as grids of devices joined only by net labels, which no one could read as a circuit. lna_amp, core_mirrors, bias_cgm, idac5 and lna_core are now drawn in xschem with wires, in signal-flow order, with the reason for each size beside the device, and the scripts are gone. Each cell's netlist has the same sorted device lines and ports as before, and LVS of the drawn core still matches. The behavioural model was built after the core was drawn, and three faults were found while its bench and tests first ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S6
+     - The transistor deck and the model deck of the model bench wrote raw files of the same names into one folder, so any reading after the run compared the model with itself.
+     - major
+     - Each raw file carries its view in its name. The model's gain at 868 MHz is within 0.03 dB of the extracted core in both modes.
+     - model_agreement; ``doc/failure_model_raw_names.md``
+   * - S7
+     - At 32 points a period the adaptive time step left spurs about 60 dB below the tones, which moved a two-tone intercept by 0.1 dB.
+     - minor
+     - Two-tone decks step at 64 points a period and read the intercept at -30 dBm a tone. The test compares the compiled model with the cubic law's exact IM3 within 0.03 dB.
+     - ``tests/test_model.py``; ``doc/failure_two_tone_step.md``
+   * - S8
+     - The stretch row iip3 reads -10.44 dBm from the model at tt, 0.44 dB short of -10 dBm. The cubic term is fitted from compression, and at the same level the extracted transistors' IM3 comes out 2.0 dB lower, for -9.40 dBm.
+     - minor
+     - Left as it is. The architecture trades linearity against noise through Rf, and the row is printed and listed in signoff/pending with its figure.
+     - iip3; ``make iip3``, recorded in ``doc/iip3.md``
+

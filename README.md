@@ -51,8 +51,10 @@ In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from it
 | Supply power, low mode | | 10.1 mW |
 | nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted core | 3.5 dB | 2.40 dB |
 | nf_hi_typical: noise figure, 300 to 960 MHz (stretch) | 3.0 dB | 2.38 dB |
-| iip3: from the model (stretch) | -10 dBm | not built yet |
-| model_agreement: model against the extracted core at 868 MHz | 0.5 dB | not built yet |
+| iip3: two tones at 868 and 869 MHz, from the model (stretch) | -10 dBm | -10.44 dBm, unmet |
+| model_agreement: model against the extracted core at 868 MHz, worse mode | 0.5 dB | 0.02 dB |
+| model_gain_hi: the model's own gain at 868 MHz, high mode (project row) | 14 dB | 19.90 dB |
+| model_current_hi: the model's supply current, high mode (project row) | 12.2 mA | 9.11 mA |
 
 Against the schematic the extraction costs about 1 dB of gain at 960 MHz (20.55 to 19.59 dB at tt), because node B carries about 55 fF of wiring to AC ground and OX about 140 fF. The noise figure barely moves (2.40 to 2.38 dB at tt, 3.20 to 3.20 dB at ss_hot). S11 in low mode is the tightest row, -8.8 dB at ss_hot. In that mode the switched half of M_bottom sits in triode with its full gate capacitance on node A. The kit's models carry no gate resistance. doc/gate_resistance.md estimates it at 0.11 dB more noise figure in high mode, and the table does not include it.
 
@@ -86,8 +88,22 @@ Recorded runs outside CI, each written by a make target:
 - doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, extracted core.
 - doc/rc_extraction.md (`make rc`): branch currents on the schematic, the capacitance-only and the resistance-and-capacitance extraction.
 - doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
+- doc/iip3.md and doc/im3.png (`make iip3`): the model's two-tone sweep from -45 to -10 dBm a tone, and one level on the extracted transistors.
+- doc/settling.md (`make datasheet`): settling after power-up and after each MODE edge, extracted core, every corner.
 
-The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`. The same target writes every row at every corner into doc/datasheet.md and the settling times after power-up and after each MODE edge into doc/settling.md.
+The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`. The same target writes every row at every corner into doc/datasheet.md.
+
+## Behavioural model
+
+model/charter_lna.va is a Verilog-A view for the radio's system simulations, compiled by OpenVAF (`make model`). It carries, for each mode, the voltage gain into the mixer, a pole pair, the input resistance and capacitance, a cubic term of the input voltage and the supply current, and MODE is one of its pins. The model bench (charter_lna/model.py, a command bench of signoff/charter_lna.toml) simulates the extracted core at tt through signoff's header and netlist, fits the model to its .ac and input admittance in both modes and to a one-tone compression sweep at 868 MHz, runs the compiled model through the same fixtures, and prints the gain error, the model's IIP3 from two tones at 868 and 869 MHz, its P1dB and the fitted parameters. The fitted card is written beside the run, and doc/datasheet.md lists it.
+
+The model's gain at 868 MHz is within 0.02 dB of the extracted core. Its IIP3 is -10.44 dBm, 0.44 dB short of the stretch row, while the same two tones on the extracted transistors give -9.40 dBm (`make iip3`, doc/iip3.md). The row stays in signoff/pending with that figure.
+
+The planted circuit fault tests/faults/degeneration_length.patch enters bias_cgm's degeneration resistor a tenth of its length. The supply current that the model fits from the transistors then breaks the project row model_current_hi, and the sign-off run reports the fault as caught.
+
+## No logic
+
+charter-lna holds no logic. MODE and the codes are static pins from the radio's register bank, and MODE's inverter is a transistor pair in core_mirrors. The sign-off's logic checks (a self-checking bench, a reset test and a routed flow with slack) therefore do not apply, and signoff marks logic, Liberty and arcs N/A with that reason.
 
 ## Using it
 
@@ -104,7 +120,7 @@ RFIN is DC-coupled to the amplifier's input node, so the integrator must place a
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. Until the model is built, the run of signoff/charter_lna.toml ends in SIGNOFF OPEN at best, and signoff/pending lists what is still open.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. OpenVAF compiles the model. Only a run whose last line is SIGNOFF PASS is signed off. While the stretch row iip3 is unmet, the run of signoff/charter_lna.toml ends in SIGNOFF OPEN at best, and signoff/pending lists what is still open.
 
 On a fresh machine, this installs what the project uses and runs the tests and the whole sign-off:
 
@@ -121,6 +137,8 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make layout` | the core's GDS in build/layout/ from layout/lna_core.tcl |
+| `make model` | the compiled model, build/model/charter_lna.osdi |
+| `make iip3` | fits the model at tt, sweeps two tones through it and runs them once on the extracted transistors, into doc/iip3.md and doc/im3.png |
 | `make ac MODE=hi CORNER=ss` | gain and bandwidth into the mixer (CORNER=ss runs ss_hot and ss_cold) |
 | `make noise MODE=lo CORNER=ff` | noise figure from .noise |
 | `make sp MODE=hi` | S11, K and Delta through scikit-rf, and a Touchstone file in build/sim/ |
@@ -132,7 +150,7 @@ Other targets:
 | `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md |
 | `make signoff` | `signoff run` on each configuration in signoff/ |
 | `make plots` | the PNG plots in doc/ from the last sign-off run |
-| `make datasheet` | the plots, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md |
+| `make datasheet` | `make iip3`, then the plots, the model's compression curves, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md |
 | `make picture` | doc/layout.png from the core's GDS |
 
 ## Layout of the repository
@@ -142,8 +160,9 @@ Other targets:
 | xschem/ | leaf schematics and symbols: lna_amp, core_mirrors, idac5, bias_cgm, and lna_core above them |
 | layout/ | the Magic scripts of lna_core and its three leaves, and picture.py |
 | netlist/charter_lna.spice | the SPICE top level |
+| model/ | the Verilog-A model |
 | benches/ | the ngspice decks, fixtures.spice (source, pad and mixer) and dut.spice |
-| charter_lna/ | measurement code: raw files, noise figure, S-parameters, code sweep, plots |
+| charter_lna/ | measurement code: raw files, noise figure, S-parameters, code sweep, settling, the model's fit and bench, the datasheet's table and plots |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
