@@ -72,7 +72,7 @@ def plot(sweep, transistors, dbm, path):
         axis.plot([dbm], [transistors[1]], "D", color="black", label="fundamental, extracted transistors")
         axis.plot([dbm], [transistors[2]], "x", color="black", markersize=9, label="IM3, extracted transistors")
     axis.axvline(intercept, color="gray", linewidth=0.8)
-    axis.annotate(f"IIP3 {intercept:.1f} dBm", (intercept, fundamental[0] + intercept - level[0]), xytext=(-70, 6),
+    axis.annotate(f"IIP3 {intercept:.1f} dBm, from {level[0]:g} dBm", (intercept, fundamental[0] + intercept - level[0]), xytext=(-120, 6),
                   textcoords="offset points", fontsize=8, color="gray")
     axis.set_xlabel("each tone, available from 50 ohm (dBm)")
     axis.set_ylabel("tone at OUT (dBV)")
@@ -133,13 +133,13 @@ def main(argv=None):
     if arguments.transistors is not None and arguments.transistors not in SWEEP_DBM:
         parser.error(f"--transistors must be one of the sweep's levels, {SWEEP_DBM}")
 
-    arguments.fit = arguments.fit.resolve()
+    fit_folder = arguments.fit.resolve()
     arguments.folder.mkdir(parents=True, exist_ok=True)
     try:
-        sweep = model_sweep(arguments.fit, arguments.folder)
+        sweep = model_sweep(fit_folder, arguments.folder)
         transistors = None
         if arguments.transistors is not None:
-            transistors = transistor_point(arguments.fit, arguments.folder, arguments.transistors)
+            transistors = transistor_point(fit_folder, arguments.folder, arguments.transistors)
     except (MeasureError, OSError) as error:
         print(f"charter_lna.iip3: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,7 @@ The core (lna_amp, core_mirrors and both idac5) is drawn in Magic and signed off
 | ff_cold | ff | 1.98 V | -40 C | low |
 | ff_hot | ff | 1.62 V | 85 C | low |
 
-In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from its capacitance-only extraction and bias_cgm from its schematic. signoff prints these rows as "met on the schematic", because bias_cgm in the bench is a schematic.
+In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from its capacitance-only extraction and bias_cgm from its schematic. signoff prints these rows as "met on the schematic", because bias_cgm in the bench is a schematic. The model rows take their figures from the model fitted to that same extraction at tt, and signoff prints them the same way.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ RFIN is DC-coupled to the amplifier's input node, so the integrator must place a
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. OpenVAF compiles the model. Only a run whose last line is SIGNOFF PASS is signed off. While the stretch row iip3 is unmet, the run of signoff/charter_lna.toml ends in SIGNOFF OPEN at best, and signoff/pending lists what is still open.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. OpenVAF compiles the model. Only a run whose last line is SIGNOFF PASS is signed off. Each of the three configurations now ends in SIGNOFF PASS. The stretch row iip3 is printed as missed and gates nothing, and signoff/pending lists it with its figure.
 
 On a fresh machine, this installs what the project uses and runs the tests and the whole sign-off:
 

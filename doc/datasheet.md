@@ -156,17 +156,19 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 | s11_hi | extracted | charter_lna.toml | at most -8 dB | -13.08 dB | -9.939 dB | -10.17 dB | -14.82 dB | -12.27 dB |
 | s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.63 dB | -8.832 dB | -9.09 dB | -17.8 dB | -12.85 dB |
 | nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.379 dB | 4.296 dB | 3.071 dB | 2.543 dB | 3.798 dB |
-| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.404 dB, worst of 30 samples |  |  |  |  |
+| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.396 dB, worst of 30 samples |  |  |  |  |
 | power_hi | extracted | charter_lna.toml | at most 22 mW | 16.4 mW |  |  |  |  |
-| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | not run |  |  |  |  |
+| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.44 dBm (missed) |  |  |  |  |
 | nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.381 dB |  |  |  |  |
 | function_typical | extracted | charter_lna.toml | at least 14 dB | 19.76 dB |  |  |  |  |
 | function | extracted | charter_lna.toml | at least 14 dB | 19.76 dB | 17.8 dB | 17.98 dB | 20.34 dB | 18.61 dB |
 | stability_hi | extracted | charter_lna.toml | at least 1 | 2.2 | 2.35 | 2.256 | 2.133 | 2.325 |
 | stability_lo | extracted | charter_lna.toml | at least 1 | 1.989 | 2.105 | 2.051 | 1.975 | 2.143 |
 | startup | schematic | charter_lna.toml | at least 5 uA | 20.12 uA | 19.12 uA | 13.33 uA | 20.42 uA | 30.06 uA |
-| model_agreement | model | charter_lna.toml | at most 0.5 dB | not run |  |  |  |  |
+| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.0232 dB |  |  |  |  |
 | gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.62 dB | 17.06 dB | 17.13 dB | 19.18 dB | 17.74 dB |
+| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.9 dB |  |  |  |  |
+| model_current_hi | model | charter_lna.toml | at most 12.2 mA | 9.11 mA |  |  |  |  |
 | bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
 | bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
 | codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.402 % | 2.412 % | 2.429 % | 2.387 % | 2.405 % |
@@ -183,15 +185,21 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 | nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.381 dB | 3.196 dB | 2.248 dB | 1.798 dB | 2.623 dB |
 
 The runs:
-- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/lna_core.gds sha256 d646355576fc
+- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7b142633686a
 - charter_lna_schematic.toml: `signoff run signoff/charter_lna_schematic.toml` into build/signoff/charter_lna_schematic, signoff 1.6c, verdict PASS
-- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 d646355576fc
+- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7b142633686a
 
-The curves come from the same run of signoff/charter_lna.toml, extracted core, both modes (solid high, dashed low), at every corner. The settling times after power-up and after each MODE edge, on the extracted core at every corner, are in [settling.md](settling.md) from the same target.
+The first three curves come from the same run of signoff/charter_lna.toml, extracted core, both modes (solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling times after power-up and after each MODE edge, on the extracted core at every corner, are in [settling.md](settling.md) from the same target.
 
 ![Gain into the mixer](gain.png)
 
 ![Noise figure](noise_figure.png)
 
 ![Input match](s11.png)
+
+![Compression at 868 MHz](compression.png)
+
+![Two-tone intermodulation](im3.png)
+
+![Layout of lna_core](layout.png)
 <!-- end of rows -->
