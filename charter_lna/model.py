@@ -17,7 +17,7 @@ MODES = {"hi": 1, "lo": 0}
 # Available power of the one tone, for the compression sweep of both views
 COMPRESSION_DBM = [-40, -31, -25, -22, -19, -16, -13, -10, -7]
 
-# Each tone of the model's two-tone run for the intercept, far below compression
+# Each tone of the model's two-tone run for the intercept, 10 dB below P1dB
 TWO_TONE_DBM = -30
 
 # Transient grid: 64 points a period of 868 MHz, and the tone read over the

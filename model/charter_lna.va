@@ -7,7 +7,7 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, MODE);
     electrical state1, state2;
 
     // HIGH MODE
-    parameter real gain_hi = 10.0;                  // V/V into the mixer at 868 MHz, sign included
+    parameter real gain_hi = 10.0;                  // V/V below the pole pair, sign included
     parameter real f0_hi = 1.5e9 from (0:inf);      // Hz
     parameter real q_hi = 0.6 from (0:inf);
     parameter real c3_hi = 0.0;                     // 1/V^2, cubic term of the input voltage
