@@ -45,7 +45,7 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - R7
      - Unit and mirror mismatch gave a sigma of 15% in I_top and left 0.1 dB on the mismatch row.
      - major
-     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt on the extracted core the sigma of I_top is 11%, set by M1 against M_bottom, and the worst noise figure is 2.40 dB. The plan's 5% budget for I_top is not met. We accept that, because the noise figure barely moves with I_top (see C1).
+     - DAC units of 2/8 um, whose output at code 16 has a sigma of 0.22% over 30 seeds at tt (``signoff sim signoff/charter_lna.toml idac5_codes --corner tt --samples 30``). Over 30 seeds at tt on the extracted core the sigma of I_top is 12%, set by M1 against M_bottom, and the worst noise figure is 2.40 dB. The plan's 5% budget for I_top is not met. We accept that, because the noise figure barely moves with I_top (see C1).
      - nf_hi_mismatch (30 seeds); ``signoff sim signoff/charter_lna.toml bias --corner tt --samples 30``
    * - R8
      - DP = 22 made I_par larger than I_bottom and DP = 31 cut M_top off, so a third of the codes left the amplifier dead.
@@ -60,7 +60,7 @@ The plan was reviewed before the circuits were drawn. The reviewers worked concr
    * - C1
      - A 1 um^2 replica of M_bottom would give I_top a sigma near 25%, half of I_top on the worst of 30 seeds, and a noise figure near 4 dB.
      - major
-     - There is no small replica. M1 serves as M_bottom's replica at a quarter of its area, and the worst of 30 seeds gives 0.75 mA of I_top against 0.92 mA nominal and a noise figure of 2.40 dB (extracted core).
+     - There is no small replica. M1 serves as M_bottom's replica at a quarter of its area, and the worst of 30 seeds gives 0.69 mA of I_top against 0.92 mA nominal and a noise figure of 2.40 dB (extracted core).
      - nf_hi_mismatch; the 30-seed bias run above
    * - C2
      - No bench moves a code away from 16, so DP's low bits could be wired in reverse and every row would still pass.

@@ -110,7 +110,7 @@ The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every curr
 
 ## Mismatch
 
-Over 30 fixed seeds at tt on the extracted core (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.098 mA (11%) and ranges from 0.75 to 1.19 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.4%. The noise figure at 868 MHz ranges from 2.31 to 2.40 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.962 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.27 mA there.
+Over 30 fixed seeds at tt on the extracted core (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.109 mA (12%) and ranges from 0.69 to 1.18 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.3%. The noise figure at 868 MHz ranges from 2.30 to 2.40 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.965 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.24 mA there.
 
 ## Noise not simulated
 
