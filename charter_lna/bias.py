@@ -1,11 +1,10 @@
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import MeasureError, bench_environment
+from .deck import fixture, ngspice, transistor_body
 
-ROOT = Path(__file__).resolve().parent.parent
 CORE_PATH = "xdut.xcore"  # lna_core inside the deck's charter_lna
 
 # Branches by model, gate net and the pair of source and drain nets, in the
@@ -107,15 +106,8 @@ def branches(netlist_text):
 # DECK
 
 def deck(header, netlist, probes):
-    lines = ["charter_lna bias point and end codes, from the core's own devices",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT}/netlist/charter_lna.spice",
-             f".include {ROOT}/benches/fixtures.spice",
-             ".param mode=1 dm=16 dp=16",
-             f".include {ROOT}/benches/dut.spice",
-             "vdd vdd 0 {vdd}", "vs vs 0 dc 0", "xsource vs rfin source50",
-             "vlo1 lo1 0 {vdd}", "vlo2 lo2 0 0", "vlo3 lo3 0 0", "vlo4 lo4 0 0",
-             ".control", "set num_threads=1"]
+    lines = fixture("charter_lna bias point and end codes, from the core's own devices", header,
+                    transistor_body(netlist), "mode=1 dm=16 dp=16", ["vs vs 0 dc 0", "xsource vs rfin source50"])
     for case, mode, dm, dp in CASES:
         lines += [f"alterparam mode={mode}", f"alterparam dm={dm}", f"alterparam dp={dp}", "reset", "op"]
         for branch, names in probes.items():
@@ -142,9 +134,7 @@ def main():
         print(f"charter_lna.bias: {error}", file=sys.stderr)
         return 1
 
-    (folder / "bias.sp").write_text(deck(header, netlist, probes))
-    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "bias.log").write_text(result.stdout + result.stderr)
+    result = ngspice(folder, "bias", deck(header, netlist, probes))
     figures = [line for line in result.stdout.splitlines() if re.match(r"^[a-z0-9_]+ = -?[0-9.]", line)]
     if result.returncode or len(figures) != 3 * len(CASES):
         print(f"charter_lna.bias: ngspice failed or printed {len(figures)} of {3 * len(CASES)} figures; "

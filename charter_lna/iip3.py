@@ -9,6 +9,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import MeasureError, fit, model, plots
+from .deck import transistor_body
 
 SWEEP_DBM = [-45, -40, -35, -30, -25, -20, -15, -10]
 
@@ -27,7 +28,7 @@ def transistor_point(fit_folder, folder, dbm):
     analyses = model.two_tone("transistors", "hi", dbm)
     model.simulate(folder, "transistors_two_tone",
                    model.deck("charter_lna transistors, two tones in high mode", fit_folder / "header.spice",
-                              model.transistor_body(fit_folder / "cells.spice"), analyses))
+                              transistor_body(fit_folder / "cells.spice"), analyses))
     return model.two_tone_result(folder, model.two_tone_name("transistors", "hi", dbm), dbm)
 
 

@@ -1,14 +1,13 @@
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasureError, bench_environment, fit, raw, rf
+from .deck import ROOT, fixture, ngspice, transistor_body
 
-ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "charter_lna.osdi"
 CHANNEL = 868e6
 SPACING = 1e6
@@ -40,19 +39,13 @@ FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9][0-9.e+-]*)$")
 # DECKS
 
 def preamble(title, header, body):
-    return [title, f".include {header}", *body,
-            f".include {ROOT}/benches/fixtures.spice",
-            ".param mode=1 dm=16 dp=16 emf=1m emf2=0",
-            f".include {ROOT}/benches/dut.spice",
-            "vdd vdd 0 {vdd}",
-            f"vs vs 0 dc 0 ac 1 sin(0 {{emf}} {CHANNEL:.6g})",
-            f"vs2 vs vs1 dc 0 sin(0 {{emf2}} {CHANNEL + SPACING:.6g})",
-            "xsource vs1 rfin source50",
-            "vlo1 lo1 0 {vdd}", "vlo2 lo2 0 0", "vlo3 lo3 0 0", "vlo4 lo4 0 0",
-            "* the pad alone, so that its admittance can be taken from the input's",
-            "vpadref padref 0 dc 0 ac 1",
-            "xpadref padref 0 pad",
-            ".control", "set num_threads=1"]
+    source = [f"vs vs 0 dc 0 ac 1 sin(0 {{emf}} {CHANNEL:.6g})",
+              f"vs2 vs vs1 dc 0 sin(0 {{emf2}} {CHANNEL + SPACING:.6g})",
+              "xsource vs1 rfin source50",
+              "* the pad alone, so that its admittance can be taken from the input's",
+              "vpadref padref 0 dc 0 ac 1",
+              "xpadref padref 0 pad"]
+    return fixture(title, header, body, "mode=1 dm=16 dp=16 emf=1m emf2=0", source)
 
 
 def small_signal(view, mode_name):
@@ -89,10 +82,6 @@ def two_tone(view, mode_name, dbm):
             f"write {two_tone_name(view, mode_name, dbm)}.raw v(rfin) v(out)"]
 
 
-def transistor_body(netlist):
-    return [f".include {netlist}", f".include {ROOT}/netlist/charter_lna.spice"]
-
-
 def model_card(parameters):
     words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return [f".model charter_lna_fit charter_lna_model {words}",
@@ -122,9 +111,7 @@ def characterisation(view):
 # RUNS
 
 def simulate(folder, name, deck):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    result = ngspice(folder, name, deck)
     if result.returncode or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     echoed = {}
