@@ -165,7 +165,7 @@ def compression(folder, view, mode_name):
 
 
 def two_tone_result(folder, name, dbm):
-    """Input intercept and the output amplitudes of the lower tone and the lower IM3 product."""
+    """Input intercept, the mean of the two tones at OUT and the larger IM3 product at OUT, both in dBV."""
     frequencies = [CHANNEL, CHANNEL + SPACING, CHANNEL - SPACING, CHANNEL + 2 * SPACING]
     _, (f1, f2, low, high) = tone_amplitudes(folder, name, frequencies, TWO_TONE_WINDOW)
     fundamental = 20 * np.log10((f1 + f2) / 2)
@@ -185,11 +185,12 @@ def fit_parameters(folder, echoed):
         figures[f"transistor_gain_{mode_name}_db"] = channel_gain_db(folder, "transistors", mode_name)
         figures[f"transistor_p1db_{mode_name}_dbm"] = fit.compression_point(
             np.array(COMPRESSION_DBM, float), gain_db, f"the transistors' one-tone sweep, {mode_name} mode")
+        if mode_name == "hi":
+            parameters["vout_dc"] = small["vout"]
         parameters.update({f"gain_{mode_name}": small["gain"], f"f0_{mode_name}": small["f0"],
                            f"q_{mode_name}": small["q"], f"c3_{mode_name}": c3,
                            f"rin_{mode_name}": small["rin"], f"cin_{mode_name}": small["cin"],
                            f"idd_{mode_name}": small["idd"]})
-    parameters["vout_dc"] = echoed["op_vout_hi"]
     return parameters, figures
 
 
