@@ -90,6 +90,17 @@ proc gate_row {name x y w nf odd_low odd_high even_low even_high} {
     return $half
 }
 
+# A ring around the box x1 y1 x2 y2, from inner to outer beyond its edges, on each layer
+proc ring {layers x1 y1 x2 y2 inner outer} {
+    foreach {a b c d} [list \
+            [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y1 - $inner}] \
+            [expr {$x1 - $outer}] [expr {$y2 + $inner}] [expr {$x2 + $outer}] [expr {$y2 + $outer}] \
+            [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x1 - $inner}] [expr {$y2 + $outer}] \
+            [expr {$x2 + $inner}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]] {
+        foreach layer $layers { rect $layer $a $b $c $d }
+    }
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -471,23 +482,8 @@ rect dnwell [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$
 rect nwell [expr {$hx1 - 2.0}] [expr {$hy1 - 2.0}] [expr {$hx2 + 2.0}] [expr {$hy2 + 2.0}]
 rect pwell $hx1 $hy1 $hx2 $hy2
 erase nwell
-foreach {x1 y1 x2 y2} [list \
-        [expr {$hx1 - 1.8}] [expr {$hy1 - 1.8}] [expr {$hx2 + 1.8}] [expr {$hy1 - 0.6}] \
-        [expr {$hx1 - 1.8}] [expr {$hy2 + 0.6}] [expr {$hx2 + 1.8}] [expr {$hy2 + 1.8}] \
-        [expr {$hx1 - 1.8}] [expr {$hy1 - 1.8}] [expr {$hx1 - 0.6}] [expr {$hy2 + 1.8}] \
-        [expr {$hx2 + 0.6}] [expr {$hy1 - 1.8}] [expr {$hx2 + 1.8}] [expr {$hy2 + 1.8}]] {
-    rect nsd $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} [list \
-        [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$hy1 - 0.8}] \
-        [expr {$hx1 - 1.6}] [expr {$hy2 + 0.8}] [expr {$hx2 + 1.6}] [expr {$hy2 + 1.6}] \
-        [expr {$hx1 - 1.6}] [expr {$hy1 - 1.6}] [expr {$hx1 - 0.8}] [expr {$hy2 + 1.6}] \
-        [expr {$hx2 + 0.8}] [expr {$hy1 - 1.6}] [expr {$hx2 + 1.6}] [expr {$hy2 + 1.6}]] {
-    rect nsc $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-}
+ring {nsd li m1} $hx1 $hy1 $hx2 $hy2 0.6 1.8
+ring {nsc mcon} $hx1 $hy1 $hx2 $hy2 0.8 1.6
 
 # SUPPLY PORTS
 pin VDD m2 0 [expr {$H - 2.5}] $W $H
