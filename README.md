@@ -97,7 +97,7 @@ The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every c
 
 model/charter_lna.va is a Verilog-A view for the radio's system simulations, compiled by OpenVAF (`make model`). It carries, for each mode, the voltage gain into the mixer, a pole pair, the input resistance and capacitance, a cubic term of the input voltage and the supply current, and MODE is one of its pins. The model bench (charter_lna/model.py, a command bench of signoff/charter_lna.toml) simulates the extracted core at tt through signoff's header and netlist, fits the model to its .ac and input admittance in both modes and to a one-tone compression sweep at 868 MHz, runs the compiled model through the same fixtures, and prints the gain error, the model's IIP3 from two tones at 868 and 869 MHz, its P1dB and the fitted parameters. The fitted card is written beside the run, and doc/datasheet.md lists it.
 
-The model's gain at 868 MHz is within 0.02 dB of the extracted core. Its IIP3 is -10.44 dBm, 0.44 dB short of the stretch row, while the same two tones on the extracted transistors give -9.40 dBm (`make iip3`, doc/iip3.md). The row stays in signoff/pending with that figure.
+In `signoff run signoff/charter_lna.toml` the model's gain at 868 MHz is within 0.02 dB of the extracted core, and its IIP3 is -10.44 dBm, 0.44 dB short of the stretch row, while the same two tones on the extracted transistors give -9.40 dBm (`make iip3`, doc/iip3.md). The row stays in signoff/pending with that figure.
 
 The planted circuit fault tests/faults/degeneration_length.patch enters bias_cgm's degeneration resistor a tenth of its length. The supply current that the model fits from the transistors then breaks the project row model_current_hi, and the sign-off run reports the fault as caught.
 

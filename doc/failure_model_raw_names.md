@@ -10,4 +10,4 @@ The transistor deck and the model deck wrote their raw files under the same name
 
 ## Fix
 
-Every raw file carries its view in its name (transistors_ac_hi.raw, model_ac_hi.raw and so on), and each reader names the view that it wants. The compression plot of the datasheet reads both views from one folder, which is where the mix-up would have shown as two identical sets of curves. The refit from the current run gives a gain error of 0.02 dB and model P1dB values within 0.2 dB of the transistors', and past -16 dBm the model now compresses visibly harder than the transistors (doc/compression.png).
+Every raw file carries its view in its name (transistors_ac_hi.raw, model_ac_hi.raw and so on), and each reader names the view that it wants. The compression plot of the datasheet reads both views from one folder, which is where the mix-up would have shown as two identical sets of curves. The model bench of `signoff run signoff/charter_lna.toml` now gives a gain error of 0.02 dB against the extracted core at tt and model P1dB values within 0.2 dB of the transistors', and past -16 dBm the model now compresses visibly harder than the transistors (doc/compression.png).
