@@ -126,7 +126,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME it took 16 minutes on 8 cores, most of it in the three sign-off runs.
+On a clean clone with an empty HOME it took 16 to 18 minutes on 8 cores, most of it in the three sign-off runs.
 
 This runs the tests alone:
 
