@@ -2,6 +2,8 @@
 * pad at RFIN and the mixer at OUT. The deck supplies VDD, the source and the LO.
 
 * CODES
+* EN is high unless a deck turns ven into a pwl
+ven en 0 {vdd}
 vmode mode 0 {mode*vdd}
 vdm4 dm4 0 {vdd*(floor(dm/16) - 2*floor(dm/32))}
 vdm3 dm3 0 {vdd*(floor(dm/8) - 2*floor(dm/16))}
@@ -15,6 +17,6 @@ vdp1 dp1 0 {vdd*(floor(dp/2) - 2*floor(dp/4))}
 vdp0 dp0 0 {vdd*(dp - 2*floor(dp/2))}
 
 * AMPLIFIER
-xdut vdd 0 rfin out mode dm4 dm3 dm2 dm1 dm0 dp4 dp3 dp2 dp1 dp0 charter_lna
+xdut vdd 0 rfin out en mode dm4 dm3 dm2 dm1 dm0 dp4 dp3 dp2 dp1 dp0 charter_lna
 xpad rfin 0 pad
 xmix out 0 lo1 lo2 lo3 lo4 mixer

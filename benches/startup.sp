@@ -4,7 +4,8 @@ bias_cgm start-up from an all-zero supply into the idac5 reference diode
 vsupply vdd 0 pwl 0 0 10u {vdd}
 
 * REFERENCE INTO THE DAC AT CODE 16
-xbias vdd 0 iref bias_cgm
+* EN rides on the ramping supply, as when the IP is powered up enabled
+xbias vdd 0 iref vdd bias_cgm
 vsense iref iref_load 0
 .include $ROOT/build/xschem/idac5.spice
 xdac vdd 0 iref_load vdd vdd 0 0 0 0 idac5

@@ -85,8 +85,8 @@ def two_tone(view, mode_name, dbm):
 def model_card(parameters):
     words = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return [f".model charter_lna_fit charter_lna_model {words}",
-            ".subckt charter_lna VDD VSS RFIN OUT MODE DM4 DM3 DM2 DM1 DM0 DP4 DP3 DP2 DP1 DP0",
-            "nmodel VDD VSS RFIN OUT MODE charter_lna_fit",
+            ".subckt charter_lna VDD VSS RFIN OUT EN MODE DM4 DM3 DM2 DM1 DM0 DP4 DP3 DP2 DP1 DP0",
+            "nmodel VDD VSS RFIN OUT EN MODE charter_lna_fit",
             ".ends charter_lna"]
 
 

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module charter_lna_model(VDD, VSS, RFIN, OUT, MODE);
-    inout VDD, VSS, RFIN, OUT, MODE;
-    electrical VDD, VSS, RFIN, OUT, MODE;
+module charter_lna_model(VDD, VSS, RFIN, OUT, EN, MODE);
+    inout VDD, VSS, RFIN, OUT, EN, MODE;
+    electrical VDD, VSS, RFIN, OUT, EN, MODE;
     electrical state1, state2;
 
     // HIGH MODE
@@ -24,16 +24,20 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, MODE);
     parameter real cin_lo = 0.0 from [0:inf);
     parameter real idd_lo = 0.0;
 
-    parameter real vout_dc = 0.9;                   // V, OUT's bias level
-    parameter real mode_width = 0.02 from (0:inf);  // V, spread of MODE's threshold
+    // POWER-DOWN
+    parameter real idd_off = 10e-9;                 // A, supply current with EN low
 
-    real high, gain, f0, q, c3, rin, cin, vin, vpeak, shaped, w0;
+    parameter real vout_dc = 0.9;                   // V, OUT's bias level
+    parameter real mode_width = 0.02 from (0:inf);  // V, spread of MODE's and EN's thresholds
+
+    real on, high, gain, f0, q, c3, rin, cin, vin, vpeak, shaped, w0;
 
     analog begin
         // MODE
         // A smooth step at half the supply keeps the Jacobian continuous while MODE moves
         high = 0.5 * (1 + tanh((V(MODE, VSS) - 0.5 * V(VDD, VSS)) / mode_width));
-        gain = high * gain_hi + (1 - high) * gain_lo;
+        on = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * V(VDD, VSS)) / mode_width));
+        gain = on * (high * gain_hi + (1 - high) * gain_lo);
         f0 = high * f0_hi + (1 - high) * f0_lo;
         q = high * q_hi + (1 - high) * q_lo;
         c3 = high * c3_hi + (1 - high) * c3_lo;
@@ -64,6 +68,6 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, MODE);
 
         // OUTPUT AND SUPPLY
         V(OUT, VSS) <+ vout_dc + V(state1);
-        I(VDD, VSS) <+ high * idd_hi + (1 - high) * idd_lo;
+        I(VDD, VSS) <+ on * (high * idd_hi + (1 - high) * idd_lo) + (1 - on) * idd_off;
     end
 endmodule

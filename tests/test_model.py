@@ -6,10 +6,10 @@ import pytest
 from charter_lna import MeasureError, fit, model, raw, rf
 
 PARAMETERS = ("gain_hi=-12 f0_hi=2e9 q_hi=0.5 c3_hi=-150 rin_hi=50 cin_hi=1p idd_hi=9m "
-              "gain_lo=-8 f0_lo=2.5e9 q_lo=0.4 c3_lo=-100 rin_lo=60 cin_lo=0.5p idd_lo=5m vout_dc=0.4")
+              "gain_lo=-8 f0_lo=2.5e9 q_lo=0.4 c3_lo=-100 rin_lo=60 cin_lo=0.5p idd_lo=5m idd_off=20n vout_dc=0.4")
 
 
-def run_model(folder, mode, analyses, amplitude=0.0):
+def run_model(folder, mode, analyses, amplitude=0.0, enable=1):
     if not model.OSDI.is_file():
         pytest.fail(f"{model.OSDI} is missing; make test builds it with make model")
     deck = "\n".join([
@@ -17,14 +17,25 @@ def run_model(folder, mode, analyses, amplitude=0.0):
         f".model fitted charter_lna_model {PARAMETERS}",
         "vdd vdd 0 1.8",
         f"vmode mode 0 {1.8 * mode}",
+        f"ven en 0 {1.8 * enable}",
         f"vs vs 0 dc 0 ac 1 sin(0 {amplitude} 868meg)",
         f"vs2 vs rfin dc 0 sin(0 {amplitude} 869meg)",
-        "nlna vdd 0 rfin out mode fitted",
+        "nlna vdd 0 rfin out en mode fitted",
         ".control", f"pre_osdi {model.OSDI}", *analyses, ".endc", ".end"])
     (folder / "model.sp").write_text(deck + "\n")
     result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+@pytest.mark.parametrize("mode", [1, 0])
+def test_en_low_powers_down_whatever_mode(tmp_path, mode):
+    output = run_model(tmp_path, mode, ["op", "let idd = -i(vdd)", 'echo "idd = $&idd"',
+                                        "ac dec 20 1meg 10g", "write ac.raw v(rfin) v(out)"], enable=0)
+    idd = float(output.split("idd = ")[1].split()[0])
+    assert idd == pytest.approx(20e-9, rel=1e-3)
+    plot = raw.load(tmp_path / "ac.raw", ["frequency", "v(rfin)", "v(out)"])
+    assert np.max(np.abs(plot["v(out)"] / plot["v(rfin)"])) < 1e-6
 
 
 @pytest.mark.parametrize("mode, gain, f0, q, rin, current", [(1, -12, 2e9, 0.5, 50, 9e-3),

@@ -7,9 +7,11 @@ E {}
 C {devices/iopin.sym} -150 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -150 150 0 0 {name=p2 lab=VSS}
 C {devices/opin.sym} 1950 -400 0 0 {name=p3 lab=IOUT}
+C {devices/ipin.sym} -700 -300 0 0 {name=p4 lab=EN}
 T {START-UP} -150 -700 0 0 0.4 0.4 {}
 T {CORE} 700 -700 0 0 0.4 0.4 {}
 T {OUTPUT} 1700 -700 0 0 0.4 0.4 {}
+T {POWER-DOWN} -700 -700 0 0 0.4 0.4 {}
 N -150 -600 1820 -600 {lab=VDD}
 N -150 150 1320 150 {lab=VSS}
 
@@ -58,7 +60,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 -180 0 0 {name=MS5 W=1 L=2 nf=1 mult=1 ad=0.2
 N 420 -210 420 -420 {lab=pgate}
 N 420 -180 470 -180 {lab=VSS}
 C {devices/lab_pin.sym} 470 -180 0 1 {name=l7 sig_type=std_logic lab=VSS}
-N 420 -150 420 150 {lab=VSS}
+N 420 -150 420 -30 {lab=kick_source}
+C {devices/lab_wire.sym} 420 -120 0 1 {name=l35 sig_type=std_logic lab=kick_source}
 T {1/2, pulls pgate down until the
 loop runs. 1/1 draws a model
 warning at ss} 540 -230 0 0 0.25 0.25 {}
@@ -162,20 +165,60 @@ N 1820 -400 1950 -400 {lab=IOUT}
 T {16 x 10/4, twice MP2
 for 20 uA out} 1930 -540 0 0 0.25 0.25 {}
 
-T {WIRE LOADS} -150 250 0 0 0.4 0.4 {}
-C {devices/capa.sym} -50 400 0 0 {name=CwPGATE m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -50 370 0 1 {name=l57 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} -50 430 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {spans the 32 pfet units of the mirror} 20 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 400 0 0 {name=CwNGATE m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 250 370 0 1 {name=l59 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 250 430 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {gates of MN1, MN2 and MS4} 320 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 550 400 0 0 {name=CwCASC m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 550 370 0 1 {name=l61 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 550 430 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {MP1 to MN3 and R2} 620 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 850 400 0 0 {name=CwIOUT m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 850 370 0 1 {name=l63 sig_type=std_logic lab=IOUT}
-C {devices/lab_pin.sym} 850 430 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {route to the idac5 reference} 920 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -540 -380 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -700 -300 -560 -300 {lab=EN}
+N -560 -380 -560 -300 {lab=EN}
+N -560 -300 -560 -220 {lab=EN}
+N -520 -410 -520 -600 {lab=VDD}
+N -520 -600 -150 -600 {lab=VDD}
+N -520 -380 -470 -380 {lab=VDD}
+C {devices/lab_pin.sym} -470 -380 0 1 {name=l26 sig_type=std_logic lab=VDD}
+N -520 -350 -520 -300 {lab=ENB}
+N -520 -300 -520 -250 {lab=ENB}
+N -520 -300 -400 -300 {lab=ENB}
+C {devices/lab_pin.sym} -400 -300 0 1 {name=l27 sig_type=std_logic lab=ENB}
+T {EN inverter, 1/0.15 pair at
+minimum size, it drives only
+MPD's gate} -440 -420 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -540 -220 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -520 -220 -470 -220 {lab=VSS}
+C {devices/lab_pin.sym} -470 -220 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N -520 -190 -520 150 {lab=VSS}
+T {1/0.15, the inverter's
+pull-down} -440 -250 0 0 0.2 0.2 {}
+N -520 150 -150 150 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 520 -500 0 0 {name=MPU W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 460 -500 500 -500 {lab=EN}
+C {devices/lab_pin.sym} 460 -500 0 0 {name=l29 sig_type=std_logic lab=EN}
+N 540 -530 540 -600 {lab=VDD}
+N 540 -500 590 -500 {lab=VDD}
+C {devices/lab_pin.sym} 590 -500 0 1 {name=l30 sig_type=std_logic lab=VDD}
+N 540 -470 540 -420 {lab=pgate}
+T {1/0.15 pulls pgate to VDD
+in power-down. Off while
+running, leaks under 10 nA
+at ff_hot} 610 -560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSE W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 340 0 380 0 {lab=EN}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l31 sig_type=std_logic lab=EN}
+N 420 0 470 0 {lab=VSS}
+C {devices/lab_pin.sym} 470 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
+N 420 30 420 150 {lab=VSS}
+T {1/0.15, far stronger than
+MS5. Opens the kick discharge
+in power-down, where kick
+stays high} 50 40 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 620 0 660 0 {lab=ENB}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l33 sig_type=std_logic lab=ENB}
+N 700 -30 700 -80 {lab=ngate}
+N 700 0 750 0 {lab=VSS}
+C {devices/lab_pin.sym} 750 0 0 1 {name=l34 sig_type=std_logic lab=VSS}
+N 700 30 700 150 {lab=VSS}
+T {1/0.15, holds
+ngate at VSS in
+power-down} 480 40 0 0 0.2 0.2 {}

@@ -8,6 +8,7 @@ T {DM DIODE AND FILTER} -300 -640 0 0 0.4 0.4 {}
 T {MIRRORS AND REPLICAS} 650 -640 0 0 0.4 0.4 {}
 T {DP DIODE AND FILTER} -300 240 0 0 0.4 0.4 {}
 T {MODE INVERTER} 850 240 0 0 0.4 0.4 {}
+T {EN INVERTER} 1500 240 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 100 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -300 0 0 {name=p3 lab=NDM}
@@ -19,6 +20,8 @@ C {devices/opin.sym} 560 -220 0 0 {name=p8 lab=VGP}
 C {devices/opin.sym} 560 550 0 0 {name=p9 lab=VGPD}
 C {devices/ipin.sym} 900 550 0 0 {name=p10 lab=MODE}
 C {devices/opin.sym} 1300 550 0 0 {name=p11 lab=MODEB}
+C {devices/ipin.sym} 1500 550 0 0 {name=p12 lab=EN}
+C {devices/opin.sym} 1900 550 0 0 {name=p13 lab=ENB}
 N -300 -500 1520 -500 {lab=VDD}
 N -300 100 1950 100 {lab=VSS}
 
@@ -47,6 +50,18 @@ N 400 -430 400 -500 {lab=VDD}
 N 400 -300 500 -300 {lab=VGP}
 N 500 -300 500 -220 {lab=VGP}
 N 500 -220 560 -220 {lab=VGP}
+
+C {sky130_fd_pr/pfet_01v8.sym} 480 -150 2 1 {name=MOFFGP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 500 -180 500 -220 {lab=VGP}
+N 500 -120 500 -90 {lab=VDD}
+C {devices/lab_pin.sym} 500 -90 0 1 {name=l15 sig_type=std_logic lab=VDD}
+N 500 -150 540 -150 {lab=VDD}
+C {devices/lab_pin.sym} 540 -150 0 1 {name=l16 sig_type=std_logic lab=VDD}
+N 460 -150 430 -150 {lab=EN}
+C {devices/lab_pin.sym} 430 -150 0 0 {name=l17 sig_type=std_logic lab=EN}
+T {VGP to VDD while EN is low.
+1/0.15 um, for leakage, since
+the gate filter sets the wake-up} 380 -70 0 0 0.25 0.25 {}
 T {1.8 pF to VDD, corner near
 450 kHz, so the x17 to x42
 mirrors add no RF noise} 430 -470 0 0 0.25 0.25 {}
@@ -81,7 +96,19 @@ N 1120 -250 950 -250 {lab=VCAS}
 N 950 -250 950 -230 {lab=VCAS}
 N 950 -170 950 100 {lab=VSS}
 T {0.8 pF, holds the cascode
-gate at RF ground} 760 -140 0 0 0.25 0.25 {}
+gate at RF ground} 760 -110 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 830 -220 0 0 {name=MOFFCAS W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 850 -250 950 -250 {lab=VCAS}
+N 850 -190 850 -160 {lab=VSS}
+C {devices/lab_pin.sym} 850 -160 0 1 {name=l21 sig_type=std_logic lab=VSS}
+N 850 -220 890 -220 {lab=VSS}
+C {devices/lab_pin.sym} 890 -220 0 1 {name=l22 sig_type=std_logic lab=VSS}
+N 810 -220 780 -220 {lab=ENB}
+C {devices/lab_pin.sym} 780 -220 0 0 {name=l23 sig_type=std_logic lab=ENB}
+T {VCAS to VSS while ENB
+is high. 1/0.15 um,
+for leakage} 600 -190 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -120 0 0 {name=MCR W=1.76 L=0.15 nf=1 mult=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1080 -120 1080 -200 {lab=VCAS}
@@ -101,7 +128,8 @@ C {devices/lab_pin.sym} 1570 -400 0 1 {name=l6 sig_type=std_logic lab=VDD}
 N 1520 -370 1520 -250 {lab=VGT}
 N 1520 -250 1520 -200 {lab=VGT}
 N 1520 -200 1520 -150 {lab=VGT}
-N 1520 -250 1950 -250 {lab=VGT}
+N 1520 -250 1750 -250 {lab=VGT}
+N 1750 -250 1950 -250 {lab=VGT}
 T {50 uA into the
 M_top replica} 1650 -450 0 0 0.25 0.25 {}
 
@@ -113,7 +141,18 @@ N 1630 -120 1630 -50 {lab=S}
 N 1520 -90 1520 -50 {lab=S}
 T {M_top replica, width set
 so OUT sits at M1's
-drain level at tt} 1660 -160 0 0 0.25 0.25 {}
+drain level at tt} 1660 -100 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -190 0 0 {name=MOFFGT W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1750 -220 1750 -250 {lab=VGT}
+N 1750 -160 1750 -130 {lab=VSS}
+C {devices/lab_pin.sym} 1750 -130 0 1 {name=l24 sig_type=std_logic lab=VSS}
+N 1750 -190 1790 -190 {lab=VSS}
+C {devices/lab_pin.sym} 1790 -190 0 1 {name=l25 sig_type=std_logic lab=VSS}
+N 1710 -190 1680 -190 {lab=ENB}
+C {devices/lab_pin.sym} 1680 -190 0 0 {name=l26 sig_type=std_logic lab=ENB}
+T {VGT to VSS while ENB
+is high, sized as MOFFCAS} 1600 -340 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RS W=1.41 L=15.5 model=res_high_po spiceprefix=X mult=1}
 N 1120 -50 1300 -50 {lab=S}
@@ -162,9 +201,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 450 2 0 {name=CGD model=cap_mim_m3_1 W=30 
 N 280 550 400 550 {lab=VGPD}
 N 400 480 400 550 {lab=VGPD}
 N 400 420 400 350 {lab=VDD}
-N 400 550 560 550 {lab=VGPD}
+N 400 550 500 550 {lab=VGPD}
+N 500 550 560 550 {lab=VGPD}
 T {1.8 pF to VDD,
 corner near 450 kHz} 430 390 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 480 620 2 1 {name=MOFFGD W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 500 590 500 550 {lab=VGPD}
+N 500 650 500 680 {lab=VDD}
+C {devices/lab_pin.sym} 500 680 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 500 620 540 620 {lab=VDD}
+C {devices/lab_pin.sym} 540 620 0 1 {name=l19 sig_type=std_logic lab=VDD}
+N 460 620 430 620 {lab=EN}
+C {devices/lab_pin.sym} 430 620 0 0 {name=l20 sig_type=std_logic lab=EN}
+T {VGPD to VDD while EN
+is low, sized as MOFFGP} 580 600 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1100 450 0 0 {name=MIP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1120 420 1120 350 {lab=VDD}
@@ -177,11 +228,39 @@ N 1040 550 1040 650 {lab=MODE}
 N 1040 650 1080 650 {lab=MODE}
 N 1120 480 1120 550 {lab=MODEB}
 N 1120 550 1300 550 {lab=MODEB}
-T {mode inverter} 1250 430 0 0 0.25 0.25 {}
+T {mode inverter, a static level;
+twice the nfet's width puts the
+threshold near mid-supply} 1250 430 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 550 1120 620 {lab=MODEB}
 N 1120 650 1170 650 {lab=VSS}
 C {devices/lab_pin.sym} 1170 650 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 1120 680 1120 750 {lab=VSS}
-T {mode inverter} 1250 630 0 0 0.25 0.25 {}
+T {mode inverter; in high mode its
+about 0.4 kohm holds MODEB and
+the switched cascode gates at VSS} 1250 630 0 0 0.25 0.25 {}
+
+N 1200 350 1720 350 {lab=VDD}
+N 1200 750 1720 750 {lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=MENP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1720 420 1720 350 {lab=VDD}
+N 1720 450 1770 450 {lab=VDD}
+C {devices/lab_pin.sym} 1770 450 0 1 {name=l27 sig_type=std_logic lab=VDD}
+N 1680 450 1640 450 {lab=EN}
+N 1640 450 1640 550 {lab=EN}
+N 1500 550 1640 550 {lab=EN}
+N 1640 550 1640 650 {lab=EN}
+N 1640 650 1680 650 {lab=EN}
+N 1720 480 1720 550 {lab=ENB}
+N 1720 550 1900 550 {lab=ENB}
+T {EN inverter, sized as MODE's.
+It drives three 1 um gates} 1850 420 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=MENN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1720 550 1720 620 {lab=ENB}
+N 1720 650 1770 650 {lab=VSS}
+C {devices/lab_pin.sym} 1770 650 0 1 {name=l28 sig_type=std_logic lab=VSS}
+N 1720 680 1720 750 {lab=VSS}
+T {EN inverter} 1850 630 0 0 0.25 0.25 {}

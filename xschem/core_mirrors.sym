@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -110 80 -110 {}
-L 4 80 -110 80 110 {}
-L 4 80 110 -80 110 {}
-L 4 -80 110 -80 -110 {}
+L 4 80 -110 80 130 {}
+L 4 80 130 -80 130 {}
+L 4 -80 130 -80 -110 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=VDD dir=inout}
 L 4 80 -90 100 -90 {}
 T {VDD} 75 -96 0 1 0.15 0.15 {}
@@ -44,5 +44,11 @@ T {MODE} -75 -96 0 0 0.15 0.15 {}
 B 5 97.5 87.5 102.5 92.5 {name=MODEB dir=out}
 L 4 80 90 100 90 {}
 T {MODEB} 75 84 0 1 0.15 0.15 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=EN dir=in}
+L 4 -100 -70 -80 -70 {}
+T {EN} -75 -76 0 0 0.15 0.15 {}
+B 5 97.5 107.5 102.5 112.5 {name=ENB dir=out}
+L 4 80 110 100 110 {}
+T {ENB} 75 104 0 1 0.15 0.15 {}
 T {@symname} -40 -140 0 0 0.2 0.2 {}
-T {@name} -40 115 0 0 0.2 0.2 {}
+T {@name} -40 135 0 0 0.2 0.2 {}

@@ -19,6 +19,7 @@ C {devices/ipin.sym} 20 -400 0 0 {name=p7 lab=VGP}
 C {devices/ipin.sym} 2720 -400 0 0 {name=p8 lab=VGPD}
 C {devices/ipin.sym} 1220 -40 0 0 {name=p9 lab=MODE}
 C {devices/ipin.sym} 1220 -400 0 0 {name=p10 lab=MODEB}
+C {devices/ipin.sym} 230 -160 0 0 {name=p11 lab=ENB}
 N -300 -500 3320 -500 {lab=VDD}
 N -300 220 1320 220 {lab=VSS}
 
@@ -65,9 +66,22 @@ so Rin is near 1/gm1 = 50 ohm.
 L 0.18 as in M_bottom} 240 80 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -260 3 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-N 120 -260 370 -260 {lab=B}
+N 120 -260 320 -260 {lab=B}
+N 320 -260 370 -260 {lab=B}
 C {devices/lab_wire.sym} 250 -260 0 1 {name=l28 sig_type=std_logic lab=B}
 N 430 -260 520 -260 {lab=G}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MOFFB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 320 -190 320 -260 {lab=B}
+N 230 -160 280 -160 {lab=ENB}
+N 320 -130 320 -110 {lab=VSS}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N 320 -160 360 -160 {lab=VSS}
+C {devices/lab_pin.sym} 360 -160 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {B to VSS while ENB is high, so RFIN
+sits at 0 V and M1 and M_bottom are off.
+1/0.15 um, because every 10 fF on B
+costs about 0.1 dB of gain at 960 MHz} 140 -350 0 0 0.25 0.25 {}
 T {Cb 1.8 pF, with Rb a high-pass
 corner near 4 MHz} 450 -370 0 0 0.25 0.25 {}
 
@@ -93,9 +107,10 @@ N 820 -290 820 -500 {lab=VDD}
 N 820 -230 820 -160 {lab=OX}
 N 820 -260 930 -260 {lab=OX}
 N 930 -260 930 -160 {lab=OX}
-T {M_top, fixed half. Lvt with its
-body on the source (deep n-well),
-sized for the cancelling ratio} 960 -300 0 0 0.25 0.25 {}
+T {M_top, fixed half. Lvt with its body on
+its source (deep n-well), so no gmb loads OX.
+The two 12/0.15 um halves give 9.0 mS at
+0.97 mA, gm_bottom/gm_top = 10.3 at tt} 960 -320 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MBA W=285.6 L=0.18 nf=40 mult=1 ad=41.412 as=43.4826 pd=297.2 ps=312.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l6 sig_type=std_logic lab=RFIN}
@@ -105,9 +120,9 @@ C {devices/lab_pin.sym} 870 100 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 820 130 820 220 {lab=VSS}
 T {M_bottom, fixed half, 2.05 x M1
 at M1's Vgs and Vds. L 0.18 rather
-than 0.15 halves its gds at OX and
-held the gain near 14 dB at ff,
-1.62 V, 85 C} 940 40 0 0 0.25 0.25 {}
+than 0.15 about halves its gds at OX,
+for a least gain of 18.43 dB at
+ff_hot (high mode, extracted)} 940 40 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=SWT W=20 L=0.15 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1320 -430 1320 -500 {lab=VDD}
@@ -116,15 +131,18 @@ N 1320 -400 1370 -400 {lab=VDD}
 C {devices/lab_pin.sym} 1370 -400 0 1 {name=l8 sig_type=std_logic lab=VDD}
 N 1320 -370 1320 -290 {lab=DTB}
 C {devices/lab_wire.sym} 1320 -330 0 1 {name=l32 sig_type=std_logic lab=DTB}
-T {mode switch in the M_top drain,
-its drop only moves a
-saturated drain} 1450 -440 0 0 0.25 0.25 {}
+T {mode switch in the M_top drain.
+20/0.15 um drops 70 mV at 0.47 mA
+(tt), and MTB keeps 1.2 V above
+its Vdsat} 1450 -460 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -260 0 0 {name=MTB W=12 L=0.15 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1320 -230 1320 -160 {lab=OX}
 N 1320 -260 1430 -260 {lab=OX}
 N 1430 -260 1430 -160 {lab=OX}
-T {M_top, switched half} 1460 -280 0 0 0.25 0.25 {}
+T {M_top, switched half, equal to MTA,
+so low mode halves gm_top with
+gm_bottom and keeps the ratio} 1460 -290 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=SWB W=200 L=0.15 nf=20 mult=1 ad=29.0 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 -70 1320 -160 {lab=OX}
@@ -169,10 +187,11 @@ C {devices/lab_pin.sym} 1780 -260 0 0 {name=l14 sig_type=std_logic lab=VSS}
 N 1820 -260 1870 -260 {lab=VDD}
 C {devices/lab_pin.sym} 1870 -260 0 1 {name=l15 sig_type=std_logic lab=VDD}
 N 1820 -230 1820 -160 {lab=OX}
-T {cascode with its gate at VSS. It
-holds the M_par drain near node B,
-so M_par and the M1 load keep
-one ratio over corners} 1950 -300 0 0 0.25 0.25 {}
+T {cascode with its gate at VSS. As
+wide as MPA, its |Vgs| at 2.0 mA holds
+PA at 0.90 V against B's 0.81 V (tt),
+so M_par and the M1 load keep one
+ratio over corners} 1950 -310 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -400 0 0 {name=MPB W=120 L=0.5 nf=20 mult=1 ad=17.4 as=19.14 pd=125.8 ps=138.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2320 -430 2320 -500 {lab=VDD}
@@ -190,8 +209,8 @@ N 2320 -260 2370 -260 {lab=VDD}
 C {devices/lab_pin.sym} 2370 -260 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 2320 -230 2320 -160 {lab=OX}
 T {cascode and mode switch in one,
-gate at VSS in high mode and
-at VDD in low mode} 2450 -300 0 0 0.25 0.25 {}
+sized as MPCA. Gate at VSS in high
+mode and at VDD in low mode} 2450 -300 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -400 0 0 {name=MDA W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2820 -430 2820 -500 {lab=VDD}
@@ -210,8 +229,10 @@ C {devices/lab_pin.sym} 2780 -260 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N 2820 -260 2870 -260 {lab=VDD}
 C {devices/lab_pin.sym} 2870 -260 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N 2820 -230 2820 -160 {lab=OX}
-T {DP part cascode,
-gate at VSS} 2950 -280 0 0 0.25 0.25 {}
+T {DP part cascode, gate at VSS.
+75/0.35 um holds PD at 0.87 V,
+within 30 mV of PA (tt), so both
+parts of M_par see one drain level} 2950 -300 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -400 0 0 {name=MDB W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 3320 -430 3320 -500 {lab=VDD}
@@ -228,8 +249,8 @@ C {devices/lab_pin.sym} 3280 -260 0 0 {name=l25 sig_type=std_logic lab=MODEB}
 N 3320 -260 3370 -260 {lab=VDD}
 C {devices/lab_pin.sym} 3370 -260 0 1 {name=l26 sig_type=std_logic lab=VDD}
 N 3320 -230 3320 -160 {lab=OX}
-T {DP part cascode
-and mode switch} 3450 -280 0 0 0.25 0.25 {}
+T {DP part cascode and mode
+switch, sized as MDCA} 3450 -280 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3700 -160 3 0 {name=RO W=5.73 L=1.6 model=res_high_po spiceprefix=X mult=8}
 N 3700 -140 3700 -110 {lab=VSS}

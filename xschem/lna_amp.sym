@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -80 80 -80 {}
-L 4 80 -80 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -80 {}
+L 4 80 -80 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -80 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=VDD dir=inout}
 L 4 80 -60 100 -60 {}
 T {VDD} 75 -66 0 1 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {MODE} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=MODEB dir=in}
 L 4 -100 60 -80 60 {}
 T {MODEB} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=ENB dir=in}
+L 4 -100 80 -80 80 {}
+T {ENB} -75 74 0 0 0.15 0.15 {}
 T {@symname} -40 -110 0 0 0.2 0.2 {}
-T {@name} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 105 0 0 0.2 0.2 {}

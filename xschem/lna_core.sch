@@ -50,6 +50,8 @@ C {devices/lab_pin.sym} 800 -90 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} 540 -90 0 0 {name=p5 lab=MODE}
 N 540 -90 600 -90 {lab=MODE}
+C {devices/ipin.sym} 540 -70 0 0 {name=p17 lab=EN}
+N 540 -70 600 -70 {lab=EN}
 N 340 -250 900 -250 {lab=NDM}
 N 900 -250 900 -50 {lab=NDM}
 N 900 -50 800 -50 {lab=NDM}
@@ -80,8 +82,13 @@ C {devices/lab_wire.sym} 1100 30 0 0 {name=l14 sig_type=std_logic lab=VGT}
 C {devices/lab_wire.sym} 1100 50 0 0 {name=l15 sig_type=std_logic lab=VGP}
 C {devices/lab_wire.sym} 1100 70 0 0 {name=l16 sig_type=std_logic lab=VGPD}
 C {devices/lab_wire.sym} 1100 110 0 0 {name=l17 sig_type=std_logic lab=MODEB}
+N 800 110 820 110 {lab=ENB}
+N 820 110 820 130 {lab=ENB}
+N 820 130 1300 130 {lab=ENB}
+C {devices/lab_wire.sym} 1100 130 0 0 {name=l18 sig_type=std_logic lab=ENB}
 T {DAC diodes, RC gate filters,
-cascode and M_top replicas} 620 160 0 0 0.25 0.25 {}
+cascode and M_top replicas,
+power-down switches} 620 180 0 0 0.25 0.25 {}
 C {lna_amp.sym} 1400 50 0 0 {name=xamp}
 N 1260 90 1300 90 {lab=MODE}
 C {devices/lab_pin.sym} 1260 90 0 0 {name=l8 sig_type=std_logic lab=MODE}
@@ -90,4 +97,4 @@ C {devices/lab_pin.sym} 1500 10 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 1600 30 0 0 {name=p4 lab=OUT}
 N 1500 30 1600 30 {lab=OUT}
 T {noise-cancelling amplifier, M1 with Rf,
-M_bottom, M_top, M_par and the MODE switches} 1320 200 0 0 0.25 0.25 {}
+M_bottom, M_top, M_par and the MODE switches} 1320 220 0 0 0.25 0.25 {}
