@@ -1,28 +1,13 @@
 load core_mirrors
 
-proc pad {layer x y hw hh} { rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}] }
-
-proc via1 {x y} { pad m1 $x $y 0.16 0.16; pad m2 $x $y 0.16 0.16; pad via1 $x $y 0.13 0.13 }
-proc via2 {x y} { pad m2 $x $y 0.2 0.2; pad m3 $x $y 0.35 0.35; pad via2 $x $y 0.14 0.14 }
-proc via3 {x y} { pad m3 $x $y 0.35 0.35; pad m4 $x $y 0.3 0.3; pad via3 $x $y 0.16 0.16 }
-
-proc place {name type cx cy hw hh args} {
-    box values [u [expr {$cx - $hw}]] [u [expr {$cy - $hh}]] [u [expr {$cx - $hw}]] [u [expr {$cy - $hh}]]
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
+proc device_in_box {name type cx cy hw hh args} { device $name $type [expr {$cx - $hw}] [expr {$cy - $hh}] {*}$args }
 
 # GATE BELOW, SOURCE LEFT
 proc pmos {name type w l cx yd {top 59.2}} {
     set hw [expr {$l / 2.0 + 0.715}]
     set hh [expr {$w / 2.0 + 0.655}]
     set cy [expr {$yd - 0.18 + $w / 2.0}]
-    place $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 0 botc 1 viagt 100
+    device_in_box $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 0 botc 1 viagt 100
     set sx [expr {$cx - $l / 2.0 - 0.145}]
     rect m1 [expr {$sx - 0.115}] [expr {$yd + $w}] [expr {$sx + 0.115}] [expr {$cy + $hh}]
     rect m1 [expr {$cx - $hw + 0.025}] [expr {$cy + $hh - 0.115}] [expr {$cx + $hw - 0.025}] [expr {max($top, $cy + $hh + 0.115)}]
@@ -32,7 +17,7 @@ proc pmos {name type w l cx yd {top 59.2}} {
 proc nmos {name type w l cx cy} {
     set hw [expr {$l / 2.0 + 0.715}]
     set hh [expr {$w / 2.0 + 0.63}]
-    place $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 1 botc 0 viagb 100
+    device_in_box $name $type $cx $cy $hw $hh w $w l $l nf 1 topc 1 botc 0 viagb 100
 }
 
 # DRAIN TO GATE
@@ -53,10 +38,10 @@ rect via1 0.4 [expr {$H - 1.8}] [expr {$W - 0.4}] [expr {$H - 0.2}]
 rect m1 0 3 1.2 $H
 
 # MIM CAPACITORS
-place CGP cap_mim_m3_1 17.93 43.0 15.93 15.2 w 30 l 30
-place CGD cap_mim_m3_1 51.93 43.0 15.93 15.2 w 30 l 30
-place CCAS cap_mim_m3_1 34.93 13.2 10.93 10.2 w 20 l 20
-place CGT cap_mim_m3_1 57.93 13.2 10.93 10.2 w 20 l 20
+device_in_box CGP cap_mim_m3_1 17.93 43.0 15.93 15.2 w 30 l 30
+device_in_box CGD cap_mim_m3_1 51.93 43.0 15.93 15.2 w 30 l 30
+device_in_box CCAS cap_mim_m3_1 34.93 13.2 10.93 10.2 w 20 l 20
+device_in_box CGT cap_mim_m3_1 57.93 13.2 10.93 10.2 w 20 l 20
 
 # CAP BOTTOM PLATES
 foreach x {8 44} {
@@ -94,8 +79,8 @@ set rl 18.3
 set rcy 40.4
 set rhw [expr {9 * 0.415 + 0.74}]
 set rhh [expr {$rl / 2.0 + 0.565}]
-place RGP res_high_po_0p35 23.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
-place RGD res_high_po_0p35 44.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
+device_in_box RGP res_high_po_0p35 23.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
+device_in_box RGD res_high_po_0p35 44.13 $rcy $rhw $rhh w 0.35 l $rl nx 10 snake 1 guard 1
 set ty [expr {$rcy - $rl / 2.0}]
 foreach cx {23.13 44.13} {
     foreach tx [list [expr {$cx - 3.735}] [expr {$cx + 3.735}]] {
@@ -130,7 +115,7 @@ via1 8.78 5.0
 via1 9.22 3.7
 
 # TOP REPLICA IN DEEP N-WELL
-# The deep n-well is kept 4.5 um from the n-well of MIP.
+# The deep n-well is kept 4.5 um from the n-wells of MIP and MENP (nwell.7).
 nmos MTR nfet_01v8_lvt 3 0.15 13.5 17.5
 diode 13.5 1 0.15 19.005 19.235 18.845
 rect m1 13.165 15.37 13.395 15.845
@@ -144,10 +129,55 @@ rect m1 10.38 13.94 10.61 21.06
 rect m1 0.6 17.3 10.61 17.7
 
 # SOURCE RESISTOR
-place RS res_high_po_1p41 19.5 12.9 1.27 10.395 w 1.41 l 15.5 guard 1 viagb 100
+device_in_box RS res_high_po_1p41 19.5 12.9 1.27 10.395 w 1.41 l 15.5 guard 1 viagb 100
 rect m1 18.845 2.5 20.155 3.2
 rect m1 18.255 1.0 20.745 2.62
 via1 19.5 21.6
+
+# POWER-DOWN
+# EN's inverter and the gate-line switches sit under CCAS and CGT along the
+# bottom strap. A met1 line from the left spine gives the PMOS devices VDD.
+nmos MENN nfet_01v8 1 0.15 22.6 4.0
+pmos MENP pfet_01v8 2 0.15 22.6 8.18 12.1
+nmos MOFFCAS nfet_01v8 1 0.15 25.0 4.0
+nmos MOFFGT nfet_01v8 1 0.15 27.3 4.0
+pmos MOFFGP pfet_01v8 1 0.15 32.0 9.7 12.1
+pmos MOFFGD pfet_01v8 1 0.15 50.4 9.7 12.1
+rect m1 0.6 11.7 51.165 12.1
+foreach cx {22.6 25.0 27.3} {
+    rect m1 [expr {$cx - 0.335}] 2.87 [expr {$cx - 0.105}] 3.345
+    rect m1 [expr {$cx - 0.765}] 1.0 [expr {$cx + 0.765}] 2.985
+    via1 [expr {$cx + 0.22}] 4.0
+}
+rect m1 22.455 4.505 22.745 7.975
+
+# EN from the left edge to the inverter and the pull-up gates
+rect m2 0 11.1 2.16 11.5
+via1 2.0 11.3
+rect m1 1.84 11.14 21.3 11.46
+rect m1 21.0 7.2 21.3 11.46
+rect m1 21.0 7.2 50.545 7.5
+rect m1 31.855 7.2 32.145 9.495
+rect m1 50.255 7.2 50.545 9.495
+
+# ENB to the bottom edge and the pull-down gates
+via1 22.82 8.6
+rect m2 22.62 2.5 23.02 8.76
+rect m2 6.0 2.5 23.02 2.9
+rect m2 6.0 0 6.4 2.9
+rect m2 22.62 6.14 23.56 6.46
+via1 23.4 6.3
+rect m1 23.24 6.15 27.445 6.45
+foreach cx {25.0 27.3} { rect m1 [expr {$cx - 0.145}] 4.505 [expr {$cx + 0.145}] 6.45 }
+
+# Switch drains to their lines
+rect m2 25.06 3.84 26.2 4.16
+rect m2 25.8 1.3 26.2 4.16
+rect m2 27.36 3.84 28.595 4.16
+via1 32.22 10.2
+rect m2 30.3 10.04 32.38 10.36
+via1 50.62 10.2
+rect m2 50.46 10.04 52.2 10.36
 
 # METAL2 ROUTES
 set nd 54.9
@@ -217,14 +247,16 @@ rect m2 4.52 0 4.92 8.6
 rect m2 0 6.0 3.0 6.4
 
 # PORTS
-port_label VDD m2 0 [expr {$H - 2}] $W $H
-port_label VSS m1 0 0 $W 2
-port_label NDM m2 0 [expr {$nd - 0.2}] 0.4 [expr {$nd + 0.2}]
-port_label NDP m2 0 [expr {$np - 0.2}] 0.4 [expr {$np + 0.2}]
-port_label IREFDP m2 0 [expr {$ir - 0.2}] 0.4 [expr {$ir + 0.2}]
-port_label VCAS m2 25.8 0 26.2 0.4
-port_label VGT m2 28.195 0 28.595 0.4
-port_label VGP m2 30.3 0 30.7 0.4
-port_label VGPD m2 51.8 0 52.2 0.4
-port_label MODE m2 0 6.0 0.4 6.4
-port_label MODEB m2 4.52 0 4.92 0.4
+pin VDD m2 0 [expr {$H - 2}] $W $H
+pin VSS m1 0 0 $W 2
+pin NDM m2 0 [expr {$nd - 0.2}] 0.4 [expr {$nd + 0.2}]
+pin NDP m2 0 [expr {$np - 0.2}] 0.4 [expr {$np + 0.2}]
+pin IREFDP m2 0 [expr {$ir - 0.2}] 0.4 [expr {$ir + 0.2}]
+pin VCAS m2 25.8 0 26.2 0.4
+pin VGT m2 28.195 0 28.595 0.4
+pin VGP m2 30.3 0 30.7 0.4
+pin VGPD m2 51.8 0 52.2 0.4
+pin MODE m2 0 6.0 0.4 6.4
+pin MODEB m2 4.52 0 4.92 0.4
+pin EN m2 0 11.1 0.4 11.5
+pin ENB m2 6.0 0 6.4 0.4

@@ -16,20 +16,7 @@ proc tap {x0 y0 x1 y1} {
         [expr {$x1 - 0.12 - $along_x}] [expr {$y1 - 0.12 - $along_y}]
 }
 
-proc place {name x y args} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$args guard 0
-    select cell $name
-    set bounds [box values]
-    select clear
-    return [lmap value $bounds {expr {$value / 200.0}}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
+proc unit {name x y args} { device $name nfet_01v8 $x $y {*}$args guard 0 }
 
 # UNIT MAP
 set core {
@@ -96,7 +83,7 @@ for {set row 0} {$row < $size} {incr row} {
         set kind [letter $row $column]
         set xl [unit_x $column]
         set yb [unit_y $row]
-        place "[dict get $prefix $kind]_${row}_${column}" $xl [expr {$yb - 0.13}] \
+        unit "[dict get $prefix $kind]_${row}_${column}" $xl [expr {$yb - 0.13}] \
             w $unit_w l $unit_l nf 1 topc 1 botc 0
         set source [expr {$xl + $strip}]
         set drain [expr {$xl + $unit_len - $strip}]
@@ -182,7 +169,7 @@ foreach entry $switches {
     set index [dict get $slot $kind]
     set link_y [track_y [expr {1 + $index}] $index]
     set ys [expr {$link_y - 0.8}]
-    set bounds [place $name $switch_x [expr {$ys - 0.44}] w $switch_w l 0.15 nf $copies topc 1 botc 1]
+    set bounds [unit $name $switch_x [expr {$ys - 0.44}] w $switch_w l 0.15 nf $copies topc 1 botc 1]
     set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
     set switch_right [expr {max($switch_right, $switch_x + $width)}]
     lappend switch_places [list $name $ys $width $copies $link_y]
@@ -191,8 +178,8 @@ set switch_ring [expr {$switch_right + 0.5}]
 set iout_x [expr {$switch_ring + $tap_h + 0.6}]
 set cell_right [expr {$iout_x + 0.6}]
 
-foreach place $switch_places {
-    lassign $place name ys width copies link_y
+foreach unit $switch_places {
+    lassign $unit name ys width copies link_y
     set xs $switch_x
     set step [expr {($width - 2 * $strip) / $copies}]
 

@@ -1,52 +1,6 @@
 load lna_amp
 
 # HELPERS
-
-set metals {m1 m2 m3 m4}
-set vias {via1 via2 via3}
-proc stack {x1 y1 x2 y2 lo hi} {
-    for {set i $lo} {$i <= $hi} {incr i} {
-        rect [lindex $::metals [expr {$i - 1}]] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    }
-    for {set i $lo} {$i < $hi} {incr i} {
-        rect [lindex $::vias [expr {$i - 1}]] $x1 $y1 $x2 $y2
-    }
-}
-
-# Places a kit device with the centre of its diffusion (of its body for a
-# passive) at x y and returns its bounding box in um, relative to that point.
-# The kit centres the bounding box, so a device contacted on one end only has
-# its diffusion off the origin.
-proc place {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    set def [instance list celldef $name]
-    load $def
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    select area ndiff,ndiffc,pdiff,pdiffc,nfet,nfetlvt,pfet,pfetlvt
-    set diff [select bbox]
-    select clear
-    load lna_amp
-    if {[llength $diff] == 4} {
-        lassign $diff d1 e1 d2 e2
-        set dx [expr {($d1 + $d2) / 2.0}]
-        set dy [expr {($e1 + $e2) / 2.0}]
-    } else {
-        set dx [expr {($x1 + $x2) / 2.0}]
-        set dy [expr {($y1 + $y2) / 2.0}]
-    }
-    set bb {}
-    foreach v [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]] {
-        lappend bb [expr {$v / 200.0}]
-    }
-    select cell $name
-    move to [u [expr {$x + [lindex $bb 0]}]] [u [expr {$y + [lindex $bb 1]}]]
-    select clear
-    return $bb
-}
-
 # Stripe pitch of a MOS device from its diffusion width.
 proc pitch {bb nf margin} {
     set width [expr {[lindex $bb 2] - [lindex $bb 0] - 2 * $margin}]
@@ -69,14 +23,14 @@ proc tap2 {x y1 y2} {
     rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
 }
 proc tap3 {x y1 y2} {
-    stack [expr {$x - 0.15}] [expr {$y1 + 0.06}] [expr {$x + 0.15}] [expr {$y2 - 0.06}] 1 3
+    stack_area [expr {$x - 0.15}] [expr {$y1 + 0.06}] [expr {$x + 0.15}] [expr {$y2 - 0.06}] 1 3
 }
 
 # A thin-oxide nfet centred at x y, gate bars at both ends, odd stripes tapped
 # to metal2 between odd_low and odd_high and even stripes between even_low and
 # even_high. Returns its half width.
 proc gate_row {name x y w nf odd_low odd_high even_low even_high} {
-    set bb [place $name sky130_fd_pr__nfet_01v8 $x $y w $w l 0.15 nf $nf guard 0 topc 1 botc 1]
+    set bb [centred_device $name nfet_01v8 $x $y w $w l 0.15 nf $nf guard 0 topc 1 botc 1]
     set p [pitch $bb $nf 0]
     set h [expr {$w / 2.0}]
     polybars $x $y $h $p $nf
@@ -90,24 +44,8 @@ proc gate_row {name x y w nf odd_low odd_high even_low even_high} {
     return $half
 }
 
-# A ring around the box x1 y1 x2 y2, from inner to outer beyond its edges, on each layer
-proc ring {layers x1 y1 x2 y2 inner outer} {
-    foreach {a b c d} [list \
-            [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y1 - $inner}] \
-            [expr {$x1 - $outer}] [expr {$y2 + $inner}] [expr {$x2 + $outer}] [expr {$y2 + $outer}] \
-            [expr {$x1 - $outer}] [expr {$y1 - $outer}] [expr {$x1 - $inner}] [expr {$y2 + $outer}] \
-            [expr {$x2 + $inner}] [expr {$y1 - $outer}] [expr {$x2 + $outer}] [expr {$y2 + $outer}]] {
-        foreach layer $layers { rect $layer $a $b $c $d }
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
 proc topport {name x} {
-    stack [expr {$x - 0.3}] [expr {$::H - 1.3}] [expr {$x + 0.3}] [expr {$::H - 0.7}] 3 4
+    stack_area [expr {$x - 0.3}] [expr {$::H - 1.3}] [expr {$x + 0.3}] [expr {$::H - 0.7}] 3 4
     pin $name m3 [expr {$x - 0.36}] [expr {$::H - 1.36}] [expr {$x + 0.36}] $::H
 }
 
@@ -151,7 +89,7 @@ foreach kind $order {
     set x [expr {$n1x0 + $i * $n1pitch}]
     set w [expr {$kind eq "M" ? 6.96 : 7.14}]
     set h [expr {$w / 2.0}]
-    set bb [place XU$i sky130_fd_pr__nfet_01v8 $x $yN1 w $w l 0.18 nf 4 guard 0 topc 1 botc 1]
+    set bb [centred_device XU$i nfet_01v8 $x $yN1 w $w l 0.18 nf 4 guard 0 topc 1 botc 1]
     set p [pitch $bb 4 0]
     polybars $x $yN1 $h $p 4
     rect m1 [expr {$x - 0.885}] [expr {$yN1 + $h + 0.21}] [expr {$x + 0.885}] [expr {$yN1 + $hA + 0.96}]
@@ -196,7 +134,7 @@ rect via1 [expr {$R1 + 1.8}] 15.1 [expr {$ear2 - 0.1}] 16.4
 
 # RFIN port and its branch to RF on met4
 set yin [expr {$yN1 + 0.4}]
-stack [expr {$L1 - 1.1}] $yin [expr {$L1 - 0.3}] [expr {$yin + 0.8}] 1 4
+stack_area [expr {$L1 - 1.1}] $yin [expr {$L1 - 0.3}] [expr {$yin + 0.8}] 1 4
 rect m3 0 $yin [expr {$L1 - 0.3}] [expr {$yin + 0.8}]
 pin RFIN m3 0 $yin 0.6 [expr {$yin + 0.8}]
 rect m4 [expr {$L1 - 1.1}] $yin [expr {$L1 - 0.3}] 16.2
@@ -214,7 +152,7 @@ rect m2 $swb1 [expr {$yB + 0.3}] $swb2 [expr {$yB + 3.3}]
 
 # MODE from the top edge
 set xm 44.0
-stack [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$yB + 10.9}] 1 4
+stack_area [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$yB + 10.9}] 1 4
 rect m4 [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$H - 0.64}]
 topport MODE $xm
 
@@ -222,9 +160,9 @@ topport MODE $xm
 foreach {net xr} {OX 42.0 DBB 43.4 OX 48.6 DBB 50.0 OX 55.5 OX 70.0} {
     lassign $track($net) t1 t2
     set ya [expr {$yN1 + $t1 + 0.1}]
-    stack [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] [expr {$yN1 + $t2 - 0.1}] 2 3
+    stack_area [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] [expr {$yN1 + $t2 - 0.1}] 2 3
     if {$net eq "OX"} { set yb [expr {$yB + 0.5}] } else { set yb [expr {$yB + 4.1}] }
-    stack [expr {$xr - 0.25}] $yb [expr {$xr + 0.25}] [expr {$yb + 2.6}] 2 3
+    stack_area [expr {$xr - 0.25}] $yb [expr {$xr + 0.25}] [expr {$yb + 2.6}] 2 3
     rect m3 [expr {$xr - 0.31}] $ya [expr {$xr + 0.31}] [expr {$yb + 2.6}]
 }
 
@@ -236,7 +174,7 @@ set xw1 [expr {$xc - 0.2}]
 foreach {name nf src} {MPCA 8 PA MDCA 5 PD MDCB 5 DB MPCB 8 PB} {
     set wd [expr {$nf * 0.64 + 0.29}]
     set x [expr {$xc + $wd / 2.0}]
-    set bb [place X$name sky130_fd_pr__pfet_01v8_lvt $x $yC w 15 l 0.35 nf $nf guard 0 topc 1 botc 0]
+    set bb [centred_device X$name pfet_01v8_lvt $x $yC w 15 l 0.35 nf $nf guard 0 topc 1 botc 0]
     set p [pitch $bb $nf 0.18]
     set x1 [expr {$x - $wd / 2.0}]
     set x2 [expr {$x + $wd / 2.0}]
@@ -244,7 +182,7 @@ foreach {name nf src} {MPCA 8 PA MDCA 5 PD MDCB 5 DB MPCB 8 PB} {
     if {$name eq "MDCA"} {
         rect m1 [expr {$xc - 2.6}] [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
     } elseif {$name ne "MPCA"} {
-        stack [expr {$x - 0.3}] [expr {$yC + 7.8}] [expr {$x + 0.3}] [expr {$yC + 8.4}] 1 3
+        stack_area [expr {$x - 0.3}] [expr {$yC + 7.8}] [expr {$x + 0.3}] [expr {$yC + 8.4}] 1 3
         rect m3 [expr {$x - 0.36}] [expr {$yC + 7.74}] [expr {$x + 0.36}] 35.3
     }
     for {set k 0} {$k <= $nf} {incr k} {
@@ -271,7 +209,7 @@ rect nsc [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
 rect mcon [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
 # VSS down to the strap on met2, clear of the OX track
 rect m1 51.3 [expr {$yC + 7.71}] 52.6 [expr {$yC + 8.5}]
-stack 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 2
+stack_area 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 2
 rect m2 51.24 15.1 51.96 [expr {$yC + 8.46}]
 rect via1 51.3 15.2 51.9 16.3
 rect m3 [expr {$xsrc(DB) - 0.36}] 34.7 95.71 35.3
@@ -285,25 +223,46 @@ rect m2 75.8 [expr {$yB + 0.3}] $m1c2 [expr {$yB + 2.3}]
 rect m2 $m1c1 [expr {$yB + 2.9}] $m1c2 [expr {$yB + 5.7}]
 # D1 riser
 lassign $track(D1) t1 t2
-stack 75.9 [expr {$yN1 + $t1 + 0.1}] 76.5 [expr {$yN1 + $t2 - 0.1}] 2 3
-stack 75.9 [expr {$yB + 0.5}] 76.5 [expr {$yB + 2.1}] 2 3
+stack_area 75.9 [expr {$yN1 + $t1 + 0.1}] 76.5 [expr {$yN1 + $t2 - 0.1}] 2 3
+stack_area 75.9 [expr {$yB + 0.5}] 76.5 [expr {$yB + 2.1}] 2 3
 rect m3 75.84 [expr {$yN1 + $t1}] 76.56 [expr {$yB + 2.1}]
 # VCAS from the top edge
 set xv 81.2
-stack [expr {$xv - 0.3}] [expr {$yB + 6.3}] [expr {$xv + 0.3}] [expr {$yB + 6.9}] 1 4
+stack_area [expr {$xv - 0.3}] [expr {$yB + 6.3}] [expr {$xv + 0.3}] [expr {$yB + 6.9}] 1 4
 rect m4 [expr {$xv - 0.3}] [expr {$yB + 6.3}] [expr {$xv + 0.3}] [expr {$H - 0.64}]
 topport VCAS $xv
 
 set xrf 88.6
 set yrf 21.0
-place XRF sky130_fd_pr__res_high_po_1p41 $xrf $yrf w 1.41 l 1.9 guard 0
-stack [expr {$xrf - 0.45}] [expr {$yrf - 2.85}] [expr {$xrf + 0.45}] [expr {$yrf - 1.2}] 1 4
+centred_device XRF res_high_po_1p41 $xrf $yrf w 1.41 l 1.9 guard 0
+stack_area [expr {$xrf - 0.45}] [expr {$yrf - 2.85}] [expr {$xrf + 0.45}] [expr {$yrf - 1.2}] 1 4
 rect m4 [expr {$xrf - 0.45}] 15.4 [expr {$xrf + 0.45}] [expr {$yrf - 1.2}]
-stack [expr {$xrf - 0.45}] [expr {$yrf + 1.2}] [expr {$xrf + 0.45}] [expr {$yrf + 2.85}] 1 4
+stack_area [expr {$xrf - 0.45}] [expr {$yrf + 1.2}] [expr {$xrf + 0.45}] [expr {$yrf + 2.85}] 1 4
 
 # Node B on met4: M1C drain, RF and the top plate of CB
-stack [expr {$x + 0.9}] [expr {$yB + 3.1}] [expr {$x + 1.5}] [expr {$yB + 5.5}] 2 4
+stack_area [expr {$x + 0.9}] [expr {$yB + 3.1}] [expr {$x + 1.5}] [expr {$yB + 5.5}] 2 4
 rect m4 [expr {$x + 0.84}] [expr {$yB + 3.04}] 99.5 [expr {$yrf + 2.91}]
+
+# NODE B CLAMP
+# MOFFB sits under the B sheet beside RF with its drain stacked straight up
+# into the sheet, to add as little as it can to node B.
+set xoff 91.0
+set yoff 19.5
+centred_device XMOFFB nfet_01v8 $xoff $yoff w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+rect m1 [expr {$xoff + 0.105}] [expr {$yoff - 0.2}] [expr {$xoff + 0.95}] [expr {$yoff + 0.2}]
+stack [expr {$xoff + 0.75}] $yoff 1 4
+rect m4 [expr {$xoff + 0.45}] $yoff [expr {$xoff + 1.05}] 21.6
+# source down to the VSS strap, which runs on past RF
+rect m1 [expr {$xoff - 0.335}] 16.4 [expr {$xoff - 0.105}] [expr {$yoff - 0.4}]
+rect m1 87.0 15.0 [expr {$xoff - 0.105}] 16.5
+# ENB from the top edge, on met1 where it passes under the sheet. Its met3
+# keeps 1.2 um from CB's bottom plate (capm.2b).
+set xenb 96.4
+rect m1 [expr {$xoff - 0.145}] 20.16 [expr {$xenb + 0.15}] 20.46
+rect m1 [expr {$xenb - 0.15}] 20.16 [expr {$xenb + 0.15}] 25.5
+stack $xenb 25.5 1 3
+rect m3 [expr {$xenb - 0.3}] 25.5 [expr {$xenb + 0.3}] $H
+pin ENB m3 [expr {$xenb - 0.3}] [expr {$H - 0.6}] [expr {$xenb + 0.3}] $H
 
 # LOAD AND M_PAR ROW
 set yP1 40.5
@@ -327,7 +286,7 @@ foreach kind $row {
     set x [expr {47.0 + ($i - 19) * 2.2}]
     set nf [expr {$i == 19 ? 1 : 2}]
     if {$kind in {MDA MDB}} { set gates {topc 0 botc 1} } else { set gates {topc 1 botc 0} }
-    set bb [place XP$i sky130_fd_pr__pfet_01v8_lvt $x $yP1 w 6 l 0.5 nf $nf guard 0 {*}$gates]
+    set bb [centred_device XP$i pfet_01v8_lvt $x $yP1 w 6 l 0.5 nf $nf guard 0 {*}$gates]
     set p [pitch $bb $nf 0.18]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [stripe $x $p $nf $k]
@@ -354,10 +313,10 @@ foreach net {B PA PB PD DB} {
 # VGP above, VGPD below, both from the top edge down the left margin
 rect m1 2.0 [expr {$yP1 + 3.21}] $P1b [expr {$yP1 + 4.0}]
 rect m1 0.4 [expr {$yP1 - 4.0}] $P1b [expr {$yP1 - 3.21}]
-stack 2.3 [expr {$yP1 + 3.3}] 2.9 [expr {$yP1 + 3.9}] 1 3
+stack_area 2.3 [expr {$yP1 + 3.3}] 2.9 [expr {$yP1 + 3.9}] 1 3
 rect m3 2.24 [expr {$yP1 + 3.24}] 2.96 $H
 pin VGP m3 2.24 [expr {$H - 0.6}] 2.96 $H
-stack 0.7 [expr {$yP1 - 3.9}] 1.3 [expr {$yP1 - 3.3}] 1 3
+stack_area 0.7 [expr {$yP1 - 3.9}] 1.3 [expr {$yP1 - 3.3}] 1 3
 rect m3 0.64 [expr {$yP1 - 3.96}] 1.36 $H
 pin VGPD m3 0.64 [expr {$H - 0.6}] 1.36 $H
 
@@ -365,18 +324,18 @@ pin VGPD m3 0.64 [expr {$H - 0.6}] 1.36 $H
 foreach net {PA PD DB PB} {
     set x $xsrc($net)
     lassign $ptrack($net) t1 t2
-    stack [expr {$x - 0.3}] [expr {$yP1 + $t1 + 0.1}] [expr {$x + 0.3}] [expr {$yP1 + $t2 - 0.1}] 3 4
-    stack [expr {$x - 0.3}] [expr {$yB + 8.0}] [expr {$x + 0.3}] [expr {$yB + 10.0}] 2 4
+    stack_area [expr {$x - 0.3}] [expr {$yP1 + $t1 + 0.1}] [expr {$x + 0.3}] [expr {$yP1 + $t2 - 0.1}] 3 4
+    stack_area [expr {$x - 0.3}] [expr {$yB + 8.0}] [expr {$x + 0.3}] [expr {$yB + 10.0}] 2 4
     rect m4 [expr {$x - 0.36}] [expr {$yB + 7.94}] [expr {$x + 0.36}] [expr {$yP1 + $t2}]
 }
 # B riser from the load track to M1C
 lassign $ptrack(B) t1 t2
-stack 84.0 [expr {$yP1 + $t1 + 0.1}] 84.6 [expr {$yP1 + $t2 - 0.1}] 3 4
+stack_area 84.0 [expr {$yP1 + $t1 + 0.1}] 84.6 [expr {$yP1 + $t2 - 0.1}] 3 4
 rect m4 83.94 [expr {$yB + 3.04}] 84.66 [expr {$yP1 + $t2}]
 
 # SWT at the right end of the load row
 set x 92.2
-set bb [place XSWT sky130_fd_pr__pfet_01v8 $x $yP1 w 5 l 0.15 nf 4 guard 0 topc 1 botc 1]
+set bb [centred_device XSWT pfet_01v8 $x $yP1 w 5 l 0.15 nf 4 guard 0 topc 1 botc 1]
 set p [pitch $bb 4 0.18]
 polybars $x $yP1 2.5 $p 4
 rect m1 [expr {$x - 0.9}] [expr {$yP1 + 2.71}] 95.7 [expr {$yP1 + 3.5}]
@@ -391,11 +350,11 @@ foreach k {0 1 2 3 4} {
 }
 rect m2 [expr {$x - 1.2}] [expr {$yP1 + 0.3}] [expr {$x + 1.2}] [expr {$H - 0.5}]
 rect m2 [expr {$x - 1.2}] [expr {$yP1 - 2.3}] 94.2 [expr {$yP1 - 0.3}]
-stack 93.6 [expr {$yP1 - 2.2}] 94.1 [expr {$yP1 - 0.4}] 2 4
+stack_area 93.6 [expr {$yP1 - 2.2}] 94.1 [expr {$yP1 - 0.4}] 2 4
 rect m4 93.54 [expr {$yP1 - 2.26}] 94.16 45.0
 rect m4 93.54 44.4 142.0 45.0
 # MODEB from the top edge to SWT and the cascode gates
-stack 95.05 [expr {$yP1 + 2.8}] 95.65 [expr {$yP1 + 3.4}] 1 3
+stack_area 95.05 [expr {$yP1 + 2.8}] 95.65 [expr {$yP1 + 3.4}] 1 3
 rect m3 94.99 34.7 95.71 $H
 pin MODEB m3 94.99 [expr {$H - 0.6}] 95.71 $H
 
@@ -403,35 +362,35 @@ pin MODEB m3 94.99 [expr {$H - 0.6}] 95.71 $H
 # RO, eight in parallel, OX above and OUT below
 set xro 122.9
 set yro 6.75
-set bb [place XRO sky130_fd_pr__res_high_po_5p73 $xro $yro w 5.73 l 1.6 nx 8 guard 0]
+set bb [centred_device XRO res_high_po_5p73 $xro $yro w 5.73 l 1.6 nx 8 guard 0]
 for {set i 0} {$i < 8} {incr i} {
     set x [expr {$xro + ($i - 3.5) * 6.21}]
-    stack [expr {$x - 2.5}] [expr {$yro + 1.0}] [expr {$x + 2.5}] [expr {$yro + 2.6}] 1 3
-    stack [expr {$x - 2.5}] [expr {$yro - 2.6}] [expr {$x + 2.5}] [expr {$yro - 1.0}] 1 3
+    stack_area [expr {$x - 2.5}] [expr {$yro + 1.0}] [expr {$x + 2.5}] [expr {$yro + 2.6}] 1 3
+    stack_area [expr {$x - 2.5}] [expr {$yro - 2.6}] [expr {$x + 2.5}] [expr {$yro - 1.0}] 1 3
 }
 rect m3 98.0 [expr {$yro + 0.94}] 146.4 [expr {$yro + 2.66}]
 rect m3 98.0 [expr {$yro - 2.66}] $W [expr {$yro - 0.94}]
 pin OUT m3 [expr {$W - 0.6}] [expr {$yro - 2.66}] $W [expr {$yro - 0.94}]
 # OX from the input row to RO
 lassign $track(OX) t1 t2
-stack 77.6 [expr {$yN1 + $t1 + 0.1}] 78.4 [expr {$yN1 + $t2 - 0.1}] 2 3
+stack_area 77.6 [expr {$yN1 + $t1 + 0.1}] 78.4 [expr {$yN1 + $t2 - 0.1}] 2 3
 rect m3 77.54 [expr {$yN1 + $t1}] 98.6 [expr {$yN1 + $t2}]
 rect m3 97.6 [expr {$yro + 0.94}] 98.6 [expr {$yN1 + $t2}]
 
 # CB, top plate on met4 to node B, bottom plate on met3 to G
 set xcb 114.0
 set ycb 27.6
-place XCB sky130_fd_pr__cap_mim_m3_1 $xcb $ycb w 30 l 30
+centred_device XCB cap_mim_m3_1 $xcb $ycb w 30 l 30
 # RB between VGT and G
 set xrb 132.6
 set yrb 24.3
-place XRB sky130_fd_pr__res_high_po_0p35 $xrb $yrb w 0.35 l 20 guard 0
+centred_device XRB res_high_po_0p35 $xrb $yrb w 0.35 l 20 guard 0
 rect m1 [expr {$xrb - 0.3}] [expr {$yrb + 10.1}] [expr {$xrb + 0.3}] [expr {$yrb + 11.9}]
-stack [expr {$xrb - 0.3}] [expr {$yrb + 10.3}] [expr {$xrb + 0.3}] [expr {$yrb + 11.7}] 1 3
+stack_area [expr {$xrb - 0.3}] [expr {$yrb + 10.3}] [expr {$xrb + 0.3}] [expr {$yrb + 11.7}] 1 3
 rect m3 [expr {$xrb - 0.36}] [expr {$yrb + 10.24}] [expr {$xrb + 0.36}] $H
 pin VGT m3 [expr {$xrb - 0.36}] [expr {$H - 0.6}] [expr {$xrb + 0.36}] $H
 rect m1 [expr {$xrb - 0.3}] [expr {$yrb - 11.9}] [expr {$xrb + 0.3}] [expr {$yrb - 10.1}]
-stack [expr {$xrb - 0.3}] [expr {$yrb - 11.7}] [expr {$xrb + 0.3}] [expr {$yrb - 10.3}] 1 3
+stack_area [expr {$xrb - 0.3}] [expr {$yrb - 11.7}] [expr {$xrb + 0.3}] [expr {$yrb - 10.3}] 1 3
 rect m3 [expr {$xcb + 15.5}] [expr {$yrb - 11.76}] [expr {$xrb + 0.36}] [expr {$yrb - 10.24}]
 
 # M_TOP IN DEEP N-WELL
@@ -439,7 +398,7 @@ set yT 40.0
 set xa 140.7
 set xb 143.7
 foreach {name x} [list MTA $xa MTB $xb] {
-    set bb [place X$name sky130_fd_pr__nfet_01v8_lvt $x $yT w 6 l 0.15 nf 2 guard 1 topc 1 botc 1]
+    set bb [centred_device X$name nfet_01v8_lvt $x $yT w 6 l 0.15 nf 2 guard 1 topc 1 botc 1]
     polybars $x $yT 3.0 0.48 2
     # sources to the OX sheet on met3
     foreach k {0 2} { tap3 [stripe $x 0.48 2 $k] [expr {$yT - 2.8}] [expr {$yT - 0.3}] }
@@ -452,7 +411,7 @@ foreach {name x} [list MTA $xa MTB $xb] {
     rect li [expr {$x + 0.45}] [expr {$yT - 4.0}] [expr {$x + 1.1}] [expr {$yT - 3.7}]
     rect m1 [expr {$x + 0.45}] [expr {$yT - 4.6}] [expr {$x + 1.1}] [expr {$yT - 3.6}]
     rect mcon [expr {$x + 0.5}] [expr {$yT - 3.95}] [expr {$x + 1.0}] [expr {$yT - 3.75}]
-    stack [expr {$x + 0.5}] [expr {$yT - 4.5}] [expr {$x + 1.0}] [expr {$yT - 4.05}] 1 3
+    stack_area [expr {$x + 0.5}] [expr {$yT - 4.5}] [expr {$x + 1.0}] [expr {$yT - 4.05}] 1 3
 }
 rect m3 [expr {$xa - 1.16}] [expr {$yT - 4.56}] 145.9 [expr {$yT - 0.24}]
 rect m3 145.1 [expr {$yro + 0.94}] 145.9 [expr {$yT - 4.0}]
@@ -460,16 +419,16 @@ rect m3 145.1 [expr {$yro + 0.94}] 145.9 [expr {$yT - 4.0}]
 tap2 $xa [expr {$yT + 0.34}] [expr {$yT + 2.76}]
 rect via2 [expr {$xa - 0.15}] [expr {$yT + 0.5}] [expr {$xa + 0.15}] [expr {$yT + 2.6}]
 rect m3 [expr {$xa - 0.21}] [expr {$yT + 0.34}] [expr {$xa + 0.21}] [expr {$H - 1.2}]
-stack [expr {$xa - 0.15}] [expr {$H - 2.2}] [expr {$xa + 0.15}] [expr {$H - 1.3}] 2 3
+stack_area [expr {$xa - 0.15}] [expr {$H - 2.2}] [expr {$xa + 0.15}] [expr {$H - 1.3}] 2 3
 tap2 $xb [expr {$yT + 0.34}] [expr {$yT + 2.76}]
 rect via2 [expr {$xb - 0.15}] [expr {$yT + 0.5}] [expr {$xb + 0.15}] [expr {$yT + 2.6}]
 rect m3 [expr {$xb - 0.21}] [expr {$yT + 0.34}] [expr {$xb + 0.21}] [expr {$yT + 4.16}]
-stack [expr {$xb - 0.2}] [expr {$yT + 3.6}] [expr {$xb + 0.2}] [expr {$yT + 4.1}] 3 4
+stack_area [expr {$xb - 0.2}] [expr {$yT + 3.6}] [expr {$xb + 0.2}] [expr {$yT + 4.1}] 3 4
 rect m4 [expr {$xb - 0.26}] [expr {$yT + 3.54}] [expr {$xb + 0.26}] 45.0
 rect m4 141.5 44.4 [expr {$xb + 0.26}] 45.0
 # G joins both gates on met2 and leaves to the left
 rect m2 133.8 [expr {$yT + 3.16}] [expr {$xb + 0.43}] [expr {$yT + 3.6}]
-stack 134.0 [expr {$yT + 3.1}] 134.6 [expr {$yT + 3.7}] 2 4
+stack_area 134.0 [expr {$yT + 3.1}] 134.6 [expr {$yT + 3.7}] 2 4
 rect m4 [expr {$xcb + 15.4}] [expr {$yT - 1.9}] 134.66 [expr {$yT - 1.3}]
 rect m4 133.94 [expr {$yT - 1.9}] 134.66 [expr {$yT + 3.76}]
 

@@ -1,57 +1,7 @@
-drc off
-units internal
-snap internal
-
-# DRAWING
-# Coordinates are in um, rounded to Magic's 5 nm internal grid. The leaf
-# scripts use these too.
-proc u {value} { return [expr {round($value * 200)}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-    paint $layer
-}
-
 # LEAF CELLS
-# Each leaf script draws its own cell. Their globals are cleared after each
-# one, because the scripts reuse names such as drain for scalars and arrays.
-proc draw {cell} {
-    set keep [info globals]
-    uplevel #0 [list source layout/$cell.tcl]
-    foreach name [info globals] {
-        if {$name ni $keep} { uplevel #0 [list unset $name] }
-    }
-}
 foreach cell {idac5 core_mirrors lna_amp} { draw $cell }
 
 load lna_core
-
-# A via stack from metal lo to metal hi, centred at x y
-proc stack {x y lo hi} {
-    set pads {{} 0.2 0.2 0.35 0.35}
-    set cuts {{} 0.13 0.15 0.16}
-    for {set level $lo} {$level <= $hi} {incr level} {
-        set half [lindex $pads $level]
-        rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level $lo} {$level < $hi} {incr level} {
-        set half [lindex $cuts $level]
-        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-proc place {cell name x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $cell
-    identify $name
-    select clear
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 
 # FLOORPLAN
 # The amplifier runs along the bottom with RFIN at the left edge. The DACs
@@ -67,10 +17,10 @@ set dm_y $channel
 set dp_y [expr {$channel + $dac_h + $dac_gap}]
 set mirrors_x [expr {$dac_w + $gap}]
 
-place lna_amp xamp 0 0
-place idac5 xdm 0 $dm_y
-place idac5 xdp 0 $dp_y
-place core_mirrors xmir $mirrors_x $channel
+place_cell lna_amp xamp 0 0
+place_cell idac5 xdm 0 $dm_y
+place_cell idac5 xdp 0 $dp_y
+place_cell core_mirrors xmir $mirrors_x $channel
 
 # BIAS CHANNEL
 # Amplifier pins rise on metal3 and mirror pins drop on metal2 to one metal4
@@ -81,8 +31,10 @@ set bias {
     {VCAS 81.2 26.0}
     {VGT 132.6 28.395}
     {MODEB 95.35 4.72}
+    {ENB 96.4 6.2}
 }
-foreach entry $bias track {49.2 50.4 51.6 52.8 54.0} {
+# ENB shares VGT's track, left of VGT's riser
+foreach entry $bias track {49.2 50.4 51.6 52.8 54.0 52.8} {
     lassign $entry net amp_x mirror_x
     set mirror_x [expr {$mirrors_x + $mirror_x}]
     rect metal3 [expr {$amp_x - 0.3}] 47.6 [expr {$amp_x + 0.3}] $track
@@ -105,6 +57,18 @@ stack $mode_x $mode_track 3 4
 rect metal3 [expr {$mode_x - 0.3}] $mode_track [expr {$mode_x + 0.3}] $mode_y
 stack $mode_x $mode_y 2 3
 rect metal2 $mode_x [expr {$mode_y - 0.2}] [expr {$mirrors_x + 0.4}] [expr {$mode_y + 0.2}]
+
+# EN
+# From its pin above MODE's along the top track, then up the gap beside MODE
+# to the mirrors' left edge.
+set en_track 56.4
+set en_x [expr {$dac_w + 4.1}]
+set en_y [expr {$channel + 11.3}]
+rect metal4 43.7 [expr {$en_track - 0.3}] [expr {$en_x + 0.3}] [expr {$en_track + 0.3}]
+stack $en_x $en_track 3 4
+rect metal3 [expr {$en_x - 0.3}] $en_track [expr {$en_x + 0.3}] $en_y
+stack $en_x $en_y 2 3
+rect metal2 $en_x [expr {$en_y - 0.2}] [expr {$mirrors_x + 0.4}] [expr {$en_y + 0.2}]
 
 # DAC OUTPUTS
 # Each IOUT leaves its DAC's right edge on metal2 and climbs the gap on
@@ -178,6 +142,7 @@ pin OUT metal3 147.4 4.09 148.0 5.81
 pin VSS metal1 $vss_left 0 $vss_right $top
 pin VDD metal1 $vdd_left 45.5 $vdd_right $top
 pin MODE metal4 43.7 [expr {$mode_track - 0.3}] 44.3 [expr {$mode_track + 0.3}]
+pin EN metal4 43.7 [expr {$en_track - 0.3}] 44.3 [expr {$en_track + 0.3}]
 pin IREF metal2 0 [expr {$dm_y + 9.92}] 0.6 [expr {$dm_y + 45.22}]
 foreach bit {4 3 2 1 0} {
     set y [expr {17.76 + $bit * 5.7}]
@@ -185,6 +150,3 @@ foreach bit {4 3 2 1 0} {
     pin DP$bit metal3 0 [expr {$dp_y + $y}] 1.0 [expr {$dp_y + $y + 0.6}]
 }
 
-select top cell
-gds write build/layout/lna_core.gds
-quit -noprompt

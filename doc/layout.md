@@ -1,10 +1,31 @@
-# Layout of lna_core
+# Layout of charter_lna
 
-The core is drawn in Magic by `layout/lna_core.tcl`, which runs one script for each leaf (`layout/idac5.tcl`, `layout/core_mirrors.tcl`, `layout/lna_amp.tcl`) and then places and wires the four instances. Every device is placed by the kit's own generators (`magic::gencell sky130::...`), and the scripts wire them with plain rectangles and vias. `make layout` writes build/layout/lna_core.gds, and `make picture` draws doc/layout.png from it. bias_cgm is not part of the drawn core and stays a schematic beside it.
+The IP is delivered as one macro, charter_lna, drawn in Magic from two cells: the core lna_core and the bias reference bias_cgm. Each drawn cell has one script in layout/ that places the kit's own device generators (`magic::gencell sky130::...`) and wires them with plain rectangles and vias. The scripts share their drawing procedures (shapes, vias, via stacks, pins, rings, cell and device placement) through `layout/draw.tcl`. `make layout` writes build/layout/lna_core.gds, bias_cgm.gds and charter_lna.gds, and Magic writes the macro's LEF abstract, build/layout/charter_lna.lef, in the same run. `make picture` draws doc/layout.png from the macro's GDS.
 
-![lna_core](layout.png)
+![charter_lna](layout.png)
 
-## Floorplan
+## Macro
+
+| Figure | Value |
+|---|---|
+| Size | 288.02 x 172.34 um |
+| Area | 47,052 um2 |
+| lna_core | 206.2 x 166.3 um, origin at the macro's origin |
+| bias_cgm | 62.8 x 66.5 um, 3 um left of the core's supply spines |
+
+The figures come from the LEF that `make layout` writes and from `signoff run signoff/charter_lna_macro.toml` (charter_lna.area_um2).
+
+| Pin | Edge | Layer |
+|---|---|---|
+| RFIN | left, 12.4 to 13.2 um above the bottom edge | metal3 |
+| OUT | right, 7.1 to 8.8 um above the bottom edge | metal3 |
+| VDD | top, a strap along the whole edge | metal2 over metal1 |
+| VSS | bottom, a strap along the whole edge | metal2 over metal1 |
+| DP4 to DP0, DM4 to DM0, MODE, EN | top, over the supply spines | metal3 |
+
+RFIN and OUT sit on opposite edges and the supplies on the other two, so the radio's RF routing never crosses the code pins. bias_cgm's IOUT reaches the core's IREF pin in one straight metal4 run over the spines, level with a free row between the DM code pins. Each code pin of the core runs left on metal3 at its own level to a track over the spines and up to the top edge. The highest pin takes the innermost track, so no pin's run crosses another's track. MODE and EN come along the core's channel on metal4 to the two outermost tracks, and bias_cgm's EN joins that track.
+
+## lna_core
 
 | Block | Place | Size |
 |---|---|---|
@@ -13,19 +34,36 @@ The core is drawn in Magic by `layout/lna_core.tcl`, which runs one script for e
 | idac5 for DP (xdp) | above the DM DAC | 114.8 x 53.7 um |
 | core_mirrors (xmir) | right of the DACs, above the amplifier | 69.4 x 60.8 um |
 
-The bias lines (VGP, VGPD, VCAS, VGT, MODEB and MODE) run from the mirrors down to the amplifier in a 9 um channel, one metal4 track each. Both DAC outputs climb the 6 um gap between the DACs and the mirrors on metal3. The DP reference (IREFDP) crosses over both DACs on metal4 to the DP DAC's reference strip.
+The bias lines (VGP, VGPD, VCAS, VGT, MODEB, ENB and MODE) run from the mirrors down to the amplifier in a 9 um channel, one metal4 track each, and ENB shares VGT's track left of VGT's riser. EN runs along its own track above MODE's. Both DAC outputs climb the 6 um gap between the DACs and the mirrors on metal3. The DP reference (IREFDP) crosses over both DACs on metal4 to the DP DAC's reference strip.
 
-## Matching
+The power-down switches of the core sit in core_mirrors under the CCAS and CGT capacitors, beside EN's inverter, except node B's. That one (MOFFB, 1/0.15 um) sits just below node B's sheet in lna_amp, with its drain stacked straight up into it, and adds 0.8 fF to the 142 fF of node B's extracted wiring.
+
+### Matching
 
 - Each DAC is a 10 x 10 array of 2/8 um units with a ring of dummies, placed as the unit map in `layout/idac5.tcl` gives it. The groups are common-centroid around the eight reference units in the middle. Every core row carries all six drain tracks, so no group has a shorter drain path than another.
 - M1, MBA and MBB are 25 units of four fingers in one row, in the order A B A M B A B M A B A B M B A B A M B A B M A B A. Every source is on one metal2 sheet that runs into the bottom VSS strap along its whole width. Every gate finger is contacted at both ends and tied by poly bars at both ends.
 - MPL, MPA, MPB, MDA and MDB are 39 units of two fingers in one row on VDD, with MPL's odd finger at the centre. Each half of the row mirrors the other with MPA and MPB exchanged, and MDA and MDB likewise. MPL, MDA and MDB are centred exactly, and the centroids of MPA and MPB lie 0.22 um either side of the centre.
 - MTA and MTB share one deep n-well whose p-well is tied to OX. XMTR has its own, tied to S. Both wells are ringed by n-well on VDD.
 
-## Supplies
+### Supplies
 
 VSS and VDD run up two spines at the left edge, VSS on 4 um of metal1 and VDD on 8 um of metal1 and metal2. Each leaf's metal2 strap runs out to its spine. The mirrors' diodes set every PMOS current of the load row, so a 3 um metal3 bridge ties the mirrors' VDD straight down to the amplifier's strap beside that row (see failure_supply_drop.md).
 
+## bias_cgm
+
+- R1 to R4 are one group of six res_high_po_1p41 bodies of 36 um in one guard ring, a dummy on VSS at each end (dummy, R1, R2, R3, R4, dummy).
+- MP1, MP2 and MP3 are four rows of eight 10/4 um units on a 4 x 4 common centroid of their drain stripes, with a dummy finger on VDD closing each end of a row. N-tap strips run between the rows, because the end taps alone left the middle of a row 21 um from a tap (failure_bias_well_taps.md).
+- MN2 is split in two halves of four fingers with MN1's pair between them, so both share one centroid, and MN3's eight fingers form the row above. Both rows end in dummies on VSS.
+- The start-up (MS1 to MS3 as one diffusion of three 20 um fingers, MS4, MS5) and the power-down switches with EN's inverter sit at the right and along the top, away from the matched groups.
+
 ## Checks
 
-`signoff run signoff/lna_core.toml` runs KLayout's DRC deck and Magic's full rules on the GDS, extracts it with Magic, matches it against build/xschem/lna_core.spice with Netgen, and simulates nf_hi_core on the extraction at all five corners. The planted fault `tests/faults/dac_unit_wrong_group.patch` mistypes one letter of the DAC's unit map and must fail LVS. The extraction is capacitance only. `make rc` runs the same core with wire resistance for the bias point, recorded in rc_extraction.md. Antenna and density rules are not run on this block.
+Each drawn cell has a configuration of kind analog:
+
+| Configuration | Cell | Row on the extraction |
+|---|---|---|
+| signoff/lna_core.toml | lna_core | nf_hi_core, and the planted fault `tests/faults/dac_unit_wrong_group.patch` must fail LVS |
+| signoff/bias_cgm.toml | bias_cgm | startup_bias |
+| signoff/charter_lna_macro.toml | charter_lna, with its LEF | function_macro |
+
+Each runs KLayout's DRC deck and Magic's full rules on the GDS, extracts it with Magic, matches it against its netlist with Netgen (for the macro, build/netlist/charter_lna.spice, the SPICE top level over the two cells' netlists) and simulates its row at all five corners. The extraction is capacitance only. `make rc` runs the core with wire resistance for the bias point, recorded in rc_extraction.md. Antenna and density rules are not run.
