@@ -3,21 +3,28 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, bench_environment
-from .deck import fixture, ngspice, transistor_body
+from .deck import TOP, fixture, ngspice, transistor_body
 
-CORE_PATH = "xdut.xcore"  # lna_core inside the deck's charter_lna
+DUT_PATH = "xdut"  # charter_lna in dut.spice
 
-# Branches by model, gate net and the pair of source and drain nets, in the
-# flat net names that Magic gives the extraction (instance_net). Each entry
-# carries the total width that the schematic gives the branch.
+# Flat net names below charter_lna: flatten() prefixes each instance's nets
+# (xcore_xamp_d1), as Magic names them in an extraction of the core or of the
+# whole macro. The bias line takes the name of whichever side the extraction
+# labels, or the top level's own.
+IREF = {"iref", "xbias_iout", "xcore_iref"}
+
+# Branches by model, gate net and the nets on either side of the channel, the
+# drain's first. Each carries the total width that the schematic gives it.
 BRANCHES = {
-    "i1": [("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_d1", "vss"})],
-    "ibottom": [("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_ox", "vss"}),
-                ("sky130_fd_pr__nfet_01v8", "rfin", {"xamp_dbb", "vss"})],
-    "itop": [("sky130_fd_pr__nfet_01v8_lvt", "xamp_g", {"xamp_ox", "vdd"}),
-             ("sky130_fd_pr__nfet_01v8_lvt", "xamp_g", {"xamp_ox", "xamp_dtb"})],
+    "i1": [("sky130_fd_pr__nfet_01v8", {"rfin"}, {"xcore_xamp_d1"}, {"vss"})],
+    "ibottom": [("sky130_fd_pr__nfet_01v8", {"rfin"}, {"xcore_xamp_ox"}, {"vss"}),
+                ("sky130_fd_pr__nfet_01v8", {"rfin"}, {"xcore_xamp_dbb"}, {"vss"})],
+    "itop": [("sky130_fd_pr__nfet_01v8_lvt", {"xcore_xamp_g"}, {"vdd"}, {"xcore_xamp_ox"}),
+             ("sky130_fd_pr__nfet_01v8_lvt", {"xcore_xamp_g"}, {"xcore_xamp_dtb"}, {"xcore_xamp_ox"})],
+    "ibias": [("sky130_fd_pr__pfet_01v8", {"xbias_pgate"}, IREF, {"vdd"})],
 }
-WIDTHS = {"i1": 139.2, "ibottom": 571.2, "itop": 24.0}
+WIDTHS = {"i1": 139.2, "ibottom": 571.2, "itop": 24.0, "ibias": 160.0}
+AMPLIFIER = ("i1", "ibottom", "itop")
 
 # Bias point and the code sweep's end codes: name, mode, DM, DP
 CASES = [
@@ -33,7 +40,9 @@ CASES = [
 # NETLIST
 
 def read_subcircuits(text):
-    """Subcircuits of a SPICE netlist as {name: (ports, [(instance, nodes, model, parameters)])}."""
+    """Subcircuits of a SPICE netlist as {name: (ports, [(instance, nodes, model, parameters)])}.
+
+    A subcircuit defined twice keeps its first definition, as in ngspice."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -47,21 +56,29 @@ def read_subcircuits(text):
         fields = line.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
-            current = fields[1].lower()
-            subcircuits[current] = ([port.lower() for port in fields[2:] if "=" not in port], [])
+            name = fields[1].lower()
+            current = ([port.lower() for port in fields[2:] if "=" not in port], [])
+            subcircuits.setdefault(name, current)
         elif keyword == ".ends":
             current = None
         elif current and keyword.startswith("x"):
             words = [field for field in fields[1:] if "=" not in field]
             parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
-            subcircuits[current][1].append((keyword, [node.lower() for node in words[:-1]], words[-1].lower(), parameters))
+            current[1].append((keyword, [node.lower() for node in words[:-1]], words[-1].lower(), parameters))
     return subcircuits
 
 
+def base(net):
+    """A net's name without the suffix of the pieces that a resistance extraction makes (NET__piece)."""
+    return net.split("__", 1)[0]
+
+
 def flatten(subcircuits, name, path, nets, prefix=""):
-    """Every device below a subcircuit, with its instance path and flat net names."""
+    """Every device below a subcircuit, with its instance path and flat net names.
+
+    A resistance extraction's pieces of a net are taken as the net itself."""
     for instance, nodes, model, parameters in subcircuits[name][1]:
-        mapped = [nets.get(node, prefix + node) for node in nodes]
+        mapped = [nets.get(base(node), prefix + base(node)) for node in nodes]
         if model not in subcircuits:
             yield f"{path}.{instance}", model, mapped, parameters
             continue
@@ -71,28 +88,35 @@ def flatten(subcircuits, name, path, nets, prefix=""):
         yield from flatten(subcircuits, model, f"{path}.{instance}", dict(zip(ports, mapped)), f"{prefix}{instance}_")
 
 
-def base(net):
-    """A net's name without the suffix of the pieces that a resistance extraction makes (NET__piece)."""
-    return net.split("__", 1)[0]
-
-
-def branches(netlist_text):
-    """The ngspice current probes of each branch, checked against the schematic's total width."""
+def devices(netlist_text, top_text=None):
+    """Every device of charter_lna, from a netlist that holds it or from its cells under the SPICE top level."""
     subcircuits = read_subcircuits(netlist_text)
-    if "lna_core" not in subcircuits:
-        raise MeasureError("the netlist holds no subcircuit lna_core")
-    ports = subcircuits["lna_core"][0]
-    devices = list(flatten(subcircuits, "lna_core", CORE_PATH, dict(zip(ports, ports))))
+    if "charter_lna" not in subcircuits:
+        for name, body in read_subcircuits(TOP.read_text() if top_text is None else top_text).items():
+            subcircuits.setdefault(name, body)
+    if "charter_lna" not in subcircuits:
+        raise MeasureError("neither the netlist nor the top level holds a subcircuit charter_lna")
+    ports = subcircuits["charter_lna"][0]
+    return list(flatten(subcircuits, "charter_lna", DUT_PATH, dict(zip(ports, ports))))
 
+
+def branches(netlist_text, top_text=None, wanted=AMPLIFIER):
+    """The ngspice current probes of each branch, checked against the schematic's total width.
+
+    A branch must add up to that width, so a missed or a stray finger fails. An extraction
+    may turn any finger round, which changes nothing, because ngspice gives a MOSFET's id as
+    its channel current whichever terminal acts as the drain."""
+    found_devices = devices(netlist_text, top_text)
     probes = {}
-    for branch, rules in BRANCHES.items():
+    for branch in wanted:
         found, width = [], 0.0
-        for path, model, nodes, parameters in devices:
+        for path, model, nodes, parameters in found_devices:
             if len(nodes) != 4:
                 continue
-            drain, gate, source, _ = (base(node) for node in nodes)
-            for rule_model, rule_gate, rule_channel in rules:
-                if model == rule_model and gate == rule_gate and {drain, source} == rule_channel:
+            drain, gate, source, _ = nodes
+            for rule_model, rule_gate, drain_side, source_side in BRANCHES[branch]:
+                if model == rule_model and gate in rule_gate and (
+                        drain in drain_side and source in source_side or drain in source_side and source in drain_side):
                     found.append(f"@m.{path}.m{model}[id]")
                     width += float(parameters.get("w", "nan")) * float(parameters.get("mult", parameters.get("m", "1")))
         expected = WIDTHS[branch]

@@ -83,14 +83,18 @@ def sp(folder):
     return figures
 
 
-def function(folder):
-    path = folder / "function.raw"
+def window_gain(path):
+    """Gain from RFIN to OUT at 868 MHz over the record's last window."""
     plot = raw.load(path, ["time", "v(rfin)", "v(out)"])
     rfin = rf.tone(plot["time"], plot["v(rfin)"], CHANNEL, WINDOW, f"v(rfin) of {path}")
     out = rf.tone(plot["time"], plot["v(out)"], CHANNEL, WINDOW, f"v(out) of {path}")
     if rfin == 0:
         raise MeasureError(f"v(rfin) of {path} holds no 868 MHz tone")
-    return [("gain_db", rf.db20(out / rfin))]
+    return float(rf.db20(out / rfin))
+
+
+def function(folder):
+    return [("gain_db", window_gain(folder / "function.raw"))]
 
 
 def codes(folder):

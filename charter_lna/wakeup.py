@@ -1,0 +1,186 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, bench_environment, bias, raw, rf
+from .deck import fixture, ngspice, running_lo, transistor_body
+from .post import window_gain
+from .settling import pin_edges, ramp_end, settle_time
+
+RAMP = 1e-6  # supply ramp with EN low
+EDGE = 5e-6  # EN starts to rise
+EDGE_TIME = 10e-9
+EDGE_MIDDLE = EDGE + EDGE_TIME / 2
+HOLD = 20e-6  # currents followed after the edge, and the bias read at its end
+COARSE_STEP = 20e-9
+TOLERANCE = 0.02  # of each branch's final current
+FINAL_SPAN = 1e-6  # the last microsecond gives the final current
+
+# RF window: 30 LO and 31 tone periods ending 5 us after the edge. The tone
+# and the LO start 100 ns before its end, as in the function bench, and the
+# step is held to a few ns until they do.
+WINDOW_AFTER = 5e-6
+RF_LEAD = 100e-9
+RF_MAX_STEP = 5e-9
+
+CODES = "mode=1 dm=16 dp=16"
+BRANCH_NAMES = ("idd", *bias.BRANCHES)
+RAW_FILES = ("wakeup.raw", "wakeup_window.raw", "reference_window.raw")
+
+# ngspice in batch mode exits with 0 after most failures, so its log is read
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
+
+
+# DECKS
+
+def en_pwl():
+    return f"alter @ven[pwl] = [ 0 0 {EDGE:.6g} 0 {EDGE + EDGE_TIME:.6g} $&vsupply ]"
+
+
+def currents_deck(header, netlist, probes):
+    """Power-down from the supply ramp, EN rising with the supply up, and every branch current followed."""
+    lines = fixture("charter_lna branch currents as EN rises with the supply up", header,
+                    transistor_body(netlist), CODES, ["vs vs 0 dc 0", "xsource vs rfin source50"],
+                    supply=f"vdd vdd 0 pwl 0 0 {RAMP:.6g} {{vdd}}",
+                    extra=[".csparam vsupply={vdd}",
+                           "* Gear integration, because the trapezoidal rule leaves a slow drift in the bias currents",
+                           ".option method=gear"])
+    saved = sorted({probe for found in probes.values() for probe in found})
+    stop = EDGE + EDGE_TIME + HOLD
+    lines += [en_pwl(), "save v(vdd) v(en) i(vdd) " + " ".join(saved),
+              f"tran {COARSE_STEP:.6g} {stop:.6g} 0 {COARSE_STEP:.6g} uic"]
+    lines += [f"let {branch} = " + " + ".join(found) for branch, found in probes.items()]
+    lines += ["write wakeup.raw v(vdd) v(en) i(vdd) " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_deck(header, netlist, waking):
+    """The RF window that ends 5 us after EN's edge, from power-down or with EN high throughout."""
+    window_end = EDGE_MIDDLE + WINDOW_AFTER
+    start = window_end - RF_LEAD
+    source = [f".param trf={start:.9g}",
+              "vs vs 0 dc 0 sin(0 1m 868meg {trf} 0 0)",
+              "xsource vs rfin source50"]
+    title = ("charter_lna gain 5 us after EN rises" if waking
+             else "charter_lna gain at the same time with EN high throughout")
+    lines = fixture(title, header, transistor_body(netlist), CODES, source,
+                    supply=f"vdd vdd 0 pwl 0 0 {RAMP:.6g} {{vdd}}", lo=running_lo("trf"),
+                    extra=[".csparam vsupply={vdd}"])
+    if waking:
+        lines.append(en_pwl())
+    name = "wakeup_window" if waking else "reference_window"
+    lines += [f"tran 5p {window_end:.9g} 0 {RF_MAX_STEP:.6g} uic",
+              f"write {name}.raw v(vdd) v(en) v(rfin) v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# FIGURES
+
+def vector(plot, name, path):
+    """A vector that ngspice may have written as NAME, v(NAME) or, for a current, i(NAME)."""
+    for key in (f"i({name})", name):
+        if key in plot:
+            values = np.real(plot[key])
+            return rf.finite(values, f"{key} of {path}")
+    raise MeasureError(f"{path}: plot '{plot.name}' lacks vector {name}")
+
+
+def en_edge(time, en, supply, path):
+    """The 50% point of EN's one rise, which must come after the supply ramp."""
+    (_, edge), = pin_edges(time, en, supply, (1,), f"v(en) of {path}")
+    powered = ramp_end(time, supply, f"v(vdd) of {path}")
+    if not powered < edge:
+        raise MeasureError(f"EN rises at {edge * 1e6:.4g} us in {path}, before the supply is up")
+    return edge
+
+
+def currents(path, branches=BRANCH_NAMES):
+    """Settling time of each branch after EN's edge, and the bias current HOLD after it."""
+    plots = raw.read(path)
+    plot = raw.find(plots, ["time", "v(vdd)", "v(en)", "i(vdd)"], str(path))
+    time = np.real(plot["time"])
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"the time of {path} is not strictly increasing")
+    supply = vector(plot, "v(vdd)", path)
+    edge = en_edge(time, vector(plot, "v(en)", path), supply, path)
+    if time[-1] < edge + HOLD:
+        raise MeasureError(f"{path} ends {(time[-1] - edge) * 1e6:.4g} us after EN's edge, "
+                           f"short of {HOLD * 1e6:.4g} us")
+
+    results = []
+    worst = 0.0
+    for branch in branches:
+        values = -vector(plot, "i(vdd)", path) if branch == "idd" else vector(plot, branch, path)
+        settled, final = settle_time(time, values, edge, time[-1], TOLERANCE, True,
+                                     f"{branch} after EN's edge in {path}", FINAL_SPAN)
+        if final <= 0:
+            raise MeasureError(f"{branch} in {path} ends at {final:.4g} A, so it does not flow")
+        results.append((f"settle_{branch}_us", settled * 1e6))
+        worst = max(worst, settled)
+        if branch == "ibias":
+            results.append(("ibias_ua", float(np.interp(edge + HOLD, time, values)) * 1e6))
+    return [("settle_us", worst * 1e6), *results]
+
+
+def window(path, waking):
+    """Gain in the window, which must end WINDOW_AFTER after EN's rise, or at that time with EN high throughout."""
+    plot = raw.load(path, ["time", "v(vdd)", "v(en)", "v(rfin)", "v(out)"])
+    time = np.real(plot["time"])
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"the time of {path} is not strictly increasing")
+    supply, en = vector(plot, "v(vdd)", path), vector(plot, "v(en)", path)
+    if waking:
+        edge = en_edge(time, en, supply, path)
+    else:
+        if np.any(en < 0.99 * supply[-1]):
+            raise MeasureError(f"v(en) of {path} is not held high throughout")
+        edge = EDGE_MIDDLE
+    if abs(time[-1] - (edge + WINDOW_AFTER)) > 1e-9:
+        raise MeasureError(f"the window of {path} ends {(time[-1] - edge) * 1e6:.6g} us after EN's edge, "
+                           f"not {WINDOW_AFTER * 1e6:.4g} us")
+    return window_gain(path)
+
+
+def figures(folder):
+    results = currents(folder / "wakeup.raw")
+    gain = window(folder / "wakeup_window.raw", True)
+    reference = window(folder / "reference_window.raw", False)
+    return results + [("gain_db", gain), ("reference_gain_db", reference), ("gain_error_db", abs(gain - reference))]
+
+
+# COMMAND
+
+def simulate(folder, name, text):
+    result = ngspice(folder, name, text)
+    if result.returncode or FAILURE.search(result.stdout + result.stderr):
+        raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+
+
+def main():
+    environment = bench_environment("charter_lna.wakeup")
+    if environment is None:
+        return 2
+    folder, header, netlist = environment
+    try:
+        probes = bias.branches(Path(netlist).read_text(), wanted=tuple(bias.BRANCHES))
+        for name in RAW_FILES:
+            (folder / name).unlink(missing_ok=True)
+        simulate(folder, "wakeup", currents_deck(header, netlist, probes))
+        simulate(folder, "wakeup_window", window_deck(header, netlist, True))
+        simulate(folder, "reference_window", window_deck(header, netlist, False))
+        results = figures(folder)
+        for name, value in results:
+            rf.finite(value, name)
+    except (MeasureError, OSError) as error:
+        print(f"charter_lna.wakeup: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
