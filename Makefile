@@ -7,8 +7,22 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 MODE ?= hi
 CORNER ?= tt
-# CORNER=ss runs ss_hot and ss_cold
-RUN_CORNERS = $(filter $(CORNER)%,tt ss_hot ss_cold ff_cold ff_hot)
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+# CORNER=ss runs ss_hot and ss_cold, and CORNER=ff both ff corners
+RUN_CORNERS = $(or $(filter $(CORNER),$(CORNERS)),$(if $(filter ss ff,$(CORNER)),$(filter $(CORNER)_%,$(CORNERS))))
+
+# OPTIONS
+# MODE and CORNER are checked before anything is built or simulated
+ifneq ($(filter ac noise sp,$(MAKECMDGOALS)),)
+ifeq ($(filter hi lo,$(MODE)),)
+$(error MODE=$(MODE) is not a mode; use MODE=hi or MODE=lo)
+endif
+endif
+ifneq ($(filter ac noise sp pex,$(MAKECMDGOALS)),)
+ifeq ($(RUN_CORNERS),)
+$(error CORNER=$(CORNER) is not a corner; use one of $(CORNERS), or ss or ff for both of a process)
+endif
+endif
 
 # xschem needs a writable ~/.xschem, and several runs started in one second
 # truncate hierarchical netlists unless undo is kept in memory
@@ -19,7 +33,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 MODEL := build/model/charter_lna.osdi
 
 .PHONY: netlists layout model iip3 ac noise sp mc pex rc codes dp-noise crossings test signoff plots datasheet picture
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/charter_lna.spice
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
 
@@ -28,13 +42,31 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# LAYOUT
-# The core's script draws each leaf from its own script, then places and wires them
-layout: build/layout/lna_core.gds
-
-build/layout/lna_core.gds: $(wildcard layout/*.tcl)
+# The whole IP's netlist, for the macro's LVS: the SPICE top level over the
+# netlists of its two drawn cells
+build/netlist/charter_lna.spice: netlist/charter_lna.spice build/xschem/lna_core.spice build/xschem/bias_cgm.spice
 	@mkdir -p $(@D)
-	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || { tail -20 build/layout/lna_core.log; exit 1; }
+	cat $^ > $@
+
+# LAYOUT
+# Each drawn cell's script draws it and the cells below it, through the
+# shared procedures of layout/draw.tcl. Magic writes the macro's LEF abstract
+# in the same run as its GDS.
+layout: build/layout/lna_core.gds build/layout/bias_cgm.gds build/layout/charter_lna.gds build/layout/charter_lna.lef
+
+build/layout/charter_lna.lef: build/layout/charter_lna.gds
+	@test -s $@
+
+build/layout/charter_lna.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	echo 'source layout/draw.tcl; write_gds charter_lna $@; lef write build/layout/charter_lna.lef; quit -noprompt' \
+	  | $(MAGIC) > build/layout/charter_lna.log 2>&1 || { tail -20 build/layout/charter_lna.log; exit 1; }
+	@test -s $@
+
+build/layout/%.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	echo 'source layout/draw.tcl; write_gds $* $@; quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
 # MODEL
@@ -52,21 +84,21 @@ iip3: netlists layout model
 
 # BENCHES
 ac noise sp: netlists layout
-	@test -n "$(RUN_CORNERS)" || { echo "no corner matches CORNER=$(CORNER)"; exit 1; }
 	@for corner in $(RUN_CORNERS); do \
 	  signoff sim $(CONFIG) $@_$(MODE) --corner $$corner --samples 0 --out build/sim/$@_$(MODE)_$$corner || exit 1; \
-	  if [ $@ = sp ]; then cp build/sim/sp_$(MODE)_$$corner/spec/sp_$(MODE)/$$corner/sp.s2p build/sim/charter_lna_$(MODE)_$$corner.s2p \
-	    && echo "Touchstone: build/sim/charter_lna_$(MODE)_$$corner.s2p"; fi; \
+	  if [ $@ = sp ]; then \
+	    $(PYTHON) -m charter_lna.touchstone build/sim/sp_$(MODE)_$$corner/spec/sp_$(MODE)/$$corner/sp.s2p \
+	      build/sim/charter_lna_$(MODE)_$$corner.s2p --mode $(MODE) --corner $$corner || exit 1; \
+	  fi; \
 	done
 
-mc: netlists
+mc: netlists layout
 	signoff sim $(CONFIG) noise_hi --corner tt --samples 30 --out build/sim/mc
 
-# Extracts the core and reruns every bench behind an extracted row at CORNER
+# Every bench behind an extracted row at CORNER. signoff extracts the layout
+# itself in each run, so there is no separate extraction step.
 PEX_BENCHES := ac_hi ac_lo noise_hi noise_lo sp_hi sp_lo
 pex: netlists layout
-	signoff extract signoff/lna_core.toml lna_core
-	@test -n "$(RUN_CORNERS)" || { echo "no corner matches CORNER=$(CORNER)"; exit 1; }
 	@for corner in $(RUN_CORNERS); do for bench in $(PEX_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/sim/pex_$${bench}_$$corner || exit 1; \
 	done; done
@@ -138,7 +170,7 @@ plots:
 # sweeps, and the settling bench on the extraction
 # at SETTLING_CORNERS, two at a time, into doc/settling.md. The table fails
 # if a run is missing or its inputs have changed since.
-DATASHEET_CONFIGS := $(CONFIG) $(SCHEMATIC_CONFIG) signoff/lna_core.toml
+DATASHEET_CONFIGS := $(CONFIG) $(SCHEMATIC_CONFIG) signoff/lna_core.toml signoff/bias_cgm.toml signoff/charter_lna_macro.toml
 SETTLING_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 datasheet: netlists layout iip3
 	$(PYTHON) -m charter_lna.datasheet doc/datasheet.md $(DATASHEET_CONFIGS)
@@ -151,11 +183,14 @@ datasheet: netlists layout iip3
 	{ echo "# Settling"; echo; \
 	  echo "Written by \`make datasheet\` from the settling bench (benches/settling.sp) through $(CONFIG), run by"; \
 	  echo "\`signoff sim $(CONFIG) settling --corner CORNER --samples 0\` at each corner, DM = DP = 16."; \
-	  echo "The supply ramps from 0 V in 10 us, MODE falls at 60 us and rises again at 110 us."; \
-	  echo "A state has settled once the supply current stays within 1% of its final value and OUT's DC level"; \
-	  echo "within 10 mV of its own, the final values being the means over the last tenth of the state."; \
-	  echo "Times count from the end of the ramp or from the 50% point of the MODE edge. settle_ramp_us,"; \
-	  echo "settle_to_low_us and settle_to_high_us are the later of the two signals. The bench steps at 20 ns,"; \
+	  echo "The supply ramps from 0 V in 10 us, MODE falls at 60 us and rises again at 110 us, and EN falls"; \
+	  echo "at 160 us and rises again at 210 us. A state has settled once the supply current stays within 1%"; \
+	  echo "of its final value and OUT's DC level within 10 mV of its own, the final values being the means"; \
+	  echo "over the last tenth of the state. Times count from the end of the ramp or from the 50% point of"; \
+	  echo "the MODE or EN edge. settle_ramp_us, settle_to_low_us, settle_to_high_us and settle_wake_us are"; \
+	  echo "the later of the two signals. In power-down OUT is held by leakage alone and drifts for about a"; \
+	  echo "millisecond, so settle_power_down_us judges the supply current alone, within 1% of the running"; \
+	  echo "current. The bench steps at 20 ns,"; \
 	  echo "so times below about 0.05 us only say that the signal never left its band by much. A zero after the"; \
 	  echo "ramp means that both signals were already within their bands when the ramp ended."; echo; \
 	  $(PYTHON) -m charter_lna.records compare post.log --cells \
@@ -164,4 +199,5 @@ datasheet: netlists layout iip3
 
 # doc/layout.png, the drawn core from its GDS
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/lna_core.gds doc/layout.png --width 900
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset; it must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/picture.py build/layout/charter_lna.gds doc/layout.png --width 900

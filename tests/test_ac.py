@@ -50,7 +50,11 @@ def test_ascii_raw_reads_the_same(ngspice, measure, tmp_path_factory):
     binary = ngspice("bandpass_ac.cir")
     ascii = tmp_path_factory.mktemp("ascii")
     shutil.copy(binary / "ac_ascii.raw", ascii / "ac.raw")
-    assert measure("ac", binary)[1] == measure("ac", ascii)[1]
+    binary_code, binary_figures, binary_error = measure("ac", binary)
+    ascii_code, ascii_figures, ascii_error = measure("ac", ascii)
+    assert binary_code == 0, binary_error
+    assert ascii_code == 0, ascii_error
+    assert binary_figures and binary_figures == ascii_figures
 
 
 def test_single_poles_far_apart(tmp_path, measure):
