@@ -125,7 +125,8 @@ rc: netlists layout
 	{ echo "# Resistance of the core's wiring"; echo; \
 	  echo "Written by \`make rc\` from the bias command bench (charter_lna/bias.py) on lna_core's schematic and its"; \
 	  echo "capacitance-only extraction through $(CONFIG), and on its resistance-and-capacitance extraction through"; \
-	  echo "benches/rc.toml. bias_cgm is its schematic in every run. Cases: hi and lo are the two modes at DM = DP = 16,"; \
+	  echo "benches/rc.toml. bias_cgm is its schematic in the first run and its capacitance-only extraction in the"; \
+	  echo "other two. Cases: hi and lo are the two modes at DM = DP = 16,"; \
 	  echo "the others are high mode with one pin at an end code."; \
 	  for corner in $(RC_CORNERS); do echo; echo "## $$corner"; echo; \
 	    $(PYTHON) -m charter_lna.records compare command.log schematic=build/sim/rc_schematic_$$corner/spec/bias/$$corner \

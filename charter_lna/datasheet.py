@@ -11,7 +11,7 @@ END = "<!-- end of rows -->"
 SECTION = "## Figures at every corner"
 PLOTS = [("Gain into the mixer", "gain.png"), ("Noise figure", "noise_figure.png"), ("Input match", "s11.png"),
          ("Compression at 868 MHz", "compression.png"), ("Two-tone intermodulation", "im3.png"),
-         ("Layout of lna_core", "layout.png")]
+         ("Layout of the macro charter_lna", "layout.png")]
 
 
 # SIGN-OFF RUNS
@@ -48,7 +48,7 @@ def changed_inputs(report, root="."):
 
 
 def source_of(figure, run):
-    """Whether a figure comes from the model, the extracted core or schematics alone, from the cells its bench ran."""
+    """Whether a figure comes from the model, extracted layouts or schematics alone, from the cells its bench ran."""
     if figure.startswith("model."):
         return "model"
     bench = figure.partition(".")[0]
@@ -56,7 +56,7 @@ def source_of(figure, run):
     if not folders:
         return None
     cells = records.cells_of(folders[0]).split(", ")
-    return "extracted" if any(cell.startswith("lna_core extracted") for cell in cells) else "schematic"
+    return "extracted" if any(" extracted" in cell for cell in cells) else "schematic"
 
 
 # TABLE
@@ -145,7 +145,8 @@ def section(runs):
     return "\n".join([
         "Written by `make datasheet` from the last `signoff run` of each configuration listed below the table. "
         "The source column says what the row's bench simulated:",
-        "- extracted: lna_core from its layout's extraction, bias_cgm from its schematic",
+        "- extracted: the drawn cells that the bench holds (lna_core and bias_cgm, or the macro charter_lna), "
+        "each from its layout's extraction",
         "- schematic: every cell from its schematic",
         "- model: the behavioural model",
         "",
@@ -156,11 +157,11 @@ def section(runs):
         "The runs:",
         *run_lines(runs),
         "",
-        "The first three curves come from the same run of signoff/charter_lna.toml, extracted core, both modes "
+        "The first three curves come from the same run of signoff/charter_lna.toml, extracted layouts, both modes "
         "(solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that "
         "run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's "
         "two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling "
-        "times after power-up and after each MODE edge, on the extracted core at every corner, are in "
+        "times after power-up and after each MODE and EN edge, on the extracted layouts at every corner, are in "
         "[settling.md](settling.md) from the same target.",
         "",
         *[line for title, name in PLOTS for line in (f"![{title}]({name})", "")],

@@ -37,7 +37,7 @@ def transistor_point(fit_folder, folder, dbm):
 def table(sweep, transistors, dbm, fit_folder):
     head = ["# Two-tone intermodulation", "",
             f"Written by `make iip3` (charter_lna/iip3.py) from the model fitted by the model bench in {fit_folder}, "
-            "on the extracted core at tt. Two equal tones at 868 and 869 MHz drive RFIN through 50 ohm and the board's "
+            "on the extracted lna_core and bias_cgm at tt. Two equal tones at 868 and 869 MHz drive RFIN through 50 ohm and the board's "
             "1 nF, in high mode, and OUT carries the mixer. IIP3 is read from each level by the slopes of 1 and 3.",
             ""]
     lines = ["| each tone (dBm) | fundamental at OUT (dBV) | IM3 at OUT (dBV) | IIP3 (dBm) |",
@@ -80,7 +80,7 @@ def plot(sweep, transistors, dbm, path):
     axis.set_title("Two tones at 868 and 869 MHz, high mode, typical corner", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, "Model fitted to the extracted core at tt. Run: make iip3.", fontsize=6.5, color="0.35")
+    figure.text(0.01, 0.01, "Model fitted to the extracted layouts at tt. Run: make iip3.", fontsize=6.5, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     plots.save(figure, path)
 

@@ -19,7 +19,7 @@ SPAN = (100e6, 3e9)
 SHORT = 0.95  # a sweep may stop this far below SPAN's top, as the noise benches' decade grid does
 BAND = (300e6, 960e6)
 CONFIG = "signoff/charter_lna.toml"
-SOURCE = f"Extracted core (lna_core from Magic, bias_cgm schematic). Run: signoff run {CONFIG}, plotted by make datasheet."
+SOURCE = f"Extracted layouts (lna_core and bias_cgm from Magic). Run: signoff run {CONFIG}, plotted by make datasheet."
 
 
 # TRACES
@@ -58,7 +58,7 @@ def s11_db(plot):
 
 def draw(out, title, ylabel, curves, limits):
     fig, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
-    axis.set_title(f"{title}, extracted core, every corner", fontsize=10)
+    axis.set_title(f"{title}, extracted layouts, every corner", fontsize=10)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel(ylabel)
     axis.axvspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.92", zorder=0)

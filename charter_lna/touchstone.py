@@ -9,7 +9,8 @@ def header(mode, corner):
     """Comment lines that say which run a Touchstone file comes from."""
     return [
         f"! charter_lna S-parameters, {MODES[mode]}, corner {corner}, EN = 1, DM = DP = 16",
-        "! View: the whole IP simulated from its extracted layout (signoff/charter_lna.toml)",
+        "! View: lna_core and bias_cgm from their extracted layouts, joined by the SPICE top level",
+        "! (signoff/charter_lna.toml)",
         "! Port 1: RFIN through the 1 nF board capacitor, with the pad fixture at RFIN",
         "! Port 2: OUT through a 1 nF DC block, with the passive-mixer fixture (one switch on) also at OUT,",
         "! so S21 is the gain into 50 ohm beside that fixture, not the gain into the mixer",
