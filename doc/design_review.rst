@@ -170,3 +170,105 @@ The leaf schematics had been written by Python scripts as grids of devices joine
      - Left as it is. The architecture trades linearity against noise through Rf, and the row is printed and listed in signoff/pending with its figure.
      - iip3; ``make iip3``, recorded in ``doc/iip3.md``
 
+
+Review of the drawn first version and of the second version's plan
+------------------------------------------------------------------
+
+The signed-off first version was read again on its transistor netlists and its extraction, and found D1 to D5. The plan for the second version (a power-down pin, the whole IP drawn as one macro, an antenna port with ESD diodes, a wider signal window and a system model) was then reviewed and found V1 to V5. The power-down pin and the macro are built. The antenna port, the signal window and the system model come next, and the rows below say which of that work covers each case. The figures come from ``signoff run signoff/charter_lna.toml``, where lna_core and bias_cgm are both simulated from their capacitance-only extractions, and from ``signoff run signoff/charter_lna_macro.toml``, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - The signal window at OX is about -0.24/+0.20 V around 0.35 V at tt. M_par's cascodes leave saturation, M_bottom enters triode and M_top's signal current reaches its bias near 32 mV at node A, so input P1dB is about -20 dBm at tt and lower at ss_cold.
+     - major
+     - Not fixed yet. The signal window work moves M_par's cascode gates to a generated VCP, chooses OX's level from both ends of the window and raises M_top's bias current against its gm.
+     - the signal window work: input P1dB at every corner in ``doc/compression.md`` and a project row at tt
+   * - D2
+     - RFIN is an antenna pin on thin gate oxide, and the pad fixture is a linear 0.3 pF MIM with no ESD device. S11 in low mode is -8.8 dB at ss_hot (-8.79 dB in this run).
+     - major
+     - Not fixed yet. The antenna port work puts the kit's ESD diodes into the pad fixture, so every row runs with them, and sweeps the pad's capacitance.
+     - the antenna port work: every row with the new fixture, and the pad sweep in doc/
+   * - D3
+     - The extracted rows run on a capacitance-only extraction, while wire resistance raises I_top by 14 to 25% at tt and eats into D1's window.
+     - minor
+     - Not fixed yet. The noise, S11 and compression benches run once on the resistance-and-capacitance extraction at tt and ss_hot, with the signal window work.
+     - the signal window work: a recorded rc run of those benches
+   * - D4
+     - The model's cubic term is fitted within 1 dB of compression, so its IIP3 reads -10.44 dBm against -9.40 dBm from the transistors.
+     - minor
+     - Not fixed yet. The system model work fits the cubic term in band and adds a fifth-order term.
+     - the system model work: the model's IIP3 against the transistors' two-tone record; iip3 stays in ``signoff/pending``
+   * - D5
+     - The switched half's cascode gates hang on MODEB, held low in high mode only by MODE's inverter (about 0.4 kohm), a pole near 750 MHz.
+     - minor
+     - Not fixed yet. The same VCP as D1 drives those gates, switched to VDD in low mode.
+     - the signal window work: ac_hi and noise_hi at every corner
+   * - V1
+     - Moving OX up breaks the equal-Vds rule, so I_bottom/I1 and I_par/I_MPL drift and I_top rises by up to 79% at tt.
+     - major
+     - Not fixed yet. VCAS moves with OX, and M_par gets its own diode or longer devices with MPL.
+     - the signal window work: a bias-point row at every corner for both ratios
+   * - V2
+     - A wake-up bench that follows the gain for 20 us at an RF step on the whole IP costs about 4,000 s of CPU a corner.
+     - major
+     - The wake-up command bench (``charter_lna/wakeup.py``) follows every branch current with a 20 ns step from power-down to 20 us after EN rises, then runs one RF window of 35.7 ns ending 5 us after the edge and the same window with EN high throughout. Every branch current is within 2% of its final value 3.42 us after the edge at tt and 4.26 us at ss_cold, the worst corner. The gain 5 us after the edge is within 0.017 dB of the reference at every corner, and the bias current 20 us after the edge is 13.3 uA at ss_cold. One corner takes 3 to 5 minutes of CPU.
+     - wakeup_settle, wakeup_gain and wakeup_bias at every corner
+   * - V3
+     - Low mode has less gain margin than high mode (17.06 dB at ss_hot, 16.39 dB at the slow, hot, low-R crossing), and the larger pad, node B's power-down switch and the macro's wiring take from it too.
+     - minor
+     - Node B's switch and the EN wiring cost 0.02 dB or less of gain at every corner (gain_lo 17.04 dB at ss_hot, against 17.06 dB before). The macro's own wiring moves the function row by 0.011 dB or less at every corner (17.741 dB at ss_hot from the macro's extraction, 17.736 dB from the two cells' extractions). The swing budget of the signal window work still has to hold 1.5 dB above 14 dB.
+     - gain_lo at every corner; function_macro; ``make crossings`` with the signal window work
+   * - V4
+     - The noise figure at 50 ohm fixes only en^2 + in^2 Rs^2, and the canceller's en and in are correlated, so a model fitted at 50 ohm alone can be 2.5 dB off at 100 ohm.
+     - minor
+     - Not fixed yet. The system model work fits en, in and their correlation at 50 and 200 ohm from one shared internal source.
+     - the system model work: the model bench's noise errors at both impedances
+   * - V5
+     - Below -30 dBm the gain moves less than the one-tone deck's numerical error, and the third harmonic lies beyond the model's pole pair, so neither fixes c3.
+     - minor
+     - Not fixed yet. c3 is fitted from two tones 10 MHz apart or from the gain's deviation at -30 to -24 dBm, with a fifth-order term above.
+     - the system model work: the model's IIP3 against the transistors' two-tone record
+
+Found while the power-down pin and the macro were built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S9
+     - The first drawing of bias_cgm left the middle of each PMOS mirror row about 21 um from a well tap, which breaks Magic's latch-up rule LU.3. The KLayout deck has no such rule.
+     - minor
+     - N-tap strips run between the mirror rows.
+     - drc in ``signoff/bias_cgm.toml``; ``doc/failure_bias_well_taps.md``
+   * - S10
+     - The resistor group's guard ring, contacted on all four sides by the kit's generator, broke the contact and metal1 rules at its corners.
+     - minor
+     - The ring is contacted on its top and bottom sides only.
+     - drc in ``signoff/bias_cgm.toml``; ``doc/failure_bias_ring_contacts.md``
+   * - S11
+     - The macro's wiring missed every pin of the core, because placing a cell sets its lower left corner and lna_core's spines reach 16 um left of its origin.
+     - major
+     - lna_core is placed with its lower left corner at (-16, 0). LVS of the macro matches.
+     - lvs in ``signoff/charter_lna_macro.toml``; ``doc/failure_macro_origin.md``
+   * - S12
+     - With bias_cgm drawn, its degeneration resistor R1 is one of six equal bodies from one generator call, so the planted slip of R1's length now takes the whole group in both views. The amplifier it leaves draws 35.6 mA with a gain of -4.7 V/V, and the model bench's fit stops before it prints model_current_hi, so the fault is no longer caught.
+     - minor
+     - The fault stays in as a listed miss in ``signoff/pending``. A second model fault, ``tests/faults/mirror_diode_width.patch``, enters the DM diode MDM 4 um wide instead of 6 um in both views. The supply current that the model fits then reads 13.4 mA against 12.2 mA, so model_current_hi fails.
+     - the faults of ``signoff/charter_lna.toml``
+   * - S13
+     - In power-down OUT and OX are held by leakage alone and charge towards VDD over about a millisecond, so the supply current read tens of microseconds after EN falls is still several times its settled value. The wake-up bench leaves EN low for 4 us only, before OUT has drifted.
+     - minor
+     - The power_down bench reads the current 1 to 2 ms after EN falls (11 nA at tt, 2.0 uA at ff_hot). OUT's level in power-down is left free, because the mixer is AC-coupled. In the settling bench, after 50 us of power-down, OUT is back within 10 mV of its level 3.5 us after EN rises at worst (``doc/settling.md``). A one-off run at tt during the design, whose deck is not kept, woke the IP after 1.5 ms of power-down and settled in 3.30 us, against 3.42 us from the bench. No other corner was run so.
+     - power_down and power_down_corners

@@ -1,25 +1,27 @@
 # charter-lna
 
-charter-lna is a wideband noise-cancelling low-noise amplifier for the sub-GHz radio of a SKY130 wireless microcontroller. It covers 300 to 960 MHz from a 50 ohm antenna port, drives the radio's passive quadrature mixer, and runs from 1.62 to 1.98 V over -40 to 85 C. The MODE pin selects a high-performance or a low-power range, and two 5-bit codes trim the matching stage's current (DM) and the noise-cancelling ratio (DP).
+charter-lna is a wideband noise-cancelling low-noise amplifier for the sub-GHz radio of a SKY130 wireless microcontroller. It covers 300 to 960 MHz from a 50 ohm antenna port, drives the radio's passive quadrature mixer, and runs from 1.62 to 1.98 V over -40 to 85 C. The MODE pin selects a high-performance or a low-power range, EN powers the whole IP down, and two 5-bit codes trim the matching stage's current (DM) and the noise-cancelling ratio (DP). The IP is delivered as one drawn macro, charter_lna, with its LEF abstract.
 
 The amplifier is the common-source/source-follower noise canceller. M1, a shunt-feedback common-source stage, matches the input. M_bottom senses node A, and the follower M_top takes M1's drain through a high-pass, so M1's channel noise reaches OUT in opposite phases and cancels while the signal adds. A cascoded PMOS source M_par carries most of M_bottom's current, so M_top runs at the small transconductance that the cancelling ratio asks for.
 
 ```
             +------------------------------ lna_core ------------------------------+
   RFIN ---->| lna_amp: M1 with Rf, M_bottom, M_top, M_par, Cb-Rb, MODE switches    |----> OUT
-            |            ^ VCAS  VGT  VGP  VGPD                                    |   (mixer)
-            | core_mirrors: DAC diodes, RC gate filters, cascode and M_top replicas |
+            |            ^ VCAS  VGT  VGP  VGPD  ENB                               |   (mixer)
+            | core_mirrors: DAC diodes, RC gate filters, cascode, M_top replicas    |
+            |   MODE and EN inverters, power-down switches                         |
             |            ^ DM output            ^ DP output                        |
-  DM4..0 -->| idac5 (DM) --> 20 uA --> idac5 (DP) <-- DP4..0                        |
+  DM4..0 -->| idac5 (DM) --> 20 uA --> idac5 (DP) <-- DP4..0                       |
   MODE ---->|      ^                                                               |
-            +------|---------------------------------------------------------------+
-                   | 20 uA
-               bias_cgm
+  EN ---+-->|      |                                                               |
+        |   +------|---------------------------------------------------------------+
+        |          | 20 uA (IREF)
+        +----> bias_cgm, with its own power-down switches
 ```
 
 ## Results
 
-The core (lna_amp, core_mirrors and both idac5) is drawn in Magic and signed off on its layout. bias_cgm stays a schematic beside it. The figures below come from one `signoff run` on each configuration in signoff/, at the nominal codes DM = DP = 16, at the five corners of the locked limits:
+The whole IP is drawn in Magic: the core (lna_amp, core_mirrors and both idac5), the bias reference bias_cgm, and the macro charter_lna that joins them. The figures below come from one `signoff run` on each configuration in signoff/, at the nominal codes DM = DP = 16 and EN high, at the five corners of the locked limits:
 
 | Corner | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -29,46 +31,53 @@ The core (lna_amp, core_mirrors and both idac5) is drawn in Magic and signed off
 | ff_cold | ff | 1.98 V | -40 C | low |
 | ff_hot | ff | 1.62 V | 85 C | low |
 
-In `signoff run signoff/charter_lna.toml` every bench simulates lna_core from its capacitance-only extraction and bias_cgm from its schematic. signoff prints these rows as "met on the schematic", because bias_cgm in the bench is a schematic. The model rows take their figures from the model fitted to that same extraction at tt, and signoff prints them the same way.
+In `signoff run signoff/charter_lna.toml` every bench simulates lna_core and bias_cgm each from its own capacitance-only extraction, joined by the SPICE top level, and signoff prints every row as met on those extracted netlists. The macro's own extraction, with the wiring between the two cells, is held to the function row by signoff/charter_lna_macro.toml (below), because a macro listed in the main configuration would hide lna_core from the rows that are about it. The model rows take their figures from the model fitted to the same extractions at tt.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| nf_hi: noise figure, high mode, 300 to 960 MHz, worst (dB) | 4.0 | 2.38 | 3.20 | 2.25 | 1.80 | 2.62 |
-| Noise figure, high mode, 868 MHz (dB) | | 2.34 | 3.13 | 2.20 | 1.68 | 2.59 |
-| gain_hi: gain into the mixer, high mode, 300 to 960 MHz, least (dB) | 14 | 19.59 | 17.92 | 18.10 | 20.16 | 18.45 |
-| gain_lo: the same in low mode (dB) | 14 | 18.62 | 17.06 | 17.13 | 19.18 | 17.74 |
-| s11_hi: S11, high mode, 300 to 960 MHz, worst (dB) | -8 | -13.1 | -9.9 | -10.2 | -14.8 | -12.3 |
-| s11_lo: S11, low mode, 300 to 960 MHz, worst (dB) | -8 | -12.6 | -8.8 | -9.1 | -17.8 | -12.9 |
-| nf_lo: noise figure, low mode, 868 MHz (dB) | 6.0 | 3.38 | 4.30 | 3.07 | 2.54 | 3.80 |
-| stability_hi, stability_lo: least Rollett K, 10 MHz to 10 GHz | 1 | 2.20 / 1.99 | 2.35 / 2.11 | 2.26 / 2.05 | 2.13 / 1.98 | 2.33 / 2.14 |
-| function: gain at 868 MHz from power-up, LO running (dB) | 14 | 19.76 | 17.80 | 17.98 | 20.34 | 18.61 |
-| startup: bias_cgm 20 us after a 10 us ramp (uA), schematic | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
-| Upper -3 dB edge, high mode, from the 35 MHz peak (MHz) | | 957 | 851 | 879 | 1218 | 1175 |
+| nf_hi: noise figure, high mode, 300 to 960 MHz, worst (dB) | 4.0 | 2.38 | 3.19 | 2.25 | 1.80 | 2.63 |
+| Noise figure, high mode, 868 MHz (dB) | | 2.34 | 3.13 | 2.20 | 1.68 | 2.60 |
+| gain_hi: gain into the mixer, high mode, 300 to 960 MHz, least (dB) | 14 | 19.58 | 17.90 | 18.09 | 20.16 | 18.43 |
+| gain_lo: the same in low mode (dB) | 14 | 18.61 | 17.04 | 17.11 | 19.18 | 17.72 |
+| s11_hi: S11, high mode, 300 to 960 MHz, worst (dB) | -8 | -13.1 | -9.9 | -10.1 | -14.9 | -12.3 |
+| s11_lo: S11, low mode, 300 to 960 MHz, worst (dB) | -8 | -12.6 | -8.8 | -9.1 | -17.8 | -12.8 |
+| nf_lo: noise figure, low mode, 868 MHz (dB) | 6.0 | 3.38 | 4.29 | 3.07 | 2.54 | 3.80 |
+| stability_hi, stability_lo: least Rollett K, 10 MHz to 10 GHz | 1 | 2.20 / 1.99 | 2.35 / 2.10 | 2.25 / 2.05 | 2.13 / 1.97 | 2.32 / 2.14 |
+| function: gain at 868 MHz from power-up, LO running (dB) | 14 | 19.75 | 17.74 | 17.89 | 20.33 | 18.60 |
+| startup: bias_cgm 20 us after a 10 us ramp (uA) | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
+| power_down_corners: supply current with EN low (uA) | 5 | 0.011 | 0.039 | 0.0013 | 0.0028 | 2.01 |
+| wakeup_settle: every branch current within 2% after EN rises (us) | 5 | 3.42 | 4.07 | 4.26 | 2.69 | 2.47 |
+| wakeup_gain: gain 5 us after EN rises against EN high throughout (dB) | 1 | 0.003 | 0.017 | 0.011 | 0.0002 | 0.0003 |
+| wakeup_bias: bias current 20 us after EN rises (uA) | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
+| Upper -3 dB edge, high mode, from the 35 MHz peak (MHz) | | 953 | 848 | 875 | 1214 | 1170 |
 
 | Row at tt | Limit | Value |
 |---|---|---|
 | power_hi: supply power, high mode | 22 mW | 16.4 mW |
 | Supply power, low mode | | 10.1 mW |
-| nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted core | 3.5 dB | 2.40 dB |
+| power_down: supply current with EN low (project row) | 1 uA | 0.011 uA |
+| nf_hi_mismatch: worst noise figure at 868 MHz over 30 mismatch seeds, high mode, extracted | 3.5 dB | 2.40 dB |
 | nf_hi_typical: noise figure, 300 to 960 MHz (stretch) | 3.0 dB | 2.38 dB |
 | iip3: two tones at 868 and 869 MHz, from the model (stretch) | -10 dBm | -10.44 dBm, unmet |
-| model_agreement: model against the extracted core at 868 MHz, worse mode | 0.5 dB | 0.02 dB |
-| model_gain_hi: the model's own gain at 868 MHz, high mode (project row) | 14 dB | 19.90 dB |
-| model_current_hi: the model's supply current, high mode (project row) | 12.2 mA | 9.11 mA |
+| model_agreement: model against the extracted transistors at 868 MHz, worse mode | 0.5 dB | 0.02 dB |
+| model_gain_hi: the model's own gain at 868 MHz, high mode (project row) | 14 dB | 19.89 dB |
+| model_current_hi: the model's supply current, high mode (project row) | 12.2 mA | 9.12 mA |
 
-Against the schematic the extraction costs about 1 dB of gain at 960 MHz (20.55 to 19.59 dB at tt), because node B carries about 55 fF of wiring to AC ground and OX about 140 fF. The noise figure barely moves (2.40 to 2.38 dB at tt, 3.20 to 3.20 dB at ss_hot). S11 in low mode is the tightest row, -8.8 dB at ss_hot. In that mode the switched half of M_bottom sits in triode with its full gate capacitance on node A. The kit's models carry no gate resistance. doc/gate_resistance.md estimates it at 0.11 dB more noise figure in high mode, and the table does not include it.
+The power-down switches and EN's wiring cost 0.02 dB of gain or less against the previous extraction, which had no EN (gain_hi 17.92 dB and gain_lo 17.06 dB at ss_hot before). Against the schematic the extraction costs about 1 dB of gain at 960 MHz (20.55 against 19.59 dB at tt in the runs before EN was added), because node B carries about 55 fF of wiring to AC ground and OX about 140 fF, while the noise figure barely moves. S11 in low mode is the tightest row, -8.8 dB at ss_hot. In that mode the switched half of M_bottom sits in triode with its full gate capacitance on node A. The kit's models carry no gate resistance. doc/gate_resistance.md estimates it at 0.11 dB more noise figure in high mode, and the table does not include it. With EN low the supply current is leakage, 11 nA at tt and 2.0 uA at ff_hot, read 1 to 2 ms after EN falls because OUT, which nothing holds in power-down, drifts towards VDD for about a millisecond.
 
-`signoff run signoff/lna_core.toml` holds the core alone to the layout checks and to nf_hi_core:
+The sign-off run also plants four faults. Three are caught: the start-up injector wired to ngate (startup fails at every corner), the DM diode entered 4 um wide (model_current_hi reads 13.4 mA), and the start-up's power-down switch gated by ENB instead of EN (power_down_corners reads 36 to 109 uA). The fourth, bias_cgm's resistor length slipped a decimal, is a listed miss in signoff/pending (see Behavioural model below), so this configuration ends in SIGNOFF OPEN.
 
-| Check | Result |
-|---|---|
-| DRC, KLayout's deck and Magic's full rules | zero errors |
-| LVS against build/xschem/lna_core.spice (Netgen) | match |
-| nf_hi_core, on the extraction | 3.20 dB at worst (ss_hot), met at all five corners |
-| Planted layout fault (one DAC unit in the wrong group) | caught by LVS |
-| Core area | 34,303 um2 (206.2 x 166.3 um) |
+Each drawn cell has a configuration of kind analog, which runs KLayout's DRC deck and Magic's full rules, matches the layout against its netlist with Netgen and holds its extraction to one row at every corner:
 
-![lna_core](doc/layout.png)
+| Configuration | Cell | DRC | LVS | Row on the extraction, worst over the corners | Area |
+|---|---|---|---|---|---|
+| signoff/lna_core.toml | lna_core | zero errors | match | nf_hi_core 3.20 dB at ss_hot (limit 4.0 dB) | 34,303 um2 |
+| signoff/bias_cgm.toml | bias_cgm | zero errors | match | startup_bias 13.3 uA at ss_cold (at least 5 uA) | 4,176 um2 |
+| signoff/charter_lna_macro.toml | charter_lna, with its LEF | zero errors | match against the top level over both cells | function_macro 17.74 dB at ss_hot (at least 14 dB) | 47,052 um2 |
+
+The planted layout fault of lna_core (one DAC unit in the wrong group) is caught by LVS. On the macro's extraction the function row reads 19.74, 17.74, 17.90, 20.33 and 18.59 dB at the five corners, within 0.011 dB of the two cells' extractions, so the wiring between them costs nothing that the row can see.
+
+![charter_lna](doc/layout.png)
 
 `signoff run signoff/charter_lna_schematic.toml` keeps lna_core on its schematic. Its benches read branch currents from devices by their schematic names, which the extraction renumbers. All its rows are met at the five corners, and the DP fault is caught:
 
@@ -76,94 +85,103 @@ Against the schematic the extraction costs about 1 dB of gain at 960 MHz (20.55 
 |---|---|---|
 | bias_headroom_hi, bias_headroom_lo: VDD less M_top's gate | 0.3 V | 0.54 V (ss_hot) |
 | codes_dm_step: largest DM step | 3% | 2.43% |
-| codes_dm_down, codes_dm_up: DM range from code 16 | 30% | -37.5%, +33.0% |
-| codes_dp_step: largest DP step | 5% | 4.13% |
-| codes_dp_up, codes_dp_down: DP range of I_top from code 16 | 35% | +47.2%, -40.0% |
+| codes_dm_down, codes_dm_up: DM range from code 16 | 30% | -37.4%, +33.0% |
+| codes_dp_step: largest DP step | 5% | 4.14% |
+| codes_dp_up, codes_dp_down: DP range of I_top from code 16 | 35% | +47.2%, -39.9% |
 | codes_itop: least I_top over every code | 0.1 mA | 0.18 mA |
 | codes_ipar_share: largest I_par/I_bottom | 0.95 | 0.944 |
 | codes_out_level: highest OUT over every code | 0.6 V | 0.44 V |
 
-Recorded runs outside CI, each written by a make target:
-- doc/crossings.md (`make crossings`): the short benches at seven crossings of the ranges, extracted core. Every row is met. The tightest is S11 in low mode, -8.9 dB at ff, 85 C, 1.62 V with high R and C.
-- doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, extracted core.
-- doc/rc_extraction.md (`make rc`): branch currents on the schematic, the capacitance-only and the resistance-and-capacitance extraction.
+Recorded runs outside CI, each written by a make target and run again on the design with EN:
+- doc/crossings.md (`make crossings`): the short benches at seven crossings of the ranges, lna_core and bias_cgm extracted. Every row is met. The tightest is S11 in low mode, -8.84 dB at ff, 85 C, 1.62 V with high R and C.
+- doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, lna_core and bias_cgm extracted.
+- doc/rc_extraction.md (`make rc`): branch currents on the schematic, on the capacitance-only extractions and with lna_core's resistance-and-capacitance extraction.
 - doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
 - doc/iip3.md and doc/im3.png (`make iip3`): the model's two-tone sweep from -45 to -10 dBm a tone, and one level on the extracted transistors.
-- doc/settling.md (`make datasheet`): settling after power-up and after each MODE edge, extracted core, every corner.
+- doc/settling.md (`make datasheet`): settling after power-up, after each MODE edge and after each EN edge, lna_core and bias_cgm extracted, every corner.
 
-The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png by `make picture`. The same target writes every row at every corner into doc/datasheet.md.
+The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png, the macro, by `make picture`. The same target writes every row at every corner into doc/datasheet.md.
 
 ## Behavioural model
 
-model/charter_lna.va is a Verilog-A view for the radio's system simulations, compiled by OpenVAF (`make model`). It carries, for each mode, the voltage gain into the mixer, a pole pair, the input resistance and capacitance, a cubic term of the input voltage and the supply current, and MODE is one of its pins. The model bench (charter_lna/model.py, a command bench of signoff/charter_lna.toml) simulates the extracted core at tt through signoff's header and netlist, fits the model to its .ac and input admittance in both modes and to a one-tone compression sweep at 868 MHz, runs the compiled model through the same fixtures, and prints the gain error, the model's IIP3 from two tones at 868 and 869 MHz, its P1dB and the fitted parameters. The fitted card is written beside the run, and doc/datasheet.md lists it.
+model/charter_lna.va is a Verilog-A view for the radio's system simulations, compiled by OpenVAF (`make model`). It carries, for each mode, the voltage gain into the mixer, a pole pair, the input resistance and capacitance, a cubic term of the input voltage and the supply current. MODE and EN are pins: with EN low the gain is zero and VDD draws idd_off, which defaults to 10 nA, close to the power_down bench's 11 nA at tt, and is not fitted. The model bench (charter_lna/model.py, a command bench of signoff/charter_lna.toml) simulates the extracted lna_core and bias_cgm at tt through signoff's header and netlist, fits the model to their .ac and input admittance in both modes and to a one-tone compression sweep at 868 MHz, runs the compiled model through the same fixtures, and prints the gain error, the model's IIP3 from two tones at 868 and 869 MHz, its P1dB and the fitted parameters. The fitted card is written beside the run, and doc/datasheet.md lists it.
 
-In `signoff run signoff/charter_lna.toml` the model's gain at 868 MHz is within 0.02 dB of the extracted core, and its IIP3 is -10.44 dBm, 0.44 dB short of the stretch row, while the same two tones on the extracted transistors give -9.40 dBm (`make iip3`, doc/iip3.md). The row stays in signoff/pending with that figure.
+In `signoff run signoff/charter_lna.toml` the model's gain at 868 MHz is within 0.02 dB of the extracted transistors, and its IIP3 is -10.44 dBm, 0.44 dB short of the stretch row, while the same two tones on the extracted transistors gave -9.42 dBm (`make iip3`, doc/iip3.md). The row stays in signoff/pending with that figure.
 
-The planted circuit fault tests/faults/degeneration_length.patch enters bias_cgm's degeneration resistor a tenth of its length. The supply current that the model fits from the transistors then breaks the project row model_current_hi, and the sign-off run reports the fault as caught.
+The planted circuit fault tests/faults/mirror_diode_width.patch enters the DM diode MDM 4 um wide instead of 6 um, in the schematic and the layout alike. Every current set from VGP rises by about half, and the supply current that the model fits from the transistors, 13.4 mA, breaks the project row model_current_hi (12.2 mA). The older fault tests/faults/degeneration_length.patch is no longer caught and stays in as a listed miss in signoff/pending: bias_cgm's R1 is now drawn in one group of six equal bodies, so its slipped length takes R1 to R4 together, and the amplifier it leaves is so far off that the model bench stops before it prints the row's figure.
 
 ## No logic
 
-charter-lna holds no logic. MODE and the codes are static pins from the radio's register bank, and MODE's inverter is a transistor pair in core_mirrors. The sign-off's logic checks (a self-checking bench, a reset test and a routed flow with slack) therefore do not apply, and signoff marks logic, Liberty and arcs N/A with that reason.
+charter-lna holds no logic. EN, MODE and the codes are static pins from the radio's register bank, MODE's and EN's inverters are transistor pairs in core_mirrors, and bias_cgm has its own pair for EN. The sign-off's logic checks (a self-checking bench, a reset test and a routed flow with slack) therefore do not apply, and signoff marks logic, Liberty and arcs N/A with that reason.
 
 ## Using it
+
+The macro charter_lna (build/layout/charter_lna.gds, with its abstract build/layout/charter_lna.lef) is 288.0 x 172.3 um, 47,052 um2. RFIN is on its left edge and OUT on its right, VDD runs along the top edge and VSS along the bottom, and the control pins stand on the top edge at its left, away from both RF pins. doc/layout.md gives every pin's place.
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| RFIN | input | antenna port, 50 ohm, DC level one Vgs (0.80 to 0.87 V) |
-| OUT | output | to the mixer's coupling capacitor, DC level near 0.3 V |
+| RFIN | input | antenna port, 50 ohm, DC level one Vgs (0.80 to 0.87 V) when EN is high, 0 V when it is low |
+| OUT | output | to the mixer's coupling capacitor, DC level near 0.3 V, held by leakage alone when EN is low |
+| EN | input | 1 runs the amplifier, 0 powers it down whatever MODE says |
 | MODE | input | 1 selects high performance, 0 low power |
 | DM4 to DM0 | input | matching-stage current, nominal 16 |
 | DP4 to DP0 | input | cancelling-ratio trim, nominal 16 |
 
-RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 nF or more between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz. The control pins are static CMOS levels from the radio's register bank. doc/datasheet.md gives the trim codes, the modes and the budgets.
+RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 nF or more between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz. The control pins are static CMOS levels from the radio's register bank. With EN low, every bias line is forced to its off rail, node B and with it RFIN are held at VSS, and the supply current is 11 nA at tt and 2.0 uA at worst (ff_hot). After EN rises with the supply up, every branch current is within 2% of its final value in 4.3 us at worst (ss_cold). doc/datasheet.md gives the trim codes, the modes and the budgets.
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. OpenVAF compiles the model. Only a run whose last line is SIGNOFF PASS is signed off. Each of the three configurations now ends in SIGNOFF PASS. The stretch row iip3 is printed as missed and gates nothing, and signoff/pending lists it with its figure.
+The project needs `signoff`, the sign-off tool installed on the design machines, together with ngspice, xschem, Magic, Netgen and the SKY130 kit under PDK_ROOT. OpenVAF compiles the model. Only a run whose last line is SIGNOFF PASS is signed off. bias_cgm, lna_core, charter_lna_macro and charter_lna_schematic end in SIGNOFF PASS. charter_lna ends in SIGNOFF OPEN, because its fault degeneration_length is a listed miss in signoff/pending (see Behavioural model). The stretch row iip3 is printed as missed and gates nothing, and signoff/pending lists it with its figure.
 
 On a fresh machine, this installs what the project uses and runs the tests and the whole sign-off:
 
     bash .ci/run
 
-On a clean clone with an empty HOME it took 16 to 18 minutes on 8 cores, most of it in the three sign-off runs.
+CI_TIME
 
 This runs the tests alone:
 
     make test
 
-Other targets:
+Other targets, with the wall-clock time each took on 8 cores in the runs behind this README, timed by the shell. `make codes`, `make dp-noise`, `make rc` and `make crossings` ran while `make datasheet` held two to three cores, and each target's signoff runs spread their corners over the free cores.
 
-| Target | Does |
-|---|---|
-| `make layout` | the core's GDS in build/layout/ from layout/lna_core.tcl |
-| `make model` | the compiled model, build/model/charter_lna.osdi |
-| `make iip3` | fits the model at tt, sweeps two tones through it and runs them once on the extracted transistors, into doc/iip3.md and doc/im3.png |
-| `make ac MODE=hi CORNER=ss` | gain and bandwidth into the mixer (CORNER=ss runs ss_hot and ss_cold) |
-| `make noise MODE=lo CORNER=ff` | noise figure from .noise |
-| `make sp MODE=hi` | S11, K and Delta through scikit-rf, and a Touchstone file in build/sim/ |
-| `make mc` | 30 fixed-seed mismatch samples of the high-mode noise bench at tt |
-| `make pex CORNER=tt` | extracts the core and reruns the six benches behind the extracted rows |
-| `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md |
-| `make crossings` | the short benches at the crossings of the ranges, into doc/crossings.md |
-| `make dp-noise` | the noise figure over DP codes 8 to 24, into doc/dp_noise.md |
-| `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md |
-| `make signoff` | `signoff run` on each configuration in signoff/ |
-| `make plots` | the PNG plots in doc/ from the last sign-off run |
-| `make datasheet` | `make iip3`, then the plots, the model's compression curves, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md |
-| `make picture` | doc/layout.png from the core's GDS |
+| Target | Does | Time |
+|---|---|---|
+| `make netlists` | the leaf and core netlists from xschem into build/xschem/, and the whole IP's netlist build/netlist/charter_lna.spice | under 1 s |
+| `make layout` | the GDS of lna_core, bias_cgm and the macro charter_lna in build/layout/, and the macro's LEF abstract | 25 s |
+| `make model` | the compiled model, build/model/charter_lna.osdi | under 1 s |
+| `make test` | the unit tests, after the three targets above | 12 s |
+| `make iip3` | fits the model at tt, sweeps two tones through it and runs them once on the extracted transistors, into doc/iip3.md and doc/im3.png | 16 min |
+| `make ac MODE=hi CORNER=ss` | gain and bandwidth into the mixer (CORNER=ss runs ss_hot and ss_cold, CORNER=ff both ff corners) | 19 s a corner |
+| `make noise MODE=lo CORNER=ff` | noise figure from .noise | 19 s a corner |
+| `make sp MODE=hi` | S11, K and Delta through scikit-rf, and a Touchstone file in build/sim/ whose header names the run | 19 s a corner |
+| `make mc` | 30 fixed-seed mismatch samples of the high-mode noise bench at tt | 36 s |
+| `make pex CORNER=tt` | reruns the six benches behind the extracted rows; each run extracts the layouts itself | 1.7 min a corner |
+| `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md | 8.8 min |
+| `make crossings` | the short benches at the crossings of the ranges, into doc/crossings.md | 57 s |
+| `make dp-noise` | the noise figure over DP codes 8 to 24, into doc/dp_noise.md | 62 s |
+| `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md | 92 s |
+| `make signoff` | `signoff run` on each configuration in signoff/, one after another | 25 min (bias_cgm 15 s, charter_lna 13.5 min, charter_lna_macro 3.0 min, charter_lna_schematic 7.6 min, lna_core 1.0 min) |
+| `make plots` | the PNG plots in doc/ from the last sign-off run | 5 s |
+| `make datasheet` | `make iip3`, then the plots, the model's compression curves, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md | 25 min |
+| `make picture` | doc/layout.png from the macro's GDS; needs PYTHON_EXE to name a Python with the klayout module | under 1 s |
+
+MODE must be hi or lo and CORNER one of the five corners, ss or ff. A target that takes them checks both before it builds or simulates anything, and names the values it takes.
+
+`make sp` writes s21_868_db, S21 at 868 MHz into port 2's 50 ohm, which sits beside the mixer fixture behind a DC block. It is not the gain into the mixer, which ac_hi and ac_lo give.
 
 ## Layout of the repository
 
 | Place | Holds |
 |---|---|
 | xschem/ | leaf schematics and symbols: lna_amp, core_mirrors, idac5, bias_cgm, and lna_core above them |
-| layout/ | the Magic scripts of lna_core and its three leaves, and picture.py |
-| netlist/charter_lna.spice | the SPICE top level |
+| layout/ | the Magic scripts of the macro charter_lna, lna_core, its three leaves and bias_cgm, the drawing procedures they share (draw.tcl), and picture.py |
+| netlist/charter_lna.spice | the SPICE top level, which joins lna_core and bias_cgm |
 | model/ | the Verilog-A model |
 | benches/ | the ngspice decks, fixtures.spice (source, pad and mixer) and dut.spice |
-| charter_lna/ | measurement code: raw files, noise figure, S-parameters, code sweep, settling, the model's fit and bench, the datasheet's table and plots |
-| tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
+| charter_lna/ | measurement code: raw files, noise figure, S-parameters and Touchstone headers, code sweep, settling, the bias and wake-up command benches, the model's fit and bench, the datasheet's table and plots |
+| tests/ | pytest, the decks it simulates in cases/ and the planted faults in faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 

@@ -7,7 +7,7 @@ Written by `make codes` from the codes bench on the schematic (benches/codes.sp)
 | Code | DM, high: I_top (mA) | DM, high: OUT (V) | DP, high: I_top (mA) | DP, high: OUT (V) | DM, low: I_top (mA) | DP, low: I_top (mA) |
 |---|---|---|---|---|---|---|
 | 0 | 0.493 | 0.259 | 1.480 | 0.288 | 0.252 | 0.756 |
-| 1 | 0.518 | 0.265 | 1.444 | 0.292 | 0.265 | 0.738 |
+| 1 | 0.518 | 0.264 | 1.444 | 0.292 | 0.265 | 0.738 |
 | 2 | 0.544 | 0.270 | 1.409 | 0.295 | 0.279 | 0.720 |
 | 3 | 0.570 | 0.276 | 1.374 | 0.298 | 0.292 | 0.702 |
 | 4 | 0.596 | 0.282 | 1.339 | 0.302 | 0.306 | 0.685 |
@@ -41,7 +41,7 @@ Written by `make codes` from the codes bench on the schematic (benches/codes.sp)
 
 Codes that starve M_top (I_top at or below zero, or I_par at or above I_bottom): none.
 
-- dm_step_max_pct = 2.402
+- dm_step_max_pct = 2.401
 - dm_down_pct = 37.89
 - dm_up_pct = 34.71
 - dm_monotonic = 1

@@ -1,10 +1,10 @@
 # charter-lna datasheet
 
-charter-lna is the low-noise amplifier of a SKY130 microcontroller's sub-GHz radio. It takes 300 to 960 MHz from a 50 ohm antenna port and drives the radio's passive quadrature mixer, from one 1.62 to 1.98 V supply over -40 to 85 C. MODE selects high performance or low power, and two 5-bit codes trim the bias. The IP is lna_core, drawn in Magic, and its bias reference bias_cgm, which is delivered as a schematic.
+charter-lna is the low-noise amplifier of a SKY130 microcontroller's sub-GHz radio. It takes 300 to 960 MHz from a 50 ohm antenna port and drives the radio's passive quadrature mixer, from one 1.62 to 1.98 V supply over -40 to 85 C. MODE selects high performance or low power, EN powers the IP down, and two 5-bit codes trim the bias. The IP is delivered as one macro, charter_lna, drawn in Magic from the core lna_core and its bias reference bias_cgm, with a LEF abstract.
 
 The amplifier is a noise canceller. M1, a common-source stage with the shunt feedback resistor Rf, sets the input resistance near 1/gm1. M1's channel noise appears at node A and, amplified and inverted, at M1's drain. M_bottom senses node A and the follower M_top takes M1's drain through a high-pass, so this noise reaches OUT twice in opposite phases and cancels when gm_bottom/gm_top = 1 + Rf/Rs, while the signal adds. A cascoded PMOS source M_par carries most of M_bottom's current, so M_top runs at the small transconductance that this ratio asks for.
 
-Every figure here names the run that made it and says whether it comes from the extracted core (lna_core from its layout, bias_cgm from its schematic), from the schematic, or from the behavioural model.
+Every figure here names the run that made it and says whether it comes from the extracted layout (lna_core and bias_cgm each from its layout's extraction, or the whole macro from its own), from the schematic, or from the behavioural model.
 
 ## Pins
 
@@ -14,25 +14,43 @@ Every figure here names the run that made it and says whether it comes from the 
 | VSS | supply | 0 V | |
 | RFIN | input | DC 0.80 to 0.87 V, set inside | antenna port, 50 ohm, through an external series capacitor |
 | OUT | output | DC 0.24 to 0.36 V | into the mixer's coupling capacitor |
+| EN | input | CMOS | 1 runs, 0 powers down whatever MODE says |
 | MODE | input | CMOS | 1 high performance, 0 low power |
 | DM4 to DM0 | input | CMOS | matching-stage current, nominal code 16 |
 | DP4 to DP0 | input | CMOS | cancelling-ratio trim, nominal code 16 |
 
-The control pins are static levels from the radio's register bank. The IP holds no logic and no state, and MODE's inverter is a transistor pair inside lna_core.
+The control pins are static levels from the radio's register bank. The IP holds no logic and no state. MODE's and EN's inverters are transistor pairs inside lna_core, and bias_cgm has its own pair for EN.
+
+The macro is 288.0 x 172.3 um (47,052 um2, from `signoff run signoff/charter_lna_macro.toml` and the LEF that `make layout` writes). RFIN is on its left edge and OUT on its right, VDD runs along the top edge and VSS along the bottom, and EN, MODE and the code pins stand on the top edge at its left, all on metal3 but the supplies, which are metal2 over metal1. doc/layout.md gives each pin's place.
+
+## Power-down
+
+With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD and the bias lines VCAS and VGT to VSS, and a small switch holds node B, and through Rf the pin RFIN, at VSS. The DACs take their reference from bias_cgm and go dark with it. OUT is held by leakage alone and drifts towards VDD over about a millisecond, which the mixer's coupling capacitor keeps from the baseband.
+
+EN rising brings the IP back as a supply ramp does. The start-up kicks the bias loop again, the RC gate filters charge, and the wake-up time is theirs.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Supply current with EN low, 1 to 2 ms after EN falls (uA) | 1 at tt, 5 | 0.011 | 0.039 | 0.0013 | 0.0028 | 2.01 |
+| Wake-up: every branch current within 2% of its final value, after EN rises (us) | 5 | 3.42 | 4.07 | 4.26 | 2.69 | 2.47 |
+| Gain at 868 MHz 5 us after EN rises, against EN high throughout (dB) | 1 | 0.003 | 0.017 | 0.011 | 0.0002 | 0.0003 |
+| Bias current 20 us after EN rises (uA) | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
+
+These come from the power_down and wakeup benches of `signoff run signoff/charter_lna.toml`, with lna_core and bias_cgm each simulated from its extraction. The power-down figures read 1 to 2 ms after EN falls, because OUT's drift keeps the current higher for the first hundred microseconds. In the wake-up bench EN is low for 4 us after the supply ramp, not long enough for OUT to drift. A one-off run at tt during the design, whose deck is not kept, woke the IP after 1.5 ms of power-down and settled in 3.30 us. No other corner was run so.
 
 ## Modes
 
 MODE switches M_bottom, M_top and M_par between full and half width together. The DC levels and the cancelling ratio stay put, so only the noise figure and the supply current move. The matching stage does not switch, so S11 is nearly the same in both modes.
 
-| Figure at tt, extracted core | MODE = 1, high | MODE = 0, low | Run |
+| Figure at tt, extracted layouts | MODE = 1, high | MODE = 0, low | Run |
 |---|---|---|---|
-| Supply current | 9.11 mA | 5.61 mA | settling bench, `make datasheet` |
+| Supply current | 9.12 mA | 5.62 mA | settling bench, `make datasheet` |
 | Supply power at 1.8 V | 16.4 mW | 10.1 mW | power bench, `signoff run signoff/charter_lna.toml` |
 | Gain into the mixer at 868 MHz | 19.9 dB | 18.9 dB | ac_hi, ac_lo, same run |
 | Noise figure at 868 MHz | 2.34 dB | 3.38 dB | noise_hi, noise_lo, same run |
 | Input P1dB at 868 MHz | -20.3 dBm | -20.4 dBm | model bench, transistors' one-tone sweep, same run |
 
-Over the corners the supply current in high mode runs from 5.64 mA (ss_cold) to 12.96 mA (ff_hot), and in low mode from 3.48 to 8.02 mA (settling bench, extracted core, doc/settling.md).
+Over the corners the supply current in high mode runs from 5.65 mA (ss_cold) to 12.92 mA (ff_hot), and in low mode from 3.49 to 7.99 mA (settling bench, extracted layouts, doc/settling.md).
 
 ## Trim codes
 
@@ -51,22 +69,23 @@ These ranges span the five corners of `signoff run signoff/charter_lna_schematic
                     board                        |  charter-lna                     radio
   antenna  50 ohm --| 1 nF |--+-- pad --- RFIN --|--> lna_core --> OUT --|-- 2 pF --> mixer switches
   network                     |                  |        ^   ^          |            (4 phases of LO)
-                           ESD, 0.3 pF           |  bias_cgm  MODE, DM, DP
+                           ESD, 0.3 pF           |  bias_cgm  EN, MODE, DM, DP
 ```
 
 - RFIN is DC-coupled to M1's gate, which the feedback resistor biases one Vgs above VSS. A series capacitor of 1 nF or more must sit between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz.
 - The benches load RFIN with 0.3 pF of MIM for the pad and its ESD structure.
 - OUT drives the mixer through the mixer's own 2 pF coupling capacitor, and each switch sees 500 ohm of baseband load. The gain in this datasheet is measured into that load, from RFIN to OUT.
 - MODE may change while the radio is idle. The amplifier's currents settle within 1.12 us of a MODE edge at every corner (below).
+- EN may fall at any time. After it rises the radio must wait 5 us before it trusts the amplifier's gain.
 
 ## Performance at the typical corner
 
-From `signoff run signoff/charter_lna.toml` (extracted core, tt, DM = DP = 16) unless a line says otherwise.
+From `signoff run signoff/charter_lna.toml` (lna_core and bias_cgm each from its extraction, tt, DM = DP = 16, EN high) unless a line says otherwise.
 
 | Figure | High mode | Low mode |
 |---|---|---|
-| Gain into the mixer, least from 300 to 960 MHz | 19.59 dB | 18.62 dB |
-| -3 dB band, from the peak near 35 MHz | 2.0 to 957 MHz | 2.0 to 684 MHz |
+| Gain into the mixer, least from 300 to 960 MHz | 19.58 dB | 18.61 dB |
+| -3 dB band, from the peak near 35 MHz | 2.0 to 953 MHz | 2.0 to 682 MHz |
 | Noise figure at 300, 868 and 960 MHz | 2.31, 2.34, 2.38 dB | 3.47, 3.38, 3.41 dB |
 | S11, worst from 300 to 960 MHz | -13.1 dB | -12.6 dB |
 | Least Rollett K, 10 MHz to 10 GHz | 2.20 | 1.99 |
@@ -77,40 +96,42 @@ From `signoff run signoff/charter_lna.toml` (extracted core, tt, DM = DP = 16) u
 
 The gain falls by about 3 dB from its peak near 35 MHz to the top of the band, so in low mode the -3 dB edge lies inside the band while the gain there still exceeds 17 dB at every corner. The power levels are the power available from the 50 ohm source.
 
-`make sp MODE=hi` and `make sp MODE=lo` write the two-port at tt, from the extracted core with the pad at port 1 and the mixer beside port 2, as Touchstone files build/sim/charter_lna_hi_tt.s2p and build/sim/charter_lna_lo_tt.s2p. They are built, not kept in the repository.
+`make sp MODE=hi` and `make sp MODE=lo` write the two-port at tt, from the extracted layouts with the pad at port 1 and the mixer beside port 2, as Touchstone files build/sim/charter_lna_hi_tt.s2p and build/sim/charter_lna_lo_tt.s2p, whose header names the mode, corner, codes and view. They are built, not kept in the repository. Port 2 is 50 ohm through a DC block beside the mixer fixture, so S21 (s21_868_db, 12.8 dB in high mode at tt) is the gain into that 50 ohm, not the gain into the mixer.
 
 ## Settling
 
-After the supply ramps from 0 V in 10 us, and after each MODE edge, the settling bench waits until the supply current stays within 1% of its final value and OUT's DC level within 10 mV of its own (`make datasheet`, extracted core, doc/settling.md).
+After the supply ramps from 0 V in 10 us, after each MODE edge and after each EN edge, the settling bench waits until the supply current stays within 1% of its final value and OUT's DC level within 10 mV of its own (`make datasheet`, lna_core and bias_cgm extracted, doc/settling.md). In power-down OUT drifts on leakage, so after EN falls only the supply current is judged, within 1% of the running current.
 
 | Event | tt | Worst over the five corners |
 |---|---|---|
-| End of the supply ramp | 0.69 us | 2.54 us (ss_cold) |
+| End of the supply ramp | 0.81 us | 2.67 us (ss_cold) |
 | MODE from 1 to 0 | 0.98 us | 1.10 us (ss_hot) |
 | MODE from 0 to 1 | 0.99 us | 1.12 us (ss_hot) |
+| EN from 1 to 0 | 0.07 us | 0.08 us (ss_hot) |
+| EN from 0 to 1 | 3.18 us | 4.02 us (ss_hot) |
 
-After a MODE edge OUT settles within 0.13 us, and the slower part is the supply current.
+After a MODE edge OUT settles within 0.13 us, and the slower part is the supply current. After EN rises the RC gate filters set the time. The wakeup bench of the sign-off run, which follows every branch current to 2% instead, gives 3.42 us at tt and 4.26 us at ss_cold (Power-down, above).
 
 ## Bias point over corners
 
-From the bias_hi bench of `signoff run signoff/charter_lna_schematic.toml` (schematic), high mode, DM = DP = 16, and the -3 dB band from the ac_hi bench of `signoff run signoff/charter_lna.toml` (extracted core).
+From the bias_hi bench of `signoff run signoff/charter_lna_schematic.toml` (schematic), high mode, DM = DP = 16, and the -3 dB band from the ac_hi bench of `signoff run signoff/charter_lna.toml` (lna_core and bias_cgm extracted).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| I_bottom (mA) | 7.04 | 6.33 | 4.38 | 7.63 | 9.99 |
+| I_bottom (mA) | 7.04 | 6.33 | 4.38 | 7.63 | 9.94 |
 | I_bottom/I1 (width ratio 4.10) | 4.07 | 3.99 | 4.05 | 4.18 | 4.05 |
-| I_top (mA) | 0.92 | 0.88 | 0.64 | 0.97 | 1.37 |
+| I_top (mA) | 0.92 | 0.88 | 0.64 | 0.97 | 1.36 |
 | OUT (V) | 0.34 | 0.30 | 0.24 | 0.37 | 0.34 |
-| OUT less M1's drain (mV) | -6 | -34 | -13 | +30 | -9 |
+| OUT less M1's drain (mV) | -6 | -34 | -13 | +30 | -10 |
 | VDD less M_top's gate (V) | 0.74 | 0.54 | 0.61 | 0.97 | 0.58 |
-| Supply current (mA) | 9.13 | 8.24 | 5.70 | 9.84 | 12.97 |
-| -3 dB band, high mode (MHz) | 2.0 to 957 | 1.6 to 851 | 1.7 to 879 | 2.6 to 1218 | 2.3 to 1175 |
+| Supply current (mA) | 9.13 | 8.24 | 5.70 | 9.84 | 12.90 |
+| -3 dB band, high mode (MHz) | 2.0 to 953 | 1.6 to 848 | 1.7 to 875 | 2.6 to 1214 | 2.3 to 1170 |
 
-The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values. At ff_hot the low resistors raise every current by about 40%.
+The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every current is lower there, while the transconductances, and with them the match and the gain, stay close to their typical values. At ff_hot the low resistors raise every current by about 40%. There I_bottom reads 0.5% lower than on the schematic before the power-down switches were added (9.99 mA). We have not traced this. An estimate points at the off pfet switches on VGP and VGPD: a 1/0.15 um pfet leaks about 8 nA at ff_hot, which through the 190 kohm gate filter shifts VGP by about 1.5 mV.
 
 ## Mismatch
 
-Over 30 fixed seeds at tt on the extracted core (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.109 mA (12%) and ranges from 0.69 to 1.18 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.3%. The noise figure at 868 MHz ranges from 2.30 to 2.40 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.965 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.24 mA there.
+Over 30 fixed seeds at tt, with lna_core and bias_cgm extracted (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.107 mA (12% of its nominal 0.92 mA) and ranges from 0.68 to 1.09 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.1%. The noise figure at 868 MHz ranges from 2.27 to 2.40 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.970 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.21 mA there.
 
 ## Noise not simulated
 
@@ -118,32 +139,33 @@ The kit's transistor models have no gate resistance, and the extraction adds non
 
 ## Behavioural model
 
-model/charter_lna.va is the view for system simulation. `make model` compiles it with OpenVAF into build/model/charter_lna.osdi, which ngspice loads with `pre_osdi`. The module charter_lna_model has the pins VDD, VSS, RFIN, OUT and MODE, and its equations are these:
+model/charter_lna.va is the view for system simulation. `make model` compiles it with OpenVAF into build/model/charter_lna.osdi, which ngspice loads with `pre_osdi`. The module charter_lna_model has the pins VDD, VSS, RFIN, OUT, EN and MODE, and its equations are these:
 - RFIN sinks V/rin + cin dV/dt.
 - The input voltage passes a cubic term, v + c3 v^3, which holds its peak beyond the turning point.
 - A pole pair, gain / (1 + s/(q w0) + s^2/w0^2), takes it to OUT, which sits at vout_dc.
 - VDD draws idd.
 - Each parameter has a high-mode and a low-mode value, blended by a smooth step of MODE at half the supply.
+- A smooth step of EN at half the supply scales the gain and idd to zero, and VDD then draws idd_off (10 nA by default, not fitted).
 
-The model bench of `signoff run signoff/charter_lna.toml` fits the model to the extracted core at tt. The gain's magnitude from 100 MHz to 3 GHz gives gain, f0 and q. The input admittance at 868 MHz, less the pad's, gives rin and cin. A one-tone sweep at 868 MHz gives c3 from the points within 1 dB of the small-signal gain. The fitted card is written to build/signoff/charter_lna/spec/model/tt/charter_lna_fit.lib. It models the IP at DM = DP = 16, and it carries no noise.
+The model bench of `signoff run signoff/charter_lna.toml` fits the model to the extracted lna_core and bias_cgm at tt. The gain's magnitude from 100 MHz to 3 GHz gives gain, f0 and q. The input admittance at 868 MHz, less the pad's, gives rin and cin. A one-tone sweep at 868 MHz gives c3 from the points within 1 dB of the small-signal gain. The fitted card is written to build/signoff/charter_lna/spec/model/tt/charter_lna_fit.lib. It models the IP at DM = DP = 16, and it carries no noise.
 
 | Parameter | High mode | Low mode |
 |---|---|---|
-| gain | -12.37 | -11.41 |
-| f0 | 2266 MHz | 2542 MHz |
-| q | 0.418 | 0.366 |
+| gain | -12.38 | -11.41 |
+| f0 | 2265 MHz | 2538 MHz |
+| q | 0.417 | 0.365 |
 | c3 | -147 /V^2 | -121 /V^2 |
-| rin | 50.5 ohm | 61.3 ohm |
-| cin | 1.21 pF | 0.56 pF |
-| idd | 9.11 mA | 5.61 mA |
+| rin | 50.6 ohm | 61.4 ohm |
+| cin | 1.20 pF | 0.55 pF |
+| idd | 9.12 mA | 5.62 mA |
 
-In the same fixtures the model's gain at 868 MHz is within 0.03 dB of the extracted core in both modes, and its P1dB within 0.2 dB. Past P1dB it compresses harder than the transistors. At -30 dBm a tone its IM3 is 2.0 dB above the transistors', so its IIP3 is about 1 dB pessimistic (doc/iip3.md). The cubic term is fitted from compression rather than from two tones, because a two-tone run on the transistors takes 9 minutes.
+In the same fixtures the model's gain at 868 MHz is within 0.03 dB of the extracted transistors in both modes, and its P1dB within 0.2 dB. Past P1dB it compresses harder than the transistors. At -30 dBm a tone its IM3 is 2.0 dB above the transistors', so its IIP3 is about 1 dB pessimistic (doc/iip3.md). The cubic term is fitted from compression rather than from two tones, because a two-tone run on the transistors takes 9 minutes.
 
 ## Figures at every corner
 
 <!-- rows: written by make datasheet from the last sign-off run -->
 Written by `make datasheet` from the last `signoff run` of each configuration listed below the table. The source column says what the row's bench simulated:
-- extracted: lna_core from its layout's extraction, bias_cgm from its schematic
+- extracted: the drawn cells that the bench holds (lna_core and bias_cgm, or the macro charter_lna), each from its layout's extraction
 - schematic: every cell from its schematic
 - model: the behavioural model
 
@@ -151,45 +173,54 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 
 | Row | Source | Configuration | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.381 dB | 3.196 dB | 2.248 dB | 1.798 dB | 2.623 dB |
-| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.59 dB | 17.92 dB | 18.1 dB | 20.16 dB | 18.45 dB |
-| s11_hi | extracted | charter_lna.toml | at most -8 dB | -13.08 dB | -9.939 dB | -10.17 dB | -14.82 dB | -12.27 dB |
-| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.63 dB | -8.832 dB | -9.09 dB | -17.8 dB | -12.85 dB |
-| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.379 dB | 4.296 dB | 3.071 dB | 2.543 dB | 3.798 dB |
-| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.396 dB, worst of 30 samples |  |  |  |  |
-| power_hi | extracted | charter_lna.toml | at most 22 mW | 16.4 mW |  |  |  |  |
+| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.379 dB | 3.194 dB | 2.246 dB | 1.797 dB | 2.625 dB |
+| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.58 dB | 17.9 dB | 18.09 dB | 20.16 dB | 18.43 dB |
+| s11_hi | extracted | charter_lna.toml | at most -8 dB | -13.08 dB | -9.909 dB | -10.15 dB | -14.87 dB | -12.28 dB |
+| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.59 dB | -8.791 dB | -9.052 dB | -17.81 dB | -12.82 dB |
+| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.377 dB | 4.294 dB | 3.07 dB | 2.541 dB | 3.8 dB |
+| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.4 dB, worst of 30 samples |  |  |  |  |
+| power_hi | extracted | charter_lna.toml | at most 22 mW | 16.42 mW |  |  |  |  |
 | iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.44 dBm (missed) |  |  |  |  |
-| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.381 dB |  |  |  |  |
-| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.76 dB |  |  |  |  |
-| function | extracted | charter_lna.toml | at least 14 dB | 19.76 dB | 17.8 dB | 17.98 dB | 20.34 dB | 18.61 dB |
-| stability_hi | extracted | charter_lna.toml | at least 1 | 2.2 | 2.35 | 2.256 | 2.133 | 2.325 |
-| stability_lo | extracted | charter_lna.toml | at least 1 | 1.989 | 2.105 | 2.051 | 1.975 | 2.143 |
-| startup | schematic | charter_lna.toml | at least 5 uA | 20.12 uA | 19.12 uA | 13.33 uA | 20.42 uA | 30.06 uA |
-| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.0232 dB |  |  |  |  |
-| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.62 dB | 17.06 dB | 17.13 dB | 19.18 dB | 17.74 dB |
-| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.9 dB |  |  |  |  |
-| model_current_hi | model | charter_lna.toml | at most 12.2 mA | 9.11 mA |  |  |  |  |
-| bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
-| bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5817 V |
-| codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.402 % | 2.412 % | 2.429 % | 2.387 % | 2.405 % |
-| codes_dm_down | schematic | charter_lna_schematic.toml | at least 30 % | 37.89 % | 37.96 % | 38.47 % | 37.63 % | 37.46 % |
-| codes_dm_up | schematic | charter_lna_schematic.toml | at least 30 % | 34.71 % | 34.41 % | 35.46 % | 34.5 % | 32.97 % |
+| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.379 dB |  |  |  |  |
+| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.75 dB |  |  |  |  |
+| function | extracted | charter_lna.toml | at least 14 dB | 19.75 dB | 17.74 dB | 17.89 dB | 20.33 dB | 18.6 dB |
+| stability_hi | extracted | charter_lna.toml | at least 1 | 2.196 | 2.346 | 2.251 | 2.129 | 2.32 |
+| stability_lo | extracted | charter_lna.toml | at least 1 | 1.986 | 2.102 | 2.047 | 1.97 | 2.139 |
+| startup | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
+| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.0215 dB |  |  |  |  |
+| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.61 dB | 17.04 dB | 17.11 dB | 19.18 dB | 17.72 dB |
+| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.89 dB |  |  |  |  |
+| model_current_hi | model | charter_lna.toml | at most 12.2 mA | 9.12 mA |  |  |  |  |
+| power_down | extracted | charter_lna.toml | at most 1 uA | 0.01113 uA |  |  |  |  |
+| power_down_corners | extracted | charter_lna.toml | at most 5 uA | 0.01113 uA | 0.03934 uA | 0.001348 uA | 0.002775 uA | 2.014 uA |
+| wakeup_settle | extracted | charter_lna.toml | at most 5 us | 3.416 us | 4.072 us | 4.255 us | 2.692 us | 2.471 us |
+| wakeup_gain | extracted | charter_lna.toml | at most 1 dB | 0.002606 dB | 0.01685 dB | 0.01078 dB | 0.0001803 dB | 0.0003494 dB |
+| wakeup_bias | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
+| bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
+| bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
+| codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.401 % | 2.412 % | 2.429 % | 2.387 % | 2.405 % |
+| codes_dm_down | schematic | charter_lna_schematic.toml | at least 30 % | 37.89 % | 37.96 % | 38.47 % | 37.63 % | 37.44 % |
+| codes_dm_up | schematic | charter_lna_schematic.toml | at least 30 % | 34.71 % | 34.4 % | 35.46 % | 34.5 % | 32.95 % |
 | codes_dm_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| codes_dp_step | schematic | charter_lna_schematic.toml | at most 5 % | 3.825 % | 3.053 % | 3.334 % | 4.135 % | 3.026 % |
-| codes_dp_up | schematic | charter_lna_schematic.toml | at least 35 % | 59.06 % | 47.23 % | 51.54 % | 63.64 % | 47.46 % |
-| codes_dp_down | schematic | charter_lna_schematic.toml | at least 35 % | 51.22 % | 41.09 % | 44.84 % | 54.29 % | 40 % |
+| codes_dp_step | schematic | charter_lna_schematic.toml | at most 5 % | 3.825 % | 3.053 % | 3.334 % | 4.136 % | 3.017 % |
+| codes_dp_up | schematic | charter_lna_schematic.toml | at least 35 % | 59.06 % | 47.22 % | 51.54 % | 63.63 % | 47.32 % |
+| codes_dp_down | schematic | charter_lna_schematic.toml | at least 35 % | 51.22 % | 41.08 % | 44.84 % | 54.29 % | 39.92 % |
 | codes_dp_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2318 mA | 0.2398 mA | 0.1781 mA | 0.2267 mA | 0.341 mA |
-| codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9391 | 0.9221 | 0.9237 | 0.9445 | 0.9211 |
-| codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4068 V | 0.3562 V | 0.2886 V | 0.436 V | 0.4038 V |
-| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.381 dB | 3.196 dB | 2.248 dB | 1.798 dB | 2.623 dB |
+| codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2318 mA | 0.2397 mA | 0.1781 mA | 0.2267 mA | 0.3405 mA |
+| codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9391 | 0.9221 | 0.9237 | 0.9445 | 0.9208 |
+| codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4068 V | 0.3561 V | 0.2886 V | 0.436 V | 0.4027 V |
+| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.38 dB | 3.196 dB | 2.247 dB | 1.798 dB | 2.627 dB |
+| startup_bias | extracted | bias_cgm.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
+| function_macro | extracted | charter_lna_macro.toml | at least 14 dB | 19.74 dB | 17.74 dB | 17.9 dB | 20.33 dB | 18.59 dB |
 
 The runs:
-- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7b142633686a
+- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/bias_cgm.gds sha256 bffb4e43e8d2, build/layout/lna_core.gds sha256 7440da663058
 - charter_lna_schematic.toml: `signoff run signoff/charter_lna_schematic.toml` into build/signoff/charter_lna_schematic, signoff 1.6c, verdict PASS
-- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7b142633686a
+- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7440da663058
+- bias_cgm.toml: `signoff run signoff/bias_cgm.toml` into build/signoff/bias_cgm, signoff 1.6c, verdict PASS, layout build/layout/bias_cgm.gds sha256 bffb4e43e8d2
+- charter_lna_macro.toml: `signoff run signoff/charter_lna_macro.toml` into build/signoff/charter_lna_macro, signoff 1.6c, verdict PASS, layout build/layout/charter_lna.gds sha256 23efcb901b1a
 
-The first three curves come from the same run of signoff/charter_lna.toml, extracted core, both modes (solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling times after power-up and after each MODE edge, on the extracted core at every corner, are in [settling.md](settling.md) from the same target.
+The first three curves come from the same run of signoff/charter_lna.toml, extracted layouts, both modes (solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling times after power-up and after each MODE and EN edge, on the extracted layouts at every corner, are in [settling.md](settling.md) from the same target.
 
 ![Gain into the mixer](gain.png)
 
@@ -201,5 +232,5 @@ The first three curves come from the same run of signoff/charter_lna.toml, extra
 
 ![Two-tone intermodulation](im3.png)
 
-![Layout of lna_core](layout.png)
+![Layout of the macro charter_lna](layout.png)
 <!-- end of rows -->

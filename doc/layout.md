@@ -1,6 +1,6 @@
 # Layout of charter_lna
 
-The IP is delivered as one macro, charter_lna, drawn in Magic from two cells: the core lna_core and the bias reference bias_cgm. Each drawn cell has one script in layout/ that places the kit's own device generators (`magic::gencell sky130::...`) and wires them with plain rectangles and vias. The scripts share their drawing procedures (shapes, vias, via stacks, pins, rings, cell and device placement) through `layout/draw.tcl`. `make layout` writes build/layout/lna_core.gds, bias_cgm.gds and charter_lna.gds, and Magic writes the macro's LEF abstract, build/layout/charter_lna.lef, in the same run. `make picture` draws doc/layout.png from the macro's GDS.
+The IP is delivered as one macro, charter_lna, drawn in Magic from two cells: the core lna_core and the bias reference bias_cgm. Each drawn cell has one script in layout/ that places the kit's own device generators (`magic::gencell sky130::...`) and wires them with plain rectangles and vias. The scripts share their drawing procedures (shapes, vias, via stacks, pins, rings, cell and device placement) through `layout/draw.tcl`. `make layout` writes build/layout/lna_core.gds, bias_cgm.gds and charter_lna.gds, and Magic writes the macro's LEF abstract, build/layout/charter_lna.lef, in the same run. `make picture` draws doc/layout.png from the macro's GDS. Moving the procedures that the core's scripts each defined into `layout/draw.tcl` left lna_core.gds unchanged: KLayout's XOR of the build before and after was empty on all 31 layers, before the power-down switches were drawn.
 
 ![charter_lna](layout.png)
 
