@@ -123,12 +123,17 @@ def main(argv=None):
         print(f"{parser.prog} {arguments.bench}: SIGNOFF_DIR is not set and no --dir was given", file=sys.stderr)
         return 2
 
+    return report(f"{parser.prog} {arguments.bench}", lambda: BENCHES[arguments.bench](Path(folder)))
+
+
+def report(program, measure):
+    """Print the figures that measure() returns as "name = value", or its error; returns the exit code."""
     try:
-        figures = BENCHES[arguments.bench](Path(folder))
+        figures = measure()
         for name, value in figures:
             rf.finite(value, name)
     except (MeasureError, OSError) as error:
-        print(f"{parser.prog} {arguments.bench}: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import MeasureError, bench_environment, bias, raw, rf
 from .deck import fixture, ngspice, running_lo, transistor_body
-from .post import window_gain
+from .post import report, window_gain
 from .settling import pin_edges, ramp_end, settle_time
 
 RAMP = 1e-6  # supply ramp with EN low
@@ -163,23 +163,17 @@ def main():
     if environment is None:
         return 2
     folder, header, netlist = environment
-    try:
+
+    def measure():
         probes = bias.branches(Path(netlist).read_text(), wanted=tuple(bias.BRANCHES))
         for name in RAW_FILES:
             (folder / name).unlink(missing_ok=True)
         simulate(folder, "wakeup", currents_deck(header, netlist, probes))
         simulate(folder, "wakeup_window", window_deck(header, netlist, True))
         simulate(folder, "reference_window", window_deck(header, netlist, False))
-        results = figures(folder)
-        for name, value in results:
-            rf.finite(value, name)
-    except (MeasureError, OSError) as error:
-        print(f"charter_lna.wakeup: {error}", file=sys.stderr)
-        return 1
+        return figures(folder)
 
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("charter_lna.wakeup", measure)
 
 
 if __name__ == "__main__":
