@@ -27,7 +27,7 @@ The macro is 288.0 x 172.3 um (47,052 um2, from `signoff run signoff/charter_lna
 
 With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD and the bias lines VCAS and VGT to VSS, and a small switch holds node B, and through Rf the pin RFIN, at VSS. The DACs take their reference from bias_cgm and go dark with it. OUT is held by leakage alone and drifts towards VDD over about a millisecond, which the mixer's coupling capacitor keeps from the baseband.
 
-EN rising brings the IP back as a supply ramp does. The start-up kicks the bias loop again, the RC gate filters charge, and the wake-up time is theirs.
+EN rising brings the IP back as a supply ramp does. The start-up kicks the bias loop again and the RC gate filters charge, which sets the wake-up time.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
