@@ -57,15 +57,11 @@ layout: build/layout/lna_core.gds build/layout/bias_cgm.gds build/layout/charter
 build/layout/charter_lna.lef: build/layout/charter_lna.gds
 	@test -s $@
 
-build/layout/charter_lna.gds: $(wildcard layout/*.tcl)
-	@mkdir -p $(@D)
-	echo 'source layout/draw.tcl; write_gds charter_lna $@; lef write build/layout/charter_lna.lef; quit -noprompt' \
-	  | $(MAGIC) > build/layout/charter_lna.log 2>&1 || { tail -20 build/layout/charter_lna.log; exit 1; }
-	@test -s $@
+build/layout/charter_lna.gds: ABSTRACT = lef write build/layout/charter_lna.lef;
 
 build/layout/%.gds: $(wildcard layout/*.tcl)
 	@mkdir -p $(@D)
-	echo 'source layout/draw.tcl; write_gds $* $@; quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1 \
+	echo 'source layout/draw.tcl; write_gds $* $@; $(ABSTRACT) quit -noprompt' | $(MAGIC) > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
@@ -198,7 +194,7 @@ datasheet: netlists layout iip3
 	    $(foreach corner,$(SETTLING_CORNERS),$(corner)=build/sim/settling_$(corner)/spec/settling/$(corner)); } > build/sim/settling.md
 	cp build/sim/settling.md doc/settling.md
 
-# doc/layout.png, the drawn core from its GDS
+# doc/layout.png, the macro from its GDS
 picture: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset; it must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/picture.py build/layout/charter_lna.gds doc/layout.png --width 900
