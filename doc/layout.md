@@ -36,7 +36,7 @@ RFIN and OUT sit on opposite edges and the supplies on the other two, so the rad
 
 The bias lines (VGP, VGPD, VCAS, VGT, MODEB, ENB and MODE) run from the mirrors down to the amplifier in a 9 um channel, one metal4 track each, and ENB shares VGT's track left of VGT's riser. EN runs along its own track above MODE's. Both DAC outputs climb the 6 um gap between the DACs and the mirrors on metal3. The DP reference (IREFDP) crosses over both DACs on metal4 to the DP DAC's reference strip.
 
-The power-down switches of the core sit in core_mirrors under the CCAS and CGT capacitors, beside EN's inverter, except node B's. That one (MOFFB, 1/0.15 um) sits just below node B's sheet in lna_amp, with its drain stacked straight up into it, and adds 0.8 fF to the 142 fF of node B's extracted wiring.
+The power-down switches of the core sit in core_mirrors under the CCAS and CGT capacitors, beside EN's inverter, except node B's. That one (MOFFB, 1/0.15 um) sits just below node B's sheet in lna_amp, with its drain stacked straight up into it, and adds 0.8 fF to the 142 fF of node B's wiring (from the core's capacitance-only extraction by Magic, before and after the switch was drawn).
 
 ### Matching
 
