@@ -138,7 +138,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME it took 24 minutes 55 seconds on 8 cores, most of it in the five sign-off runs.
+On a clean clone with an empty HOME it took 24 min 55 s and 26 min 29 s in two runs on 8 cores, most of it in the five sign-off runs.
 
 This runs the tests alone:
 
