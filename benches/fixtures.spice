@@ -1,17 +1,18 @@
 * Fixtures shared by the charter_lna benches
 
 * BOARD SOURCE
-* 50 ohm generator behind the application circuit's 1 nF series capacitor.
+* 50 ohm generator behind the application circuit's series capacitor, 1 nF
+* unless a bench asks for the datasheet's largest.
 * The generator's resistor is noiseless so that .noise gives the input-referred
 * noise of the amplifier alone, referred to a 290 K source by the post script.
-.subckt source50 VS RFIN
+.subckt source50 VS RFIN cboard=1n
 rsource VS board 50 noisy=0
-cboard board RFIN 1n
+cboard board RFIN {cboard}
 .ends source50
 
 * The same board capacitor alone, for benches whose port source holds the 50 ohm
-.subckt board_cap VS RFIN
-cboard VS RFIN 1n
+.subckt board_cap VS RFIN cboard=1n
+cboard VS RFIN {cboard}
 .ends board_cap
 
 * PAD
