@@ -95,17 +95,34 @@ via1 19.395 $vy
 via1 40.395 $vy
 via1 47.865 $vy
 
-# MODE INVERTER
-nmos MIN nfet_01v8 1 0.15 4.5 4.0
+# MODE GATE
+# MODE and EN nanded, MIE beside MIP and MINE beside MIN
+nmos MIN nfet_01v8 2 0.15 4.5 4.5
+nmos MINE nfet_01v8 2 0.15 6.6 4.5
 pmos MIP pfet_01v8 2 0.15 4.5 8.18 0
-rect m1 4.165 2.87 4.395 3.345
+pmos MIE pfet_01v8 2 0.15 2.4 8.18 0
+rect nwell 1.345 7.08 5.555 10.92
 rect m1 3.735 1.0 5.265 2.985
-rect m1 0.6 10.54 3.8 10.94
-rect m1 4.355 4.505 4.645 7.975
+rect m1 5.835 1.0 7.365 2.985
+rect m1 6.705 2.87 6.935 3.6
+rect m1 0.6 10.54 5.3 10.94
+rect m1 4.355 5.66 4.645 7.975
 rect m1 3.0 6.05 4.645 6.35
 via1 3.0 6.2
-via1 4.72 4.0
+# NM
+rect m1 4.605 3.8 6.495 4.1
+# MODEB from both drain pairs
+via1 4.28 4.9
 via1 4.72 8.6
+via1 2.62 8.8
+rect m2 4.08 0 4.48 8.96
+rect m2 2.46 8.44 4.88 8.96
+# EN to MINE from the EN line, and to MIE on metal2
+rect m1 6.455 5.66 6.745 11.46
+rect m1 2.255 6.74 2.545 7.975
+via1 2.4 6.9
+rect m2 1.6 6.74 2.56 7.06
+rect m2 1.6 6.74 2.0 11.5
 
 # CASCODE REPLICA
 nmos MCR nfet_01v8 1.76 0.15 9.0 4.5
@@ -151,7 +168,7 @@ foreach cx {22.6 25.0 27.3} {
 }
 rect m1 22.455 4.505 22.745 7.975
 
-# EN from the left edge to the inverter and the pull-up gates
+# EN from the left edge to the inverters and the pull-up gates
 rect m2 0 11.1 2.16 11.5
 via1 2.0 11.3
 rect m1 1.84 11.14 21.3 11.46
@@ -162,9 +179,7 @@ rect m1 50.255 7.2 50.545 9.495
 
 # ENB to the bottom edge and the pull-down gates
 via1 22.82 8.6
-rect m2 22.62 2.5 23.02 8.76
-rect m2 6.0 2.5 23.02 2.9
-rect m2 6.0 0 6.4 2.9
+rect m2 22.62 0 23.02 8.76
 rect m2 22.62 6.14 23.56 6.46
 via1 23.4 6.3
 rect m1 23.24 6.15 27.445 6.45
@@ -178,6 +193,61 @@ via1 32.22 10.2
 rect m2 30.3 10.04 32.38 10.36
 via1 50.62 10.2
 rect m2 50.46 10.04 52.2 10.36
+
+# CASCODE GATE LINE
+# EN's second inverter drives VCP, with MCPN between MCR and RS and MCPP
+# beside MENP. CCP sits over the MODE gate, clear of the core's VDD bridge
+# below it, and its top plate is reached over its bottom-plate strip.
+nmos MCPN nfet_01v8 2 0.15 16.5 4.5
+pmos MCPP pfet_01v8 2 0.15 24.9 8.18 12.1
+rect nwell 21.545 7.08 25.955 11.7
+rect m1 15.735 1.0 17.265 2.985
+rect m1 16.165 2.87 16.395 3.6
+rect m1 16.355 5.66 16.645 11.46
+rect m1 24.755 7.2 25.045 7.975
+via1 16.72 4.5
+via1 25.12 9.2
+rect m2 16.56 4.34 21.7 4.66
+rect m2 21.3 9.04 25.28 9.4
+rect m2 21.3 0 21.7 23.0
+set ccp [device CCP cap_mim_m3_1 3.0 6.4 w 15 l 15]
+stack 21.5 22.8 2 4
+rect m4 [expr {[lindex $ccp 0] + 8.0}] 22.5 21.85 23.1
+rect m4 [expr {[lindex $ccp 0] + 8.0}] 19.0 [expr {[lindex $ccp 0] + 8.6}] 23.1
+stack_area 11.0 1.0 12.0 1.8 1 3
+rect m3 10.9 1.0 12.1 [expr {[lindex $ccp 1] + 0.5}]
+
+# KEEPER
+# The pull-up pair shares a row on the VDD line under CCAS and CGT, away
+# from the mirror row. MKN stands above MKP2 on a VSS line that also takes
+# the pull-up gates.
+rect m1 51.165 11.7 66.5 12.1
+set kp1 [device MKP1 pfet_01v8 21.6 11.9 w 1 l 20 nf 1 topc 1 botc 0 viagb 100]
+set kp2 [device MKP2 pfet_01v8 44.0 11.9 w 1 l 20 nf 1 topc 1 botc 0 viagb 100]
+rect nwell [lindex $kp1 2] [lindex $kp1 1] [lindex $kp2 0] [lindex $kp1 3]
+set kny [expr {[lindex $kp1 3] + 1.2}]
+set kn [device MKN nfet_01v8 55.0 $kny w 1 l 8 nf 1 topc 1 botc 0 viagb 100]
+# The pull-up wells reach the wells of MCPP and the gate-line switches
+rect nwell 30.945 11.0 33.055 11.7
+rect nwell 49.345 11.0 51.455 11.7
+# MKP1 source to the VDD line, KP across to MKP2
+rect m1 22.055 11.9 22.285 12.5
+rect m1 42.345 12.7 44.685 13.0
+# VSS line over the row for both gates and MKN
+set yvss [expr {$kny - 0.05}]
+rect m1 31.8 [expr {$yvss - 0.175}] 64.4 [expr {$yvss + 0.175}]
+foreach x {31.95 54.0} { rect m1 [expr {$x - 0.15}] 13.58 [expr {$x + 0.15}] $yvss }
+via1 47.2 1.0
+via1 47.2 $yvss
+rect m2 47.0 0.84 47.4 [expr {$yvss + 0.16}]
+rect m1 55.455 [expr {$kny - 0.1}] 55.685 [expr {$kny + 0.6}]
+# MKN diode and KEEP down to the bottom edge
+rect m1 63.745 [expr {$kny + 1.2}] 63.975 [expr {$kny + 1.865}]
+rect m1 63.5 [expr {$kny + 1.635}] 63.975 [expr {$kny + 1.865}]
+via1 63.86 [expr {$kny + 0.975}]
+via1 64.86 12.9
+rect m2 63.7 [expr {$kny + 0.815}] 65.1 [expr {$kny + 1.135}]
+rect m2 64.7 0 65.1 [expr {$kny + 1.135}]
 
 # METAL2 ROUTES
 set nd 54.9
@@ -240,9 +310,6 @@ rect m2 12.8 3.5 13.2 15.37
 rect m2 12.8 15.17 19.7 15.57
 rect m2 19.3 15.17 19.7 21.6
 
-# MODEB
-rect m2 4.52 0 4.92 8.6
-
 # MODE
 rect m2 0 6.0 3.0 6.4
 
@@ -257,6 +324,8 @@ pin VGT m2 28.195 0 28.595 0.4
 pin VGP m2 30.3 0 30.7 0.4
 pin VGPD m2 51.8 0 52.2 0.4
 pin MODE m2 0 6.0 0.4 6.4
-pin MODEB m2 4.52 0 4.92 0.4
+pin MODEB m2 4.08 0 4.48 0.4
 pin EN m2 0 11.1 0.4 11.5
-pin ENB m2 6.0 0 6.4 0.4
+pin ENB m2 22.62 0 23.02 0.4
+pin VCP m2 21.3 0 21.7 0.4
+pin KEEP m2 64.7 0 65.1 0.4

@@ -166,7 +166,7 @@ foreach {net xr} {OX 42.0 DBB 43.4 OX 48.6 DBB 50.0 OX 55.5 OX 70.0} {
     rect m3 [expr {$xr - 0.31}] $ya [expr {$xr + 0.31}] [expr {$yb + 2.6}]
 }
 
-# M_par cascodes: gates of MPCA and MDCA on VSS, of MPCB and MDCB on MODEB.
+# M_par cascodes: gates of MPCA and MDCA on VCP, of MPCB and MDCB on MODEB.
 # N-taps run between the devices, which are too tall for the rail tap alone.
 set yC [expr {$yB + 7.5}]
 set xc 52.6
@@ -207,11 +207,11 @@ rect li [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
 rect m1 [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
 rect nsc [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
 rect mcon [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
-# VSS down to the strap on met2, clear of the OX track
+# VCP from the top edge
 rect m1 51.3 [expr {$yC + 7.71}] 52.6 [expr {$yC + 8.5}]
-stack_area 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 2
-rect m2 51.24 15.1 51.96 [expr {$yC + 8.46}]
-rect via1 51.3 15.2 51.9 16.3
+stack_area 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 4
+rect m4 51.3 [expr {$yC + 7.74}] 51.9 [expr {$H - 0.64}]
+topport VCP 51.6
 rect m3 [expr {$xsrc(DB) - 0.36}] 34.7 95.71 35.3
 
 # M1C with RF beside it
@@ -243,26 +243,32 @@ stack_area [expr {$xrf - 0.45}] [expr {$yrf + 1.2}] [expr {$xrf + 0.45}] [expr {
 stack_area [expr {$x + 0.9}] [expr {$yB + 3.1}] [expr {$x + 1.5}] [expr {$yB + 5.5}] 2 4
 rect m4 [expr {$x + 0.84}] [expr {$yB + 3.04}] 99.5 [expr {$yrf + 2.91}]
 
-# NODE B CLAMP
-# MOFFB sits under the B sheet beside RF with its drain stacked straight up
-# into the sheet, to add as little as it can to node B.
-set xoff 91.0
-set yoff 19.5
-centred_device XMOFFB nfet_01v8 $xoff $yoff w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
-rect m1 [expr {$xoff + 0.105}] [expr {$yoff - 0.2}] [expr {$xoff + 0.95}] [expr {$yoff + 0.2}]
-stack [expr {$xoff + 0.75}] $yoff 1 4
-rect m4 [expr {$xoff + 0.45}] $yoff [expr {$xoff + 1.05}] 21.6
-# source down to the VSS strap, which runs on past RF
-rect m1 [expr {$xoff - 0.335}] 16.4 [expr {$xoff - 0.105}] [expr {$yoff - 0.4}]
-rect m1 87.0 15.0 [expr {$xoff - 0.105}] 16.5
-# ENB from the top edge, on met1 where it passes under the sheet. Its met3
-# keeps 1.2 um from CB's bottom plate (capm.2b).
-set xenb 96.4
-rect m1 [expr {$xoff - 0.145}] 20.16 [expr {$xenb + 0.15}] 20.46
-rect m1 [expr {$xenb - 0.15}] 20.16 [expr {$xenb + 0.15}] 25.5
-stack $xenb 25.5 1 3
-rect m3 [expr {$xenb - 0.3}] 25.5 [expr {$xenb + 0.3}] $H
-pin ENB m3 [expr {$xenb - 0.3}] [expr {$H - 0.6}] [expr {$xenb + 0.3}] $H
+# KEEPER FEED
+# RK stands on the B sheet with its B end at the bottom, so the stub to B is
+# short and the rest of the resistor and the KEEP wire stay clear of the sheet.
+# Magic counts each bend of the snake short, so seven 7.63 um folds extract as
+# 50 um.
+set xrk 90.7
+set yrk 28.8
+set rkl 7.63
+centred_device XRK res_high_po_0p35 $xrk $yrk w 0.35 l $rkl nx 7 snake 1 guard 0
+set rkx1 [expr {$xrk - 2.49}]
+set rkx2 [expr {$xrk + 2.49}]
+set rky1 [expr {$yrk - $rkl / 2.0}]
+set rky2 [expr {$yrk + $rkl / 2.0}]
+foreach {hx hy1 hy2} [list $rkx1 [expr {$rky1 + 0.1}] [expr {$rky1 + 2.0}] $rkx2 [expr {$rky2 - 2.0}] [expr {$rky2 - 0.1}]] {
+    rect mcon [expr {$hx - 0.085}] [expr {$hy1 + 0.1}] [expr {$hx + 0.085}] [expr {$hy2 - 0.1}]
+    rect m1 [expr {$hx - 0.16}] $hy1 [expr {$hx + 0.16}] $hy2
+}
+stack $rkx1 [expr {$rky1 + 0.5}] 1 4
+rect m4 [expr {$rkx1 - 0.35}] [expr {$yrf + 2.9}] [expr {$rkx1 + 0.35}] [expr {$rky1 + 0.85}]
+# KEEP from the top edge
+set xkeep 96.4
+stack $rkx2 [expr {$rky2 - 0.5}] 1 2
+rect m2 [expr {$rkx2 - 0.2}] [expr {$rky2 - 0.7}] $xkeep [expr {$rky2 - 0.3}]
+stack $xkeep [expr {$rky2 - 0.5}] 2 3
+rect m3 [expr {$xkeep - 0.3}] [expr {$rky2 - 0.5}] [expr {$xkeep + 0.3}] $H
+pin KEEP m3 [expr {$xkeep - 0.3}] [expr {$H - 0.6}] [expr {$xkeep + 0.3}] $H
 
 # LOAD AND M_PAR ROW
 set yP1 40.5
@@ -392,6 +398,55 @@ pin VGT m3 [expr {$xrb - 0.36}] [expr {$H - 0.6}] [expr {$xrb + 0.36}] $H
 rect m1 [expr {$xrb - 0.3}] [expr {$yrb - 11.9}] [expr {$xrb + 0.3}] [expr {$yrb - 10.1}]
 stack_area [expr {$xrb - 0.3}] [expr {$yrb - 11.7}] [expr {$xrb + 0.3}] [expr {$yrb - 10.3}] 1 3
 rect m3 [expr {$xcb + 15.5}] [expr {$yrb - 11.76}] [expr {$xrb + 0.36}] [expr {$yrb - 10.24}]
+
+# G CLAMP
+# MOFFG stands right of RB's lower end. Its drains drop on metal2 straight
+# into G's stub, and its sources reach the VSS rail on metal2 between two RO
+# heads.
+set moffg {w 5.0 nf 2}    ;# w is per finger
+set nf [dict get $moffg nf]
+set h [expr {[dict get $moffg w] / 2.0}]
+set xoff 134.4
+set yoff [expr {14.4 + $h}]
+set bb [centred_device XMOFFG nfet_01v8 $xoff $yoff l 0.15 guard 0 topc 1 botc 0 {*}$moffg]
+set p [pitch $bb $nf 0]
+polybars $xoff $yoff $h $p $nf
+set sources {}
+for {set k 0} {$k <= $nf} {incr k} {
+    set xs [stripe $xoff $p $nf $k]
+    if {$k % 2} {
+        via1 $xs [expr {$yoff - $h + 0.5}]
+        rect m2 [expr {$xs - 0.2}] 13.1 [expr {$xs + 0.2}] [expr {$yoff - $h + 0.66}]
+        via2 $xs 13.3
+        set xdrain $xs
+    } else {
+        for {set y [expr {$yoff + $h - 0.5}]} {$y >= $yoff - $h + 1.3} {set y [expr {$y - 1.0}]} { via1 $xs $y }
+        lappend sources $xs
+    }
+}
+rect m3 [expr {$xrb + 0.36}] [expr {$yrb - 11.76}] [expr {$xdrain + 0.35}] [expr {$yrb - 10.24}]
+set ysheet [expr {$yoff + $h - 0.66 - 1.0 * floor(($h * 2 - 1.8) / 1.0)}]
+rect m2 [expr {[lindex $sources 0] - 0.16}] $ysheet 135.52 [expr {$yoff + $h - 0.34}]
+rect m2 135.12 0 135.52 [expr {$yoff + $h - 0.34}]
+# gate contacts left at the bottom by the kit's alternation, and a substrate
+# tap beside the sources, because the rail's tap is over 15 um away (LU.2)
+if {$nf > 1} {
+    rect m1 [expr {$xoff - $nf * $p / 2.0 - 0.1}] [expr {$yoff - $h - 0.39}] [expr {$xoff + $nf * $p / 2.0 + 0.1}] [expr {$yoff - $h - 0.16}]
+}
+set xtap [expr {$xoff + $nf * $p / 2.0 + 0.145 + 0.3}]
+rect psd $xtap [expr {$yoff - $h}] [expr {$xtap + 0.5}] [expr {$yoff + $h}]
+rect li $xtap [expr {$yoff - $h}] [expr {$xtap + 0.5}] [expr {$yoff + $h}]
+rect psc [expr {$xtap + 0.1}] [expr {$yoff - $h + 0.2}] [expr {$xtap + 0.4}] [expr {$yoff + $h - 0.2}]
+rect mcon [expr {$xtap + 0.1}] [expr {$yoff - $h + 0.2}] [expr {$xtap + 0.4}] [expr {$yoff + $h - 0.2}]
+rect m1 $xtap [expr {$yoff - $h + 0.1}] [expr {$xtap + 0.5}] [expr {$yoff + $h - 0.1}]
+via1 [expr {$xtap + 0.2}] [expr {$yoff - $h + 0.5}]
+# ENB from the top edge to the gate contact
+set xenb 136.2
+set ygate [expr {$yoff + $h + 0.275}]
+rect m1 [expr {$xoff + ($nf - 1) / 2.0 * $p - 0.125}] [expr {$ygate - 0.115}] [expr {$xenb + 0.2}] [expr {$ygate + 0.115}]
+stack $xenb $ygate 1 3
+rect m3 [expr {$xenb - 0.3}] $ygate [expr {$xenb + 0.3}] $H
+pin ENB m3 [expr {$xenb - 0.3}] [expr {$H - 0.6}] [expr {$xenb + 0.3}] $H
 
 # M_TOP IN DEEP N-WELL
 set yT 40.0

@@ -24,24 +24,27 @@ place_cell core_mirrors xmir $mirrors_x $channel
 
 # BIAS CHANNEL
 # Amplifier pins rise on metal3 and mirror pins drop on metal2 to one metal4
-# track each.
+# track each. The tracks are 0.95 um apart, the least that keeps their via
+# pads 0.3 um from the next track, so nine lines fit under the DACs.
 set bias {
-    {VGPD 1.0 52.0}
-    {VGP 2.6 30.5}
-    {VCAS 81.2 26.0}
-    {VGT 132.6 28.395}
-    {MODEB 95.35 4.72}
-    {ENB 96.4 6.2}
+    {VGPD 1.0 52.0 48.05}
+    {VGP 2.6 30.5 49.0}
+    {VCP 51.6 21.5 49.95}
+    {VCAS 81.2 26.0 50.9}
+    {KEEP 96.4 64.9 51.85}
+    {MODEB 95.35 4.28 52.8}
+    {VGT 132.6 28.395 52.8}
+    {ENB 136.2 22.82 53.75}
 }
-# ENB shares VGT's track, left of VGT's riser
-foreach entry $bias track {49.2 50.4 51.6 52.8 54.0 52.8} {
-    lassign $entry net amp_x mirror_x
+# MODEB shares VGT's track, left of VGT's riser
+foreach entry $bias {
+    lassign $entry net amp_x mirror_x track
     set mirror_x [expr {$mirrors_x + $mirror_x}]
     rect metal3 [expr {$amp_x - 0.3}] 47.6 [expr {$amp_x + 0.3}] $track
     stack $amp_x $track 3 4
     rect metal2 [expr {$mirror_x - 0.2}] $track [expr {$mirror_x + 0.2}] [expr {$channel + 0.4}]
     stack $mirror_x $track 2 4
-    rect metal4 [expr {$amp_x - 0.3}] [expr {$track - 0.3}] [expr {$mirror_x + 0.3}] [expr {$track + 0.3}]
+    rect metal4 [expr {min($amp_x, $mirror_x) - 0.3}] [expr {$track - 0.3}] [expr {max($amp_x, $mirror_x) + 0.3}] [expr {$track + 0.3}]
 }
 
 # MODE

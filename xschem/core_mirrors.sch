@@ -7,7 +7,9 @@ E {}
 T {DM DIODE AND FILTER} -300 -640 0 0 0.4 0.4 {}
 T {MIRRORS AND REPLICAS} 650 -640 0 0 0.4 0.4 {}
 T {DP DIODE AND FILTER} -300 240 0 0 0.4 0.4 {}
-T {MODE INVERTER} 850 240 0 0 0.4 0.4 {}
+T {MODE GATE} 850 240 0 0 0.4 0.4 {}
+T {CASCODE GATE LINE} 2000 240 0 0 0.4 0.4 {}
+T {KEEPER} 2500 240 0 0 0.4 0.4 {}
 T {EN INVERTER} 1500 240 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 100 0 0 {name=p2 lab=VSS}
@@ -22,6 +24,8 @@ C {devices/ipin.sym} 900 550 0 0 {name=p10 lab=MODE}
 C {devices/opin.sym} 1300 550 0 0 {name=p11 lab=MODEB}
 C {devices/ipin.sym} 1500 550 0 0 {name=p12 lab=EN}
 C {devices/opin.sym} 1900 550 0 0 {name=p13 lab=ENB}
+C {devices/opin.sym} 2300 550 0 0 {name=p14 lab=VCP}
+C {devices/opin.sym} 2800 620 0 0 {name=p15 lab=KEEP}
 N -300 -500 1520 -500 {lab=VDD}
 N -300 100 1950 100 {lab=VSS}
 
@@ -224,25 +228,43 @@ C {devices/lab_pin.sym} 1170 450 0 1 {name=l13 sig_type=std_logic lab=VDD}
 N 1080 450 1040 450 {lab=MODE}
 N 1040 450 1040 550 {lab=MODE}
 N 900 550 1040 550 {lab=MODE}
-N 1040 550 1040 650 {lab=MODE}
-N 1040 650 1080 650 {lab=MODE}
+N 1040 550 1040 600 {lab=MODE}
+N 1040 600 1080 600 {lab=MODE}
 N 1120 480 1120 550 {lab=MODEB}
 N 1120 550 1300 550 {lab=MODEB}
-T {mode inverter, a static level;
-twice the nfet's width puts the
-threshold near mid-supply} 1250 430 0 0 0.25 0.25 {}
+T {MODEB is MODE and EN nanded, so the
+switched cascodes go to VDD in power-
+down too. pfets twice the nfets' width
+in series puts the threshold near
+mid-supply} 1330 400 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 650 0 0 {name=MIN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1120 550 1120 620 {lab=MODEB}
-N 1120 650 1170 650 {lab=VSS}
-C {devices/lab_pin.sym} 1170 650 0 1 {name=l14 sig_type=std_logic lab=VSS}
-N 1120 680 1120 750 {lab=VSS}
-T {mode inverter; in high mode its
-about 0.4 kohm holds MODEB and
-the switched cascode gates at VSS} 1250 630 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 450 0 0 {name=MIE W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1260 420 1260 350 {lab=VDD}
+N 1260 480 1260 550 {lab=MODEB}
+N 1260 450 1300 450 {lab=VDD}
+C {devices/lab_pin.sym} 1300 450 0 1 {name=l29 sig_type=std_logic lab=VDD}
+N 1220 450 1200 450 {lab=EN}
+C {devices/lab_pin.sym} 1200 450 0 0 {name=l30 sig_type=std_logic lab=EN}
 
-N 1200 350 1720 350 {lab=VDD}
-N 1200 750 1720 750 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MIN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 550 1120 570 {lab=MODEB}
+N 1120 600 1170 600 {lab=VSS}
+C {devices/lab_pin.sym} 1170 600 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 1120 630 1120 660 {lab=NM}
+C {devices/lab_wire.sym} 1120 645 0 1 {name=l31 sig_type=std_logic lab=NM}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 690 0 0 {name=MINE W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 720 1120 750 {lab=VSS}
+N 1120 690 1170 690 {lab=VSS}
+C {devices/lab_pin.sym} 1170 690 0 1 {name=l32 sig_type=std_logic lab=VSS}
+N 1080 690 1060 690 {lab=EN}
+C {devices/lab_pin.sym} 1060 690 0 0 {name=l33 sig_type=std_logic lab=EN}
+T {two 2/0.15 um in series, so in high
+mode about 0.4 kohm holds MODEB and
+the switched cascode gates at VSS} 1250 640 0 0 0.25 0.25 {}
+
+N 1200 350 2700 350 {lab=VDD}
+N 1200 750 2700 750 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1700 450 0 0 {name=MENP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1720 420 1720 350 {lab=VDD}
@@ -256,7 +278,8 @@ N 1640 650 1680 650 {lab=EN}
 N 1720 480 1720 550 {lab=ENB}
 N 1720 550 1900 550 {lab=ENB}
 T {EN inverter, sized as MODE's.
-It drives three 1 um gates} 1850 420 0 0 0.25 0.25 {}
+It drives the 1 um and 10 um
+power-down switches} 1850 420 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=MENN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1720 550 1720 620 {lab=ENB}
@@ -264,3 +287,66 @@ N 1720 650 1770 650 {lab=VSS}
 C {devices/lab_pin.sym} 1770 650 0 1 {name=l28 sig_type=std_logic lab=VSS}
 N 1720 680 1720 750 {lab=VSS}
 T {EN inverter} 1850 630 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2100 450 0 0 {name=MCPP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2120 420 2120 350 {lab=VDD}
+N 2120 450 2170 450 {lab=VDD}
+C {devices/lab_pin.sym} 2170 450 0 1 {name=l34 sig_type=std_logic lab=VDD}
+N 2080 450 2040 450 {lab=EN}
+N 2040 450 2040 650 {lab=EN}
+N 2040 650 2080 650 {lab=EN}
+N 2040 550 2000 550 {lab=EN}
+C {devices/lab_pin.sym} 2000 550 0 0 {name=l35 sig_type=std_logic lab=EN}
+N 2120 480 2120 620 {lab=VCP}
+N 2120 550 2300 550 {lab=VCP}
+T {M_par's cascode gates: VSS while
+running, VDD in power-down, so every
+stack on OX is off twice while M_bottom
+holds OX at VSS} 2150 380 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 650 0 0 {name=MCPN W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2120 680 2120 750 {lab=VSS}
+N 2120 650 2170 650 {lab=VSS}
+C {devices/lab_pin.sym} 2170 650 0 1 {name=l36 sig_type=std_logic lab=VSS}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 650 0 0 {name=CCP model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+N 2250 550 2250 620 {lab=VCP}
+N 2250 680 2250 750 {lab=VSS}
+T {0.45 pF, an RF ground for the
+cascode gates against OX's swing
+through their 50 fF of overlap} 2270 680 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 450 0 0 {name=MKP1 W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2620 420 2620 350 {lab=VDD}
+N 2620 450 2670 450 {lab=VDD}
+C {devices/lab_pin.sym} 2670 450 0 1 {name=l37 sig_type=std_logic lab=VDD}
+N 2580 450 2550 450 {lab=VSS}
+C {devices/lab_pin.sym} 2550 450 0 0 {name=l38 sig_type=std_logic lab=VSS}
+N 2620 480 2620 520 {lab=KP}
+C {devices/lab_wire.sym} 2620 500 0 1 {name=l39 sig_type=std_logic lab=KP}
+T {keeper pull-up, two 1/20 um in
+series with their gates at VSS:
+0.3 uA at ss_cold to 1.1 uA at
+ff, 85 C, 1.98 V. 0.42 um widths
+fail the ss models at L = 20 um} 2700 400 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2600 550 0 0 {name=MKP2 W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2620 550 2670 550 {lab=VDD}
+C {devices/lab_pin.sym} 2670 550 0 1 {name=l40 sig_type=std_logic lab=VDD}
+N 2580 550 2550 550 {lab=VSS}
+C {devices/lab_pin.sym} 2550 550 0 0 {name=l41 sig_type=std_logic lab=VSS}
+N 2620 580 2620 650 {lab=KEEP}
+N 2620 620 2800 620 {lab=KEEP}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2600 680 0 0 {name=MKN W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2580 680 2560 680 {lab=KEEP}
+N 2560 680 2560 620 {lab=KEEP}
+N 2560 620 2620 620 {lab=KEEP}
+N 2620 710 2620 750 {lab=VSS}
+N 2620 680 2670 680 {lab=VSS}
+C {devices/lab_pin.sym} 2670 680 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {keeper diode at M1's running Vgs.
+1/8 um sets KEEP 0.03 to 0.13 V
+below RFIN's running level, and
+MPL's leakage lifts it by under
+0.15 V at ff, 85 C, 1.98 V} 2700 660 0 0 0.25 0.25 {}

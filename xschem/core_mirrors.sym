@@ -50,5 +50,11 @@ T {EN} -75 -76 0 0 0.15 0.15 {}
 B 5 97.5 107.5 102.5 112.5 {name=ENB dir=out}
 L 4 80 110 100 110 {}
 T {ENB} 75 104 0 1 0.15 0.15 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=VCP dir=out}
+L 4 -100 -50 -80 -50 {}
+T {VCP} -75 -56 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=KEEP dir=out}
+L 4 -100 -30 -80 -30 {}
+T {KEEP} -75 -36 0 0 0.15 0.15 {}
 T {@symname} -40 -140 0 0 0.2 0.2 {}
 T {@name} -40 135 0 0 0.2 0.2 {}

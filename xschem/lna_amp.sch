@@ -19,7 +19,9 @@ C {devices/ipin.sym} 20 -400 0 0 {name=p7 lab=VGP}
 C {devices/ipin.sym} 2720 -400 0 0 {name=p8 lab=VGPD}
 C {devices/ipin.sym} 1220 -40 0 0 {name=p9 lab=MODE}
 C {devices/ipin.sym} 1220 -400 0 0 {name=p10 lab=MODEB}
-C {devices/ipin.sym} 230 -160 0 0 {name=p11 lab=ENB}
+C {devices/ipin.sym} 560 -160 0 0 {name=p11 lab=ENB}
+C {devices/ipin.sym} 230 -100 0 0 {name=p12 lab=KEEP}
+C {devices/ipin.sym} 1700 320 0 0 {name=p13 lab=VCP}
 N -300 -500 3320 -500 {lab=VDD}
 N -300 220 1320 220 {lab=VSS}
 
@@ -71,17 +73,17 @@ N 320 -260 370 -260 {lab=B}
 C {devices/lab_wire.sym} 250 -260 0 1 {name=l28 sig_type=std_logic lab=B}
 N 430 -260 520 -260 {lab=G}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 0 {name=MOFFB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 320 -160 0 0 {name=RK W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 320 -190 320 -260 {lab=B}
-N 230 -160 280 -160 {lab=ENB}
-N 320 -130 320 -110 {lab=VSS}
-C {devices/lab_pin.sym} 320 -110 0 1 {name=l38 sig_type=std_logic lab=VSS}
-N 320 -160 360 -160 {lab=VSS}
-C {devices/lab_pin.sym} 360 -160 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {B to VSS while ENB is high, so RFIN
-sits at 0 V and M1 and M_bottom are off.
-1/0.15 um, because every 10 fF on B
-costs about 0.1 dB of gain at 960 MHz} 140 -350 0 0 0.25 0.25 {}
+N 320 -130 320 -100 {lab=KEEP}
+N 230 -100 320 -100 {lab=KEEP}
+N 300 -160 270 -160 {lab=VSS}
+C {devices/lab_pin.sym} 270 -160 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {Keeper feed, about 45 kohm. It holds B,
+and through Rf RFIN and the board
+capacitor, at KEEP in power-down, and
+hides the keeper's own capacitance
+from B at RF} 90 -370 0 0 0.25 0.25 {}
 T {Cb 1.8 pF, with Rb a high-pass
 corner near 4 MHz} 450 -370 0 0 0.25 0.25 {}
 
@@ -91,6 +93,19 @@ N 500 -200 470 -200 {lab=VSS}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N 520 -170 520 -120 {lab=VGT}
 N 520 -120 460 -120 {lab=VGT}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -160 0 0 {name=MOFFG W=10 L=0.15 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 700 -190 700 -260 {lab=G}
+N 560 -160 660 -160 {lab=ENB}
+N 700 -130 700 -110 {lab=VSS}
+C {devices/lab_pin.sym} 700 -110 0 1 {name=l39 sig_type=std_logic lab=VSS}
+N 700 -160 740 -160 {lab=VSS}
+C {devices/lab_pin.sym} 740 -160 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {G to VSS in power-down, so Cb shunts
+B at RF and a transmitter's swing
+stays off M_top's gate. 10/0.15 um
+in two fingers around one drain holds
+G within 0.08 V at +10 dBm} 760 -180 0 0 0.25 0.25 {}
+
 T {Rb about 21 kohm from the
 M_top gate-bias replica} 560 -120 0 0 0.25 0.25 {}
 
@@ -183,11 +198,12 @@ T {M_par, fixed part and half,
 20 units of the DM diode, 2.0 mA} 1950 -440 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -260 0 0 {name=MPCA W=120 L=0.35 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -260 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 -260 0 0 {name=l14 sig_type=std_logic lab=VCP}
 N 1820 -260 1870 -260 {lab=VDD}
 C {devices/lab_pin.sym} 1870 -260 0 1 {name=l15 sig_type=std_logic lab=VDD}
 N 1820 -230 1820 -160 {lab=OX}
-T {cascode with its gate at VSS. As
+T {cascode with its gate on VCP, at VSS
+while running and VDD in power-down. As
 wide as MPA, its |Vgs| at 2.0 mA holds
 PA at 0.90 V against B's 0.81 V (tt),
 so M_par and the M1 load keep one
@@ -209,8 +225,9 @@ N 2320 -260 2370 -260 {lab=VDD}
 C {devices/lab_pin.sym} 2370 -260 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 2320 -230 2320 -160 {lab=OX}
 T {cascode and mode switch in one,
-sized as MPCA. Gate at VSS in high
-mode and at VDD in low mode} 2450 -300 0 0 0.25 0.25 {}
+sized as MPCA. MODEB is at VSS in
+high mode and at VDD in low mode or
+power-down} 2450 -300 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -400 0 0 {name=MDA W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2820 -430 2820 -500 {lab=VDD}
@@ -225,11 +242,11 @@ I_top 3 to 4% and DP spans about
 +50% and -40%} 2950 -470 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -260 0 0 {name=MDCA W=75 L=0.35 nf=5 mult=1 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2780 -260 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2780 -260 0 0 {name=l21 sig_type=std_logic lab=VCP}
 N 2820 -260 2870 -260 {lab=VDD}
 C {devices/lab_pin.sym} 2870 -260 0 1 {name=l22 sig_type=std_logic lab=VDD}
 N 2820 -230 2820 -160 {lab=OX}
-T {DP part cascode, gate at VSS.
+T {DP part cascode, gate on VCP.
 75/0.35 um holds PD at 0.87 V,
 within 30 mV of PA (tt), so both
 parts of M_par see one drain level} 2950 -300 0 0 0.25 0.25 {}

@@ -44,5 +44,11 @@ T {MODEB} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=ENB dir=in}
 L 4 -100 80 -80 80 {}
 T {ENB} -75 74 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VCP dir=in}
+L 4 80 0 100 0 {}
+T {VCP} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=KEEP dir=in}
+L 4 80 20 100 20 {}
+T {KEEP} 75 14 0 1 0.15 0.15 {}
 T {@symname} -40 -110 0 0 0.2 0.2 {}
 T {@name} -40 105 0 0 0.2 0.2 {}

@@ -86,6 +86,10 @@ N 800 110 820 110 {lab=ENB}
 N 820 110 820 130 {lab=ENB}
 N 820 130 1300 130 {lab=ENB}
 C {devices/lab_wire.sym} 1100 130 0 0 {name=l18 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 600 -50 0 0 {name=l19 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l20 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 1500 50 0 1 {name=l21 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1500 70 0 1 {name=l22 sig_type=std_logic lab=KEEP}
 T {DAC diodes, RC gate filters,
 cascode and M_top replicas,
 power-down switches} 620 180 0 0 0.25 0.25 {}

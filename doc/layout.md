@@ -8,7 +8,7 @@ The IP is delivered as one macro, charter_lna, drawn in Magic from two cells: th
 
 | Figure | Value |
 |---|---|
-| Size | 288.02 x 172.34 um |
+| Size | 273.02 x 172.34 um |
 | Area | 47,052 um2 |
 | lna_core | 206.2 x 166.3 um, origin at the macro's origin |
 | bias_cgm | 62.8 x 66.5 um, 3 um left of the core's supply spines |
@@ -34,9 +34,26 @@ RFIN and OUT sit on opposite edges and the supplies on the other two, so the rad
 | idac5 for DP (xdp) | above the DM DAC | 114.8 x 53.7 um |
 | core_mirrors (xmir) | right of the DACs, above the amplifier | 69.4 x 60.8 um |
 
-The bias lines (VGP, VGPD, VCAS, VGT, MODEB, ENB and MODE) run from the mirrors down to the amplifier in a 9 um channel, one metal4 track each, and ENB shares VGT's track left of VGT's riser. EN runs along its own track above MODE's. Both DAC outputs climb the 6 um gap between the DACs and the mirrors on metal3. The DP reference (IREFDP) crosses over both DACs on metal4 to the DP DAC's reference strip.
+The bias lines (VGP, VGPD, VCP, VCAS, VGT, MODEB, ENB and KEEP) run from the mirrors down to the amplifier in a 9 um channel, one metal4 track each, and MODEB shares VGT's track left of VGT's riser. The tracks are 0.95 um apart, the least pitch that keeps each via pad 0.3 um from the next track. MODE and EN run along their own tracks above them. Both DAC outputs climb the 6 um gap between the DACs and the mirrors on metal3. The DP reference (IREFDP) crosses over both DACs on metal4 to the DP DAC's reference strip.
 
-The power-down switches of the core sit in core_mirrors under the CCAS and CGT capacitors, beside EN's inverter, except node B's. That one (MOFFB, 1/0.15 um) sits just below node B's sheet in lna_amp, with its drain stacked straight up into it, and adds 0.8 fF to the 142 fF of node B's wiring (from the core's capacitance-only extraction by Magic, before and after the switch was drawn).
+### Power-down
+
+The gate-line switches sit in core_mirrors under the CCAS and CGT capacitors, beside EN's inverter. The other power-down parts of core_mirrors are kept along its bottom edge, away from the mirror row:
+
+- the MODE and EN NAND (MIP, MIE, MIN, MINE) where the MODE inverter was,
+- VCP's inverter (MCPP beside MENP, MCPN between MCR and RS), with CCP over the NAND,
+- the keeper, MKP1 and MKP2 (1/20 um) in one row on the VDD line under CCAS and CGT, and MKN (1/8 um) above MKP2.
+
+Two parts are drawn in lna_amp beside the nodes they act on. RK (0.35 um wide, seven folds that extract as 50 um) stands on node B's sheet with its B end at the bottom, joined to the sheet by a via stack and a 1 um stub. Its KEEP end is at the top, and KEEP leaves on metal2 and rises on metal3 to the top edge, clear of the sheet. MOFFG stands right of RB's lower end. Its drains drop on metal2 straight into G's stub, its sources reach the VSS rail on metal2 between two RO heads, and a substrate tap beside it keeps it within 15 um of a tap. Its width and fingers are set in one place, the `moffg` list of generator parameters in layout/lna_amp.tcl.
+
+| Net | Wiring before | Wiring after | Largest change |
+|---|---|---|---|
+| node B (xamp_b) | 142.7 fF | 142.8 fF | 6.6 to 6.7 fF to VSS |
+| G (xamp_g) | 104.0 fF | 106.5 fF | 17.9 to 20.0 fF to VSS, around MOFFG |
+| RFIN | 94.8 fF | 94.8 fF | none |
+| KEEP | | 28.1 fF | 12.9 fF to VSS, 0.05 fF to node B |
+
+The figures come from `signoff extract signoff/charter_lna.toml lna_core` (Magic, capacitance only) on the build before the keeper was drawn and on the build after.
 
 ### Matching
 
