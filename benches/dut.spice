@@ -18,5 +18,5 @@ vdp0 dp0 0 {vdd*(dp - 2*floor(dp/2))}
 
 * AMPLIFIER
 xdut vdd 0 rfin out en mode dm4 dm3 dm2 dm1 dm0 dp4 dp3 dp2 dp1 dp0 charter_lna
-xpad rfin 0 pad
+xpad rfin vdd 0 pad
 xmix out 0 lo1 lo2 lo3 lo4 mixer

@@ -16,9 +16,18 @@ cboard VS RFIN {cboard}
 .ends board_cap
 
 * PAD
-* 0.3 pF of MIM to VSS stands for the bond pad and its ESD structure
-.subckt pad RFIN VSS
-xcpad RFIN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
+* The radio's pad ring: an ESD diode to each rail, drawn as stripes of 100 um
+* perimeter (2 kV HBM) and 36 um2, and the pad's metal as a square MIM sized
+* from the kit's 2 fF/um2. The pair reads about 0.1 pF at RFIN's 0.85 V at tt,
+* so the default pad reads 0.4 pF. The ESD variants are used because the
+* plain junction diodes stop a transient once they conduct.
+* The metal's default is global so that signoff sim --at can sweep it
+.param pad_metal_pf=0.3
+.subckt pad RFIN VDD VSS metal_pf={pad_metal_pf}
+.param side={sqrt(metal_pf*1e-12/2e-15)-0.15}
+xesdup RFIN VDD sky130_fd_pr__diode_pd2nw_05v5_esd area=36 perim=100
+xesddown VSS RFIN sky130_fd_pr__diode_pw2nd_05v5_esd area=36 perim=100
+xcpad RFIN VSS sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1
 .ends pad
 
 * MIXER

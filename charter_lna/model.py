@@ -42,9 +42,11 @@ def preamble(title, header, body):
     source = [f"vs vs 0 dc 0 ac 1 sin(0 {{emf}} {CHANNEL:.6g})",
               f"vs2 vs vs1 dc 0 sin(0 {{emf2}} {CHANNEL + SPACING:.6g})",
               "xsource vs1 rfin source50",
-              "* the pad alone, so that its admittance can be taken from the input's",
+              "* the pad alone, so that its admittance can be taken from the input's; its",
+              "* own supply keeps its diodes' current out of i(vdd)",
               "vpadref padref 0 dc 0 ac 1",
-              "xpadref padref 0 pad"]
+              "vpadsupply padsupply 0 {vdd}",
+              "xpadref padref padsupply 0 pad"]
     return fixture(title, header, body, "mode=1 dm=16 dp=16 emf=1m emf2=0", source)
 
 
@@ -52,8 +54,10 @@ def small_signal(view, mode_name):
     mode = MODES[mode_name]
     return [f"alterparam mode={mode}", "alterparam emf=1m", "alterparam emf2=0", "reset",
             "op",
-            "let vout = v(out)", "let idd = -i(vdd)",
+            "let vout = v(out)", "let idd = -i(vdd)", "let vrfin = v(rfin)",
             f'echo "op_vout_{mode_name} = $&vout"', f'echo "op_idd_{mode_name} = $&idd"',
+            "* the pad reference at RFIN's DC level, so its diodes' capacitance is RFIN's",
+            "alter @vpadref[dc] = $&vrfin",
             "ac dec 40 100meg 3g",
             f"write {view}_ac_{mode_name}.raw v(vs1) v(rfin) v(out) i(vpadref)",
             f"ac lin 1 {CHANNEL:.6g} {CHANNEL:.6g}",

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -36,6 +37,11 @@ def load_values(path):
     return rows
 
 
+def bound_of(low, high):
+    return " ".join(text for text in (f"at least {low}" if low is not None else "",
+                                      f"at most {high}" if high is not None else "") if text)
+
+
 def corner_table(rows, limits):
     """Markdown table of each row at every place it was run, with its limit and a mark where it misses."""
     places = []
@@ -53,9 +59,7 @@ def corner_table(rows, limits):
             missed = (low is not None and value < low) or (high is not None and value > high)
             cells.append(f"{value:.4g}" + (" (missed)" if missed else ""))
         unit = next(iter(values.values()))[1]
-        bound = " ".join(text for text in (f"at least {low}" if low is not None else "",
-                                           f"at most {high}" if high is not None else "") if text)
-        lines.append(f"| {name} | {bound} {unit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {bound_of(low, high)} {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -129,6 +133,82 @@ def code_sweep(run, bench, corner, parameter, codes, names):
     return table
 
 
+def sweep_grid(rows, names, corners, parameter):
+    """{row: {(corner, value): figure}} of a signoff sim --at sweep, and the swept values in rising order.
+
+    Every row must have a figure at every corner and at every value that any row was run at."""
+    where_pattern = re.compile(rf"^(\S+) {re.escape(parameter)}=(\S+)$")
+    grid, swept = {}, set()
+    for name in names:
+        if name not in rows:
+            raise MeasureError(f"the sweep holds no row {name}")
+        grid[name] = {}
+        for where, (figure, _) in rows[name].items():
+            match = where_pattern.match(where)
+            if not match or match[1] not in corners:
+                raise MeasureError(f"{name} was run at '{where}', which is not a corner of {', '.join(corners)} "
+                                   f"with {parameter} set")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{name} was run at '{where}', whose {parameter} is not a number") from None
+            if not math.isfinite(figure):
+                raise MeasureError(f"{name} at '{where}' is {figure}")
+            grid[name][(match[1], value)] = figure
+            swept.add(value)
+    swept = sorted(swept)
+    for name in names:
+        missing = [f"{corner} {parameter}={value:g}" for corner in corners for value in swept
+                   if (corner, value) not in grid[name]]
+        if missing:
+            raise MeasureError(f"{name} has no figure at {', '.join(missing)}")
+    return grid, swept
+
+
+def holds(figure, limit):
+    low, high = limit
+    return (low is None or figure >= low) and (high is None or figure <= high)
+
+
+def largest_holding(grid, swept, limits):
+    """The largest swept value up to which every row holds at every corner, and the first miss as (value, row, corner).
+
+    The value is None when the smallest one misses already, and the miss is None when none misses."""
+    largest = None
+    for value in swept:
+        for name, figures in grid.items():
+            for (corner, at), figure in figures.items():
+                if at == value and not holds(figure, limits[name]):
+                    return largest, (value, name, corner)
+        largest = value
+    return largest, None
+
+
+def sweep_tables(grid, swept, corners, parameter, limits, units):
+    """Markdown: a table of each row over the swept values and the corners, and the largest value that holds."""
+    lines = []
+    for name, figures in grid.items():
+        lines += [f"{name}, {bound_of(*limits[name])} {units[name]}:", "",
+                  f"| {parameter} | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+        for value in swept:
+            cells = [f"{figures[(corner, value)]:.4g}" + ("" if holds(figures[(corner, value)], limits[name])
+                                                          else " (missed)") for corner in corners]
+            lines.append(f"| {value:g} | " + " | ".join(cells) + " |")
+        lines.append("")
+
+    largest, miss = largest_holding(grid, swept, limits)
+    if largest is None:
+        value, name, corner = miss
+        lines.append(f"No swept value holds every row: {name} misses at {parameter} = {value:g} ({corner}).")
+    elif miss is None:
+        lines.append(f"Every row holds at every corner over the whole sweep, up to {parameter} = {largest:g}.")
+    else:
+        value, name, corner = miss
+        lines.append(f"Every row holds at every corner up to {parameter} = {largest:g}. "
+                     f"The next value, {value:g}, misses {name} at {corner}.")
+    return "\n".join(lines)
+
+
 def compare(runs, log):
     """Markdown table of the figures of several runs of one bench, a column each."""
     columns = [(label, figures_of(folder, log)) for label, folder in runs]
@@ -140,6 +220,26 @@ def compare(runs, log):
     for name in names:
         lines.append(f"| {name} | " + " | ".join(f"{figures[name]:.4g}" for _, figures in columns) + " |")
     return "\n".join(lines)
+
+
+def print_sweep(run, config, parameter, names):
+    """The sweep's tables, after what every run simulated, which must be alike."""
+    folders = sorted((Path(run) / "spec").glob("*/*/cells.spice"))
+    if not folders:
+        raise MeasureError(f"{run} holds no run folders")
+    cells = {cells_of(path.parent) for path in folders}
+    if len(cells) != 1:
+        raise MeasureError(f"the runs of {run} simulated different cells: {'; '.join(sorted(cells))}")
+    rows = load_values(Path(run) / "spec" / "values.csv")
+    limits = limits_of(config)
+    unlimited = [name for name in names if name not in limits]
+    if unlimited:
+        raise MeasureError(f"{config} gives no limit for {', '.join(unlimited)}")
+    corners = [corner["name"] for corner in settings_of(config)["corner"]]
+    grid, swept = sweep_grid(rows, names, corners, parameter)
+    units = {name: next(iter(rows[name].values()))[1] for name in names}
+    print(f"Cells: {cells.pop()}.\n")
+    print(sweep_tables(grid, swept, corners, parameter, limits, units))
 
 
 # COMMAND
@@ -163,6 +263,11 @@ def main(argv=None):
     runs.add_argument("log", help="the file that holds the figures in each run folder, such as command.log")
     runs.add_argument("runs", nargs="+", help="LABEL=FOLDER for each run")
     runs.add_argument("--cells", action="store_true", help="say first what the runs simulated, from the first run's cells")
+    sweep = commands.add_parser("sweep", help="some rows of a signoff sim --at sweep at every corner of a configuration")
+    sweep.add_argument("run", help="the folder that signoff sim --out was given")
+    sweep.add_argument("config", help="the configuration that holds the corners and the rows' limits")
+    sweep.add_argument("parameter")
+    sweep.add_argument("names", help="rows, separated by commas")
     arguments = parser.parse_args(argv)
 
     try:
@@ -170,6 +275,8 @@ def main(argv=None):
             rows = load_values(Path(arguments.run) / "spec" / "values.csv")
             print(f"Cells: {cells_of(Path(arguments.run) / 'spec' / arguments.example)}.\n")
             print(corner_table(rows, limits_of(arguments.config)))
+        elif arguments.command == "sweep":
+            print_sweep(arguments.run, arguments.config, arguments.parameter, arguments.names.split(","))
         elif arguments.command == "compare":
             runs = [run.partition("=")[::2] for run in arguments.runs]
             if arguments.cells:

@@ -96,3 +96,67 @@ def test_compare_names_the_cells_first(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "Cells: lna_core extracted by Magic."
     assert lines[4] == "| settle_ramp_us | 0.69 |"
+
+
+# PARAMETER SWEEP
+
+def sweep_values(path, lines):
+    return records.load_values(values(path, [f"{row},{corner} pad_metal_pf={value},{figure},dB,configured"
+                                             for row, corner, value, figure in lines]))
+
+
+def s11_limits():
+    return {"s11_hi": (None, -8.0), "s11_lo": (None, -8.0)}
+
+
+def every_point(worse_row="s11_lo", worse_corner="hot"):
+    """S11 rising with the pad at both corners; one row at one corner misses from 0.3 pF on."""
+    lines = []
+    for row in ("s11_hi", "s11_lo"):
+        for corner in ("cold", "hot"):
+            for value, figure in (("0.1", -12.0), ("0.2", -10.0), ("0.3", -9.0)):
+                missed = row == worse_row and corner == worse_corner and value == "0.3"
+                lines.append((row, corner, value, -7.5 if missed else figure))
+    return lines
+
+
+@pytest.mark.parametrize("row, corner", [("s11_lo", "hot"), ("s11_hi", "cold")])
+def test_sweep_finds_the_largest_value_that_holds(tmp_path, row, corner):
+    rows = sweep_values(tmp_path / "values.csv", every_point(row, corner))
+    grid, swept = records.sweep_grid(rows, ["s11_hi", "s11_lo"], ["cold", "hot"], "pad_metal_pf")
+    assert swept == [0.1, 0.2, 0.3]
+    assert grid[row][(corner, 0.3)] == -7.5
+    assert records.largest_holding(grid, swept, s11_limits()) == (0.2, (0.3, row, corner))
+
+    lines = records.sweep_tables(grid, swept, ["cold", "hot"], "pad_metal_pf", s11_limits(),
+                                 {"s11_hi": "dB", "s11_lo": "dB"}).splitlines()
+    assert lines[0] == "s11_hi, at most -8.0 dB:"
+    assert lines[2] == "| pad_metal_pf | cold | hot |"
+    assert "| 0.3 | -7.5 (missed) | -9 |" in lines or "| 0.3 | -9 | -7.5 (missed) |" in lines
+    assert lines[-1] == f"Every row holds at every corner up to pad_metal_pf = 0.2. The next value, 0.3, misses {row} at {corner}."
+
+
+def test_sweep_that_holds_throughout_or_not_at_all(tmp_path):
+    rows = sweep_values(tmp_path / "values.csv", every_point(worse_row="none"))
+    grid, swept = records.sweep_grid(rows, ["s11_hi", "s11_lo"], ["cold", "hot"], "pad_metal_pf")
+    assert records.largest_holding(grid, swept, s11_limits()) == (0.3, None)
+    assert records.largest_holding(grid, swept, {"s11_hi": (None, -13.0), "s11_lo": (None, -8.0)}) == (
+        None, (0.1, "s11_hi", "cold"))
+
+
+@pytest.mark.parametrize("lines", [
+    [line for line in every_point() if line[1:3] != ("hot", "0.2")],  # a run left no figure
+    every_point() + [("s11_hi", "warm", "0.1", -12.0)],  # a corner outside the list
+    [(row, corner, "wide" if value == "0.1" else value, figure) for row, corner, value, figure in every_point()],
+    [line for line in every_point() if line[0] == "s11_hi"],  # a row missing
+    [(row, corner, value, "nan" if value == "0.2" else figure) for row, corner, value, figure in every_point()],
+])
+def test_incomplete_or_garbled_sweep_fails(tmp_path, lines):
+    rows = sweep_values(tmp_path / "values.csv", lines)
+    with pytest.raises(MeasureError):
+        records.sweep_grid(rows, ["s11_hi", "s11_lo"], ["cold", "hot"], "pad_metal_pf")
+
+
+def test_sweep_command_fails_without_runs(tmp_path, capsys):
+    assert records.main(["sweep", str(tmp_path), str(config(tmp_path / "rows.toml")), "pad_metal_pf", "s11_hi"]) == 1
+    assert "no run folders" in capsys.readouterr().err
