@@ -32,7 +32,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 MODEL := build/model/charter_lna.osdi
 
-.PHONY: netlists layout model iip3 ac noise sp mc pex rc codes dp-noise crossings test signoff plots datasheet picture
+.PHONY: netlists layout model iip3 ac noise sp mc pex rc codes dp-noise crossings pad-sweep antenna test signoff plots datasheet picture
 netlists: $(NETLISTS) build/netlist/charter_lna.spice
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -149,6 +149,64 @@ crossings: netlists layout
 	  echo "The DAC row runs idac5 alone, from the schematic netlist that its deck includes."; echo; \
 	  $(PYTHON) -m charter_lna.records corners build/signoff/crossings benches/crossings.toml ac_hi/tt_hot_low_supply; } > doc/crossings.md || exit 1; \
 	exit $$status
+
+# S11 in both modes at every corner over the pad's metal capacitance, into
+# doc/pad_sweep.md. signoff sim exits 1 whenever a row misses, as the larger
+# pads must, so its status is ignored and the table fails on any run that
+# left no figure.
+PAD_METAL_PF := 0.1,0.2,0.3,0.4,0.5,0.6,0.7
+LOCKED_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+pad-sweep: netlists layout
+	@mkdir -p build/sim
+	-signoff sim $(CONFIG) sp_hi sp_lo --corner $(LOCKED_CORNERS) --samples 0 --at pad_metal_pf=$(PAD_METAL_PF) \
+	  -j 3 --out build/sim/pad_sweep > build/sim/pad_sweep.log 2>&1
+	{ echo "# Pad capacitance"; echo; \
+	  echo "Written by \`make pad-sweep\` from the sp_hi and sp_lo benches through $(CONFIG), so lna_core and"; \
+	  echo "bias_cgm are their extractions. Both benches ran at every corner with pad_metal_pf set to each of"; \
+	  echo "$(PAD_METAL_PF)."; echo; \
+	  echo "The pad fixture holds the radio's two ESD diodes, drawn as stripes of 100 um perimeter and 36 um2, and"; \
+	  echo "the pad's metal as a MIM capacitor of pad_metal_pf picofarads at the typical MIM corner. An .ac deck"; \
+	  echo "of the fixture alone, outside this target, reads 0.095 pF for the diode pair at 0.85 V at tt and"; \
+	  echo "0.11 pF at ss_hot, so the default metal of 0.3 pF makes a pad of 0.39 pF at tt. Each figure below is"; \
+	  echo "the worst S11 from 300 to 960 MHz in dB."; echo; \
+	  $(PYTHON) -m charter_lna.records sweep build/sim/pad_sweep $(CONFIG) pad_metal_pf s11_hi,s11_lo; } > build/sim/pad_sweep.md
+	cp build/sim/pad_sweep.md doc/pad_sweep.md
+
+# A transmitter on the shared antenna with EN low, the antenna bench at every
+# corner three at a time, into doc/shared_antenna.md
+antenna: netlists layout
+	@mkdir -p build/sim
+	printf '%s\n' $(CORNERS) | xargs -P 3 -I{} sh -c \
+	  'signoff sim $(CONFIG) antenna --corner {} --samples 0 --out build/sim/antenna_{} > build/sim/antenna_{}.log 2>&1 \
+	   || { tail -5 build/sim/antenna_{}.log; exit 1; }'
+	{ echo "# Shared antenna"; echo; \
+	  echo "Written by \`make antenna\` from the antenna command bench (charter_lna/antenna.py) through $(CONFIG),"; \
+	  echo "run by \`signoff sim $(CONFIG) antenna --corner CORNER --samples 0\` at each corner, so lna_core and"; \
+	  echo "bias_cgm are their extractions."; echo; \
+	  echo "EN is low from the start. A transmitter that shares the antenna drives the antenna node with 1 V peak"; \
+	  echo "at 868 MHz behind 25 ohm (+10 dBm into the 50 ohm antenna, the PA and the antenna in parallel), which"; \
+	  echo "reaches RFIN and the pad fixture through the 4.7 nF board capacitor. That capacitor would take"; \
+	  echo "microseconds or more to charge, so the bench searches RFIN's settled DC level instead: RFIN is held at a"; \
+	  echo "trial level for the operating point and released at 1 ps, and false position moves the level until the"; \
+	  echo "board capacitor's average current over 3 periods, after 4, is under 0.2 uA or the bracket is under 5 mV."; \
+	  echo "The read run starts from that level and reads the last 16 of 24 periods at a 5 ps bound."; echo; \
+	  echo "- rfin_off_v and idd_off_ua are RFIN's level and the supply current at the power-down operating point"; \
+	  echo "  without the transmitter. The bench fails above 50 uA, which would mean a running bias."; \
+	  echo "- rfin_hold_v is the level found. rfin_drift_mv is the DC level of the window's second half less its"; \
+	  echo "  first half, and board_current_ua the capacitor's remaining average current (1 uA moves RFIN 0.1 mV/us)."; \
+	  echo "- esd_up (RFIN to VDD) and esd_down (VSS to RFIN) are each junction's conduction current without its"; \
+	  echo "  capacitance's, forward positive, so a negative peak is reverse leakage."; \
+	  echo "- absorbed_mw is the average power into the antenna node from the source side, and harmonic2_dbm and"; \
+	  echo "  harmonic3_dbm the power at twice and three times 868 MHz sent back into the 25 ohm source."; \
+	  echo "- idd_ua is the average supply current, the pad's diode to VDD included."; \
+	  echo "- The gate_drain and gate_source figures are the largest magnitude over the window and over every finger"; \
+	  echo "  of M1 and M_bottom (gate at RFIN) and M_top (gate at node G), against the kit's 1.8 V device limit."; \
+	  echo "- no_conduction_dbm is the highest of +10, +6, +3, 0, -3, -6 and -10 dBm, tried from the top down, at"; \
+	  echo "  which neither diode's forward peak exceeds 1 uA at its own settled level. search_runs counts the runs"; \
+	  echo "  of every search."; echo; \
+	  $(PYTHON) -m charter_lna.records compare command.log --cells \
+	    $(foreach corner,$(CORNERS),$(corner)=build/sim/antenna_$(corner)/spec/antenna/$(corner)); } > build/sim/shared_antenna.md
+	cp build/sim/shared_antenna.md doc/shared_antenna.md
 
 # CHECKS
 test: netlists layout model

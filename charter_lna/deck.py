@@ -8,6 +8,11 @@ TOP = ROOT / "netlist" / "charter_lna.spice"
 STATIC_LO = ["vlo1 lo1 0 {vdd}", "vlo2 lo2 0 0", "vlo3 lo3 0 0", "vlo4 lo4 0 0"]
 LO_PERIOD = "1.190476n"  # 840 MHz, as in benches/function.sp
 
+# The datasheet's largest board capacitor. With 10 nF the input's own time
+# constant, the capacitor against the source and RFIN's 50 to 80 ohm, keeps
+# the wake-up above 5 us (doc/failure_wakeup_board_capacitor.md).
+LARGEST_BOARD_CAP = "4.7n"
+
 
 def defines_top(text):
     """Whether a netlist holds charter_lna itself, as the drawn macro's extraction does."""
