@@ -282,16 +282,22 @@ set pdrain(MPA) PA
 set pdrain(MPB) PB
 set pdrain(MDA) PD
 set pdrain(MDB) DB
-set ptrack(B) {2.0 2.8}
+set ptrack(B) {2.25 2.95}
 set ptrack(PA) {0.84 1.64}
 set ptrack(PB) {-0.32 0.48}
 set ptrack(PD) {-1.48 -0.68}
 set ptrack(DB) {-2.64 -1.84}
+set bdrains {}
 set i 0
 foreach kind $row {
     set x [expr {47.0 + ($i - 19) * 2.2}]
     set nf [expr {$i == 19 ? 1 : 2}]
     if {$kind in {MDA MDB}} { set gates {topc 0 botc 1} } else { set gates {topc 1 botc 0} }
+    # MPL's drain stripe carries metal1 only at its top, where B's track taps
+    # it. Full-length metal1 there adds about 0.8 fF of side-wall capacitance
+    # to the VDD stripes either side. The diffusion contact stays full length,
+    # and the kit calls the middle stripe the source, hence viasrc.
+    if {$kind eq "MPL"} { lappend gates viasrc -15 }
     set bb [centred_device XP$i pfet_01v8_lvt $x $yP1 w 6 l 0.5 nf $nf guard 0 {*}$gates]
     set p [pitch $bb $nf 0.18]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -299,6 +305,7 @@ foreach kind $row {
         if {$k % 2} {
             lassign $ptrack($pdrain($kind)) t1 t2
             tap3 $xs [expr {$yP1 + $t1}] [expr {$yP1 + $t2}]
+            if {$kind eq "MPL"} { lappend bdrains $xs }
         } else {
             tap2 $xs [expr {$yP1 - 2.8}] [expr {$yP1 + 2.8}]
             rect m2 [expr {$xs - 0.2}] [expr {$yP1 - 2.8}] [expr {$xs + 0.2}] [expr {$H - 0.5}]
@@ -312,10 +319,13 @@ foreach kind $row {
 }
 set P1a [expr {47.0 - 19 * 2.2 - 0.935}]
 set P1b [expr {47.0 + 19 * 2.2 + 0.935}]
-foreach net {B PA PB PD DB} {
+foreach net {PA PB PD DB} {
     lassign $ptrack($net) t1 t2
     rect m3 $P1a [expr {$yP1 + $t1}] $P1b [expr {$yP1 + $t2}]
 }
+# B's track runs only from the outermost MPL drain to B's riser
+lassign $ptrack(B) t1 t2
+rect m3 [expr {[tcl::mathfunc::min {*}$bdrains] - 0.21}] [expr {$yP1 + $t1}] 84.66 [expr {$yP1 + $t2}]
 # VGP above, VGPD below, both from the top edge down the left margin
 rect m1 2.0 [expr {$yP1 + 3.21}] $P1b [expr {$yP1 + 4.0}]
 rect m1 0.4 [expr {$yP1 - 4.0}] $P1b [expr {$yP1 - 3.21}]

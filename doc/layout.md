@@ -55,11 +55,38 @@ Two parts are drawn in lna_amp beside the nodes they act on. RK (0.35 um wide, s
 
 The figures come from `signoff extract signoff/charter_lna.toml lna_core` (Magic, capacitance only) on the build before the keeper was drawn and on the build after.
 
+### Node B and G
+
+The capacitance of node B and of G to AC ground sets S11 in low mode, the tightest row. G is Cb's bottom plate and follows B at RF, so the capacitance between the two costs nothing. B's metal3 track in the load row runs only from the outermost MPL drain to B's riser (13.8 to 84.7 um), 0.7 um tall at the top of the stripes, so it sits 0.61 um from PA's track. MPL's drain stripes carry metal1 and its contacts only in their top 1.0 um, where the track taps them.
+
+| Net | Coupled to | Before | After |
+|---|---|---|---|
+| node B (xamp_b) | all | 142.8 fF | 130.4 fF |
+| | VDD | 22.6 fF | 15.4 fF |
+| | xamp_pa | 9.1 fF | 5.7 fF |
+| | VGP | 6.0 fF | 4.8 fF |
+| | VSS | 6.7 fF | 6.8 fF |
+| | G | 79.2 fF | 79.2 fF |
+| G (xamp_g) | all | 106.5 fF | 106.5 fF |
+| | VSS | 20.0 fF | 20.0 fF |
+
+The figures come from `signoff extract signoff/charter_lna.toml lna_core` (Magic, capacitance only) before and after the change. On those extractions `signoff sim signoff/charter_lna.toml BENCH --corner ss_hot --samples 0` gave:
+
+| Bench at ss_hot | Figure | Before | After |
+|---|---|---|---|
+| sp_lo | worst S11 | -8.34 dB | -8.64 dB |
+| sp_hi | worst S11 | -9.36 dB | -9.58 dB |
+| ac_hi | least gain | 17.76 dB | 17.88 dB |
+| ac_lo | least gain | 16.87 dB | 16.98 dB |
+| noise_hi | worst noise figure | 3.249 dB | 3.253 dB |
+
+G's 20 fF to VSS is almost all its metal3 plate (968 um2) over the substrate, which the device fixes. We estimated a plate under Cb tied to OX on the extracted netlist (about 40 fF from G to OX and 30 fF more from OX to VSS for metal1, 26 and 40 fF for li). S11 in low mode came out 0.23 dB worse with metal1 and unchanged with li, because the extra load on OX outweighs what G gains, so G is drawn as before.
+
 ### Matching
 
 - Each DAC is a 10 x 10 array of 2/8 um units with a ring of dummies, placed as the unit map in `layout/idac5.tcl` gives it. The groups are common-centroid around the eight reference units in the middle. Every core row carries all six drain tracks, so no group has a shorter drain path than another.
 - M1, MBA and MBB are 25 units of four fingers in one row, in the order A B A M B A B M A B A B M B A B A M B A B M A B A. Every source is on one metal2 sheet that runs into the bottom VSS strap along its whole width. Every gate finger is contacted at both ends and tied by poly bars at both ends.
-- MPL, MPA, MPB, MDA and MDB are 39 units of two fingers in one row on VDD, with MPL's odd finger at the centre. Each half of the row mirrors the other with MPA and MPB exchanged, and MDA and MDB likewise. MPL, MDA and MDB are centred exactly, and the centroids of MPA and MPB lie 0.22 um either side of the centre.
+- MPL, MPA, MPB, MDA and MDB are 39 units of two fingers in one row on VDD, with MPL's odd finger at the centre. Each half of the row mirrors the other with MPA and MPB exchanged, and MDA and MDB likewise. MPL, MDA and MDB are centred exactly, and the centroids of MPA and MPB lie 0.22 um either side of the centre. MPL's drain stripes carry metal1 only at their top (see Node B and G above), while every source stripe keeps full metal1 and metal2, so the source drop is the same in every unit.
 - MTA and MTB share one deep n-well whose p-well is tied to OX. XMTR has its own, tied to S. Both wells are ringed by n-well on VDD.
 
 ### Supplies
