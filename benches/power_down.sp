@@ -1,6 +1,6 @@
 charter_lna supply current with EN low, after a normal start
 .param mode=1 dm=16 dp=16
-.param tfall=10u tedge=10n
+.param tfall=50u tedge=10n
 .csparam vsupply={vdd}
 .csparam tfall={tfall}
 .csparam tedge={tedge}
@@ -33,15 +33,24 @@ vlo4 lo4 0 0
 .control
 let fall_end = tfall + tedge
 alter @ven[pwl] = [ 0 $&vsupply $&tfall $&vsupply $&fall_end 0 ]
-tran 20n 2.01m 0 1u uic
-meas tran idd_on avg i(vdd) from=5u to=9u
-meas tran idd_window avg i(vdd) from=1.01m to=2.01m
-meas tran idd_late avg i(vdd) from=1.51m to=2.01m
+tran 20n 2.05m 0 1u uic
+meas tran idd_on avg i(vdd) from=45u to=49u
+meas tran idd_window avg i(vdd) from=1.05m to=2.05m
+meas tran idd_late avg i(vdd) from=1.55m to=2.05m
 let idd_on_ma = -1000*idd_on
 let idd_off_ua = -1e6*idd_window
 let idd_off_late_ua = -1e6*idd_late
 echo "idd_on_ma = $&idd_on_ma"
 echo "idd_off_ua = $&idd_off_ua"
 echo "idd_off_late_ua = $&idd_off_late_ua"
+* RFIN's level before EN falls and 2 ms after, which the keeper holds
+meas tran rfin_on find v(rfin) at=49u
+meas tran rfin_off find v(rfin) at=2.05m
+let rfin_on_v = rfin_on
+let rfin_off_v = rfin_off
+let rfin_hold_mv = 1000*abs(rfin_off - rfin_on)
+echo "rfin_on_v = $&rfin_on_v"
+echo "rfin_off_v = $&rfin_off_v"
+echo "rfin_hold_mv = $&rfin_hold_mv"
 .endc
 .end
