@@ -56,6 +56,7 @@ def small_signal(view, mode_name):
             "op",
             "let vout = v(out)", "let idd = -i(vdd)", "let vrfin = v(rfin)",
             f'echo "op_vout_{mode_name} = $&vout"', f'echo "op_idd_{mode_name} = $&idd"',
+            f'echo "op_vrfin_{mode_name} = $&vrfin"',
             "* the pad reference at RFIN's DC level, so its diodes' capacitance is RFIN's",
             "alter @vpadref[dc] = $&vrfin",
             "ac dec 40 100meg 3g",
@@ -139,10 +140,10 @@ def small_signal_figures(folder, mode_name, echoed):
     rin, cin = fit.input_parallel(frequency, admittance, CHANNEL, f"the input admittance in {path}")
 
     try:
-        vout, idd = echoed[f"op_vout_{mode_name}"], echoed[f"op_idd_{mode_name}"]
+        vout, idd, vrfin = (echoed[f"op_{name}_{mode_name}"] for name in ("vout", "idd", "vrfin"))
     except KeyError as error:
         raise MeasureError(f"ngspice printed no {error.args[0]}") from None
-    return {"gain": gain, "f0": f0, "q": q, "rin": rin, "cin": max(cin, 0.0), "idd": idd, "vout": vout}
+    return {"gain": gain, "f0": f0, "q": q, "rin": rin, "cin": max(cin, 0.0), "idd": idd, "vout": vout, "vrfin": vrfin}
 
 
 def channel_gain_db(folder, view, mode_name):
@@ -191,6 +192,7 @@ def fit_parameters(folder, echoed):
             np.array(COMPRESSION_DBM, float), gain_db, f"the transistors' one-tone sweep, {mode_name} mode")
         if mode_name == "hi":
             parameters["vout_dc"] = small["vout"]
+            parameters["vin_dc"] = small["vrfin"]
         parameters.update({f"gain_{mode_name}": small["gain"], f"f0_{mode_name}": small["f0"],
                            f"q_{mode_name}": small["q"], f"c3_{mode_name}": c3,
                            f"rin_{mode_name}": small["rin"], f"cin_{mode_name}": small["cin"],
@@ -222,6 +224,7 @@ def parameter_figures(parameters):
         figures[f"fit_cin_{mode_name}_ff"] = parameters[f"cin_{mode_name}"] * 1e15
         figures[f"fit_idd_{mode_name}_ma"] = parameters[f"idd_{mode_name}"] * 1e3
     figures["fit_vout_dc_v"] = parameters["vout_dc"]
+    figures["fit_vin_dc_v"] = parameters["vin_dc"]
     return figures
 
 

@@ -28,6 +28,7 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, EN, MODE);
     parameter real idd_off = 10e-9;                 // A, supply current with EN low
 
     parameter real vout_dc = 0.9;                   // V, OUT's bias level
+    parameter real vin_dc = 0.8;                    // V, RFIN's bias level
     parameter real mode_width = 0.02 from (0:inf);  // V, spread of MODE's and EN's thresholds
 
     real on, high, gain, f0, q, c3, rin, cin, vin, vpeak, shaped, w0;
@@ -46,12 +47,13 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, EN, MODE);
         w0 = `M_TWO_PI * f0;
 
         // INPUT
-        I(RFIN, VSS) <+ V(RFIN, VSS) / rin + cin * ddt(V(RFIN, VSS));
+        // RFIN sits at its bias level, as the pin does with the pad's ESD diodes on it
+        I(RFIN, VSS) <+ (V(RFIN, VSS) - vin_dc) / rin + cin * ddt(V(RFIN, VSS));
 
         // CUBIC TERM
         // A compressive cubic turns over at vpeak, so the output holds its peak
         // beyond it instead of folding back
-        vin = V(RFIN, VSS);
+        vin = V(RFIN, VSS) - vin_dc;
         shaped = vin + c3 * vin * vin * vin;
         if (c3 < 0) begin
             vpeak = sqrt(-1 / (3 * c3));

@@ -6,20 +6,20 @@ import pytest
 from charter_lna import MeasureError, fit, model, raw, rf
 
 PARAMETERS = ("gain_hi=-12 f0_hi=2e9 q_hi=0.5 c3_hi=-150 rin_hi=50 cin_hi=1p idd_hi=9m "
-              "gain_lo=-8 f0_lo=2.5e9 q_lo=0.4 c3_lo=-100 rin_lo=60 cin_lo=0.5p idd_lo=5m idd_off=20n vout_dc=0.4")
+              "gain_lo=-8 f0_lo=2.5e9 q_lo=0.4 c3_lo=-100 rin_lo=60 cin_lo=0.5p idd_lo=5m idd_off=20n vout_dc=0.4 vin_dc=0")
 
 
-def run_model(folder, mode, analyses, amplitude=0.0, enable=1):
+def run_model(folder, mode, analyses, amplitude=0.0, enable=1, parameters=PARAMETERS, source="vs2 vs rfin"):
     if not model.OSDI.is_file():
         pytest.fail(f"{model.OSDI} is missing; make test builds it with make model")
     deck = "\n".join([
         "charter_lna model alone",
-        f".model fitted charter_lna_model {PARAMETERS}",
+        f".model fitted charter_lna_model {parameters}",
         "vdd vdd 0 1.8",
         f"vmode mode 0 {1.8 * mode}",
         f"ven en 0 {1.8 * enable}",
         f"vs vs 0 dc 0 ac 1 sin(0 {amplitude} 868meg)",
-        f"vs2 vs rfin dc 0 sin(0 {amplitude} 869meg)",
+        f"{source} dc 0 sin(0 {amplitude} 869meg)",
         "nlna vdd 0 rfin out en mode fitted",
         ".control", f"pre_osdi {model.OSDI}", *analyses, ".endc", ".end"])
     (folder / "model.sp").write_text(deck + "\n")
@@ -52,6 +52,17 @@ def test_small_signal_follows_the_parameters(tmp_path, mode, gain, f0, q, rin, c
     assert at_f0 == pytest.approx(abs(gain) * q, rel=0.02)
     # the source sits across RFIN, so its current is the input's
     assert (1 / np.real(plot["i(vs2)"] / plot["v(rfin)"]))[0] == pytest.approx(rin, rel=1e-3)
+
+
+def test_rfin_sits_at_its_bias_level(tmp_path):
+    # behind the board capacitor RFIN takes the model's own level, and the gain stays the same
+    output = run_model(tmp_path, 1, ["op", "let level = v(rfin)", 'echo "vrfin = $&level"', "ac dec 20 1meg 10g",
+                                     "write ac.raw v(rfin) v(out)"],
+                       parameters=PARAMETERS.replace("vin_dc=0", "vin_dc=0.81"),
+                       source="rsource vs board 50\ncboard board rfin 1n\nvs2 spare 0")
+    assert float(output.split("vrfin = ")[1].split()[0]) == pytest.approx(0.81, abs=1e-6)
+    plot = raw.load(tmp_path / "ac.raw", ["frequency", "v(rfin)", "v(out)"])
+    assert np.real(plot["v(out)"] / plot["v(rfin)"])[0] == pytest.approx(-12, rel=1e-3)
 
 
 def test_two_tone_intercept_matches_the_cubic_term(tmp_path):
