@@ -27,7 +27,7 @@ READ_SETTLE, READ_WINDOW, READ_STEP = 8, 16, 5e-12
 GRID = 512  # points a period for the window's averages
 
 # RFIN's DC level under drive, where the board current's average vanishes
-SEARCH_RUNS = 12
+SEARCH_RUNS = 20
 SEARCH_SPAN = 0.1  # first step away from the starting level
 SEARCH_BRACKET = 5e-3
 SEARCH_CURRENT = 0.2e-6  # RFIN then moves by under 0.05 mV/us on 4.7 nF

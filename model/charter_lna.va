@@ -25,7 +25,7 @@ module charter_lna_model(VDD, VSS, RFIN, OUT, EN, MODE);
     parameter real idd_lo = 0.0;
 
     // POWER-DOWN
-    parameter real idd_off = 10e-9;                 // A, supply current with EN low
+    parameter real idd_off = 0.55e-6;               // A, supply current with EN low, mostly the keeper
 
     parameter real vout_dc = 0.9;                   // V, OUT's bias level
     parameter real vin_dc = 0.8;                    // V, RFIN's bias level
