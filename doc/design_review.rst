@@ -193,8 +193,8 @@ The signed-off first version was read again on its transistor netlists and its e
    * - D2
      - RFIN is an antenna pin on thin gate oxide, and the pad fixture is a linear 0.3 pF MIM with no ESD device. S11 in low mode is -8.8 dB at ss_hot (-8.79 dB in this run).
      - major
-     - Not fixed yet. The antenna port work puts the kit's ESD diodes into the pad fixture, so every row runs with them, and sweeps the pad's capacitance.
-     - the antenna port work: every row with the new fixture, and the pad sweep in doc/
+     - The pad fixture holds the kit's ESD diode variants to both rails and the pad metal as a MIM, 0.39 pF at tt in all, and every row runs with it. The fixture and the G switch took s11_lo at ss_hot to -8.34 dB, and taking 12 fF of wiring off node B brought it back to -8.64 dB. Every S11 row holds up to 0.5 pF of pad metal (about 0.6 pF in all).
+     - every row of ``signoff/charter_lna.toml``; ``make pad-sweep``, recorded in ``doc/pad_sweep.md``; the Node B and G section of ``doc/layout.md``
    * - D3
      - The extracted rows run on a capacitance-only extraction, while wire resistance raises I_top by 14 to 25% at tt and eats into D1's window.
      - minor
@@ -272,3 +272,91 @@ Found while the power-down pin and the macro were built:
      - minor
      - The power_down bench reads the current 1 to 2 ms after EN falls (11 nA at tt, 2.0 uA at ff_hot). OUT's level in power-down is left free, because the mixer is AC-coupled. In the settling bench, after 50 us of power-down, OUT is back within 10 mV of its level 3.5 us after EN rises at worst (``doc/settling.md``). A one-off run at tt during the design, whose deck is not kept, woke the IP after 1.5 ms of power-down and settled in 3.30 us, against 3.42 us from the bench. No other corner was run so.
      - power_down and power_down_corners
+
+
+Review of the power-down version
+--------------------------------
+
+The landed power-down version was read again on its netlists and benches, and three cases were run on the whole IP's extraction with benches that the project did not hold then. P1 and P2 are mended by the keeper and the antenna port below. P3 belongs to the system model work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - Node B is pulled to VSS in power-down, so RFIN falls to 0 V and the board capacitor empties through Rf. The wake-up bench held EN low for 4 us with exactly 1 nF, and after 2 ms of power-down 10 nF took 10.5 us to wake at tt.
+     - major
+     - A keeper holds node B, and through Rf RFIN and the board capacitor, at KEEP in power-down: a 1/8 um nfet diode fed by two 1/20 um pfets in series, about 0.5 uA at tt, joined to B through RK (about 53 kohm). 2 ms after EN falls RFIN is within 32 to 98 mV of its running level at the five corners (power_down_rfin, extracted) and within 142 mV at every crossing of ``make crossings``. The wake-up rows run after 2 ms of power-down entered from the running state. With 10 nF they still missed 5 us, because the board capacitor settles with the input's own time constant, so the datasheet's range is 1 to 4.7 nF.
+     - power_down_rfin, power_down and power_down_corners; the wake-up rows at 4.7 nF; ``make crossings`` at ff, 85 C, 1.98 V; ``doc/failure_wakeup_board_capacitor.md``
+   * - P2
+     - With RFIN at 0 V in power-down, a transmitter sharing the antenna (+10 dBm) drives the pad's ESD diode to VSS, and no bench applies RF with EN low.
+     - major
+     - The keeper holds RFIN near 0.74 V (tt) instead of 0 V, and the shared-antenna command bench (``charter_lna/antenna.py``) applies the transmitter with EN low at every corner and reads RFIN's level and swing, the diode currents, the absorbed power, the harmonics, the supply current and the gate-oxide voltages. Its record is open: see S15.
+     - ``make antenna``, recorded in ``doc/shared_antenna.md``
+   * - P3
+     - The model bench stops before it prints model_current_hi when its compression fit fails, so the degeneration fault gives no value.
+     - minor
+     - Not fixed yet. The system model work prints each figure as it is measured.
+     - the degeneration fault, a listed miss in ``signoff/pending``
+
+Review of the keeper, the shared antenna and the gain step
+----------------------------------------------------------
+
+The plan's answers to P1 and P2 and the third version's gain step were reviewed before they were built. G1, G2 and G5 concern the keeper and the antenna port and are built. G3, G4 and G5's branch belong to the gain step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - A keeper turns M_bottom on in power-down, which pulls OX to VSS and puts the whole supply across M_par's stacks, 5.7 uA at ff_hot before the keeper's own current.
+     - major
+     - M_par's fixed cascode gates are on VCP, an inverter from EN with a 0.45 pF MIM to VSS, at VSS while running and at VDD in power-down. MODEB is now MODE nanded with EN, so the switched cascodes go to VDD in power-down too. With the keeper the supply current with EN low is 0.55 uA at tt and 3.33 uA at ff_hot (extracted), and 4.07 uA at ff, 85 C, 1.98 V, the crossing ``make crossings`` added for this case.
+     - power_down and power_down_corners at every corner; ``make crossings`` at ff, 85 C, 1.98 V
+   * - G2
+     - With a keeper and EN low, +10 dBm swings node B, and Cb carries the swing to M_top's gate, about 2.6 V from gate to drain.
+     - major
+     - G has its own power-down switch to VSS, MOFFG (10/0.15 um, two fingers around one drain), so Cb shunts B at RF. A transient on the schematic at tt with RFIN's board capacitor charged to the keeper's level held G within -0.08 to +0.08 V at +10 dBm (a 4/0.15 um switch left -0.17 to +0.19 V).
+     - ``make antenna``: mtop_gate_drain_v at every corner in ``doc/shared_antenna.md``
+   * - G5
+     - The ESD pair drawn square (225 um2 for 100 um of perimeter) reads 0.60 pF at ss, which alone takes s11_lo at ss_hot to about -8.2 dB.
+     - major
+     - The pad fixture's diodes are stripes of 36 um2 and 100 um each, about 0.1 pF for the pair at 0.85 V, and with the pad metal the fixture reads 0.39 pF at tt. The branch of the gain step is still to be sized.
+     - every S11 row with the fixture; ``make pad-sweep``
+
+Found while the keeper and the antenna port were built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S14
+     - After 2 ms of power-down with the keeper, a 10 nF board capacitor woke in 6.41 us at tt (schematic). RFIN must come back to within about 0.2 mV for I_top to be within 2%, and the capacitor settles with C (Rs + Rin), about 1.3 us.
+     - major
+     - The datasheet's board capacitor range is 1 to 4.7 nF, and the wake-up rows run at 4.7 nF.
+     - the wake-up rows; ``doc/failure_wakeup_board_capacitor.md``
+   * - S15
+     - The shared-antenna bench finds RFIN's DC level under drive by a search whose trial runs settle for four RF periods only. In the read run that follows, the board capacitor still carries 1.7 to 4.7 uA, so the level found (1.03 to 1.44 V, against the keeper's 0.73 to 0.86 V) is not the settled one, and the gate-oxide peaks that rest on it (up to 2.38 V at RFIN) are not measured figures.
+     - major
+     - Open. The settled level needs RF runs of microseconds, with the board capacitor held as a charged source, and stays in ``signoff/pending``.
+     - ``doc/shared_antenna.md``; ``signoff/pending``
+   * - S16
+     - The pad's ESD diode to VSS stopped the model's one-tone sweep ("timestep too small") under the planted mirror_diode_width fault, because the model held RFIN at 0 V and the larger tones took it below -0.2 V. The fault then gave no value and was missed.
+     - minor
+     - The model holds RFIN at its fitted bias level (``vin_dc``, 0.81 V at tt), as the pin does.
+     - the faults of ``signoff/charter_lna.toml``

@@ -12,8 +12,8 @@ Every figure here names the run that made it and says whether it comes from the 
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | supply | 0 V | |
-| RFIN | input | DC 0.80 to 0.87 V, set inside | antenna port, 50 ohm, through an external series capacitor |
-| OUT | output | DC 0.24 to 0.36 V | into the mixer's coupling capacitor |
+| RFIN | input | DC 0.80 to 0.83 V, set inside; held by the keeper in power-down | antenna port, 50 ohm, through an external series capacitor of 1 to 4.7 nF |
+| OUT | output | DC 0.24 to 0.36 V; 0 V in power-down | into the mixer's coupling capacitor |
 | EN | input | CMOS | 1 runs, 0 powers down whatever MODE says |
 | MODE | input | CMOS | 1 high performance, 0 low power |
 | DM4 to DM0 | input | CMOS | matching-stage current, nominal code 16 |
@@ -21,22 +21,27 @@ Every figure here names the run that made it and says whether it comes from the 
 
 The control pins are static levels from the radio's register bank. The IP holds no logic and no state. MODE's and EN's inverters are transistor pairs inside lna_core, and bias_cgm has its own pair for EN.
 
-The macro is 288.0 x 172.3 um (47,052 um2, from `signoff run signoff/charter_lna_macro.toml` and the LEF that `make layout` writes). RFIN is on its left edge and OUT on its right, VDD runs along the top edge and VSS along the bottom, and EN, MODE and the code pins stand on the top edge at its left, all on metal3 but the supplies, which are metal2 over metal1. doc/layout.md gives each pin's place.
+The macro is 273.0 x 172.3 um (47,052 um2, from `signoff run signoff/charter_lna_macro.toml` and the LEF that `make layout` writes). RFIN is on its left edge and OUT on its right, VDD runs along the top edge and VSS along the bottom, and EN, MODE and the code pins stand on the top edge at its left, all on metal3 but the supplies, which are metal2 over metal1. doc/layout.md gives each pin's place.
 
 ## Power-down
 
-With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD and the bias lines VCAS and VGT to VSS, and a small switch holds node B, and through Rf the pin RFIN, at VSS. The DACs take their reference from bias_cgm and go dark with it. OUT is held by leakage alone and drifts towards VDD over about a millisecond, which the mixer's coupling capacitor keeps from the baseband.
+With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD, the bias lines VCAS and VGT to VSS, and M_par's cascode gates (VCP and MODEB) to VDD, so every PMOS stack on OX is off twice. The DACs take their reference from bias_cgm and go dark with it.
+
+RFIN keeps its level in power-down, so the board capacitor keeps its charge and a transmitter that shares the antenna does not find RFIN at 0 V. A keeper in core_mirrors, a 1/8 um nfet diode fed by about 0.5 uA from two long pfets, holds node B through a 53 kohm resistor, and through Rf it holds RFIN. Its level is a low-current replica of M1's Vgs, so it tracks the running level only roughly. 2 ms after EN falls RFIN is 32 to 98 mV from its running level at the five corners (table below) and within 142 mV at every crossing of doc/crossings.md, 132 mV at ff, 85 C, 1.98 V, where MPL's leakage into node B lifts the keeper most. M1 and M_bottom are then on, so M_bottom holds OX and OUT at VSS, and a 10/0.15 um switch holds M_top's gate at VSS.
 
 EN rising brings the IP back as a supply ramp does. The start-up kicks the bias loop again and the RC gate filters charge, which sets the wake-up time.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Supply current with EN low, 1 to 2 ms after EN falls (uA) | 1 at tt, 5 | 0.011 | 0.039 | 0.0013 | 0.0028 | 2.01 |
-| Wake-up: every branch current within 2% of its final value, after EN rises (us) | 5 | 3.42 | 4.07 | 4.26 | 2.69 | 2.47 |
-| Gain at 868 MHz 5 us after EN rises, against EN high throughout (dB) | 1 | 0.003 | 0.017 | 0.011 | 0.0002 | 0.0003 |
+| Supply current with EN low, 1 to 2 ms after EN falls (uA) | 1 at tt, 5 | 0.55 | 0.39 | 0.28 | 0.88 | 3.33 |
+| RFIN 2 ms after EN falls, against its running level (mV) | 200 | 72 | 98 | 97 | 32 | 49 |
+| Wake-up: every branch current within 2% of its final value, after EN rises (us) | 5 | 4.06 | 4.86 | 4.80 | 3.31 | 3.65 |
+| Gain at 868 MHz 5 us after EN rises, against EN high throughout (dB) | 1 | 0.003 | 0.012 | 0.017 | 0.0002 | 0.001 |
 | Bias current 20 us after EN rises (uA) | 5 | 20.1 | 19.1 | 13.3 | 20.4 | 30.1 |
 
-These come from the power_down and wakeup benches of `signoff run signoff/charter_lna.toml`, with lna_core and bias_cgm each simulated from its extraction. The power-down figures read 1 to 2 ms after EN falls, because OUT's drift keeps the current higher for the first hundred microseconds. In the wake-up bench EN is low for 4 us after the supply ramp, not long enough for OUT to drift. A one-off run at tt during the design, whose deck is not kept, woke the IP after 1.5 ms of power-down and settled in 3.30 us. No other corner was run so.
+These come from the power_down and wakeup benches of `signoff run signoff/charter_lna.toml`, with lna_core and bias_cgm each simulated from its extraction. The power-down figures read 1 to 2 ms after EN falls. In the wake-up bench the IP runs for 50 us after the supply ramp, EN is low for 2 ms, and the board capacitor is 4.7 nF, the largest this datasheet allows.
+
+The board capacitor sets the longest part of the wake-up. After EN rises it must settle to within about 0.2 mV of RFIN's running level, because I_top = I_bottom - I_par turns each 0.2 mV there into 2% of I_top, and it does so with the input's own time constant, C (50 ohm + Rin). With 10 nF the wake-up took 6.4 us at tt on the schematic, so 4.7 nF is the largest capacitor for which the wake-up rows hold (doc/failure_wakeup_board_capacitor.md).
 
 ## Modes
 
@@ -44,11 +49,11 @@ MODE switches M_bottom, M_top and M_par between full and half width together. Th
 
 | Figure at tt, extracted layouts | MODE = 1, high | MODE = 0, low | Run |
 |---|---|---|---|
-| Supply current | 9.12 mA | 5.62 mA | settling bench, `make datasheet` |
+| Supply current | 9.12 mA | 5.62 mA | model bench's bias point, `signoff run signoff/charter_lna.toml` |
 | Supply power at 1.8 V | 16.4 mW | 10.1 mW | power bench, `signoff run signoff/charter_lna.toml` |
 | Gain into the mixer at 868 MHz | 19.9 dB | 18.9 dB | ac_hi, ac_lo, same run |
-| Noise figure at 868 MHz | 2.34 dB | 3.38 dB | noise_hi, noise_lo, same run |
-| Input P1dB at 868 MHz | -20.3 dBm | -20.4 dBm | model bench, transistors' one-tone sweep, same run |
+| Noise figure at 868 MHz | 2.37 dB | 3.42 dB | noise_hi, noise_lo, same run |
+| Input P1dB at 868 MHz | -20.2 dBm | -20.3 dBm | model bench, transistors' one-tone sweep, same run |
 
 Over the corners the supply current in high mode runs from 5.65 mA (ss_cold) to 12.92 mA (ff_hot), and in low mode from 3.49 to 7.99 mA (settling bench, extracted layouts, doc/settling.md).
 
@@ -67,13 +72,15 @@ These ranges span the five corners of `signoff run signoff/charter_lna_schematic
 
 ```
                     board                        |  charter-lna                     radio
-  antenna  50 ohm --| 1 nF |--+-- pad --- RFIN --|--> lna_core --> OUT --|-- 2 pF --> mixer switches
-  network                     |                  |        ^   ^          |            (4 phases of LO)
-                           ESD, 0.3 pF           |  bias_cgm  EN, MODE, DM, DP
+  antenna  50 ohm --| 1 to 4.7 nF |--+-- pad --- RFIN --|--> lna_core --> OUT --|-- 2 pF --> mixer switches
+  network                            |                  |        ^   ^          |            (4 phases of LO)
+                              ESD diodes, 0.39 pF       |  bias_cgm  EN, MODE, DM, DP
 ```
 
-- RFIN is DC-coupled to M1's gate, which the feedback resistor biases one Vgs above VSS. A series capacitor of 1 nF or more must sit between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz.
-- The benches load RFIN with 0.3 pF of MIM for the pad and its ESD structure.
+- RFIN is DC-coupled to M1's gate, which the feedback resistor biases one Vgs above VSS. A series capacitor of 1 to 4.7 nF must sit between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us (Power-down, above).
+- The benches load RFIN with the radio's pad ring: the kit's ESD diode variants to VDD (sky130_fd_pr__diode_pd2nw_05v5_esd) and to VSS (sky130_fd_pr__diode_pw2nd_05v5_esd), each a stripe of 100 um perimeter and 36 um2, and the pad metal as 0.3 pF of MIM. The fixture reads 0.39 pF at RFIN's level at tt.
+- Every S11 row holds at every corner with up to 0.5 pF of pad metal, about 0.6 pF of pad in all at tt, and s11_lo at ss_hot misses with 0.6 pF of metal (`make pad-sweep`, extracted layouts, doc/pad_sweep.md).
+- A transmitter that shares the antenna with no switch reaches RFIN while the IP is powered down. doc/shared_antenna.md (`make antenna`) records RFIN's level and swing, the ESD diodes' currents, the absorbed power and the gate-oxide voltages at +10 dBm, and the largest level at which no ESD diode conducts. That record does not yet reach RFIN's settled DC level under drive, so its figures are not given here, and the item stays in signoff/pending.
 - OUT drives the mixer through the mixer's own 2 pF coupling capacitor, and each switch sees 500 ohm of baseband load. The gain in this datasheet is measured into that load, from RFIN to OUT.
 - MODE may change while the radio is idle. The amplifier's currents settle within 1.12 us of a MODE edge at every corner (below).
 - EN may fall at any time. After it rises the radio must wait 5 us before it trusts the amplifier's gain.
@@ -84,23 +91,23 @@ From `signoff run signoff/charter_lna.toml` (lna_core and bias_cgm each from its
 
 | Figure | High mode | Low mode |
 |---|---|---|
-| Gain into the mixer, least from 300 to 960 MHz | 19.58 dB | 18.61 dB |
-| -3 dB band, from the peak near 35 MHz | 2.0 to 953 MHz | 2.0 to 682 MHz |
-| Noise figure at 300, 868 and 960 MHz | 2.31, 2.34, 2.38 dB | 3.47, 3.38, 3.41 dB |
-| S11, worst from 300 to 960 MHz | -13.1 dB | -12.6 dB |
-| Least Rollett K, 10 MHz to 10 GHz | 2.20 | 1.99 |
-| Input P1dB at 868 MHz, extracted transistors | -20.3 dBm | -20.4 dBm |
-| Input P1dB at 868 MHz, model | -20.1 dBm | -20.2 dBm |
-| IIP3 from two tones at 868 and 869 MHz, -30 dBm each, model | -10.4 dBm | -10.5 dBm |
-| IIP3, the same two tones on the extracted transistors (`make iip3`) | -9.4 dBm | not run |
+| Gain into the mixer, least from 300 to 960 MHz | 19.55 dB | 18.55 dB |
+| -3 dB band, from the peak near 35 MHz | 2.0 to 952 MHz | 2.0 to 669 MHz |
+| Noise figure at 300, 868 and 960 MHz | 2.32, 2.37, 2.42 dB | 3.48, 3.42, 3.45 dB |
+| S11, worst from 300 to 960 MHz | -12.5 dB | -12.3 dB |
+| Least Rollett K, 10 MHz to 10 GHz | 2.22 | 2.03 |
+| Input P1dB at 868 MHz, extracted transistors | -20.2 dBm | -20.3 dBm |
+| Input P1dB at 868 MHz, model | -20.0 dBm | -20.1 dBm |
+| IIP3 from two tones at 868 and 869 MHz, -30 dBm each, model | -10.35 dBm | -10.39 dBm |
+| IIP3, the same two tones on the extracted transistors (`make iip3`, before the antenna port) | -9.4 dBm | not run |
 
 The gain falls by about 3 dB from its peak near 35 MHz to the top of the band, so in low mode the -3 dB edge lies inside the band while the gain there still exceeds 17 dB at every corner. The power levels are the power available from the 50 ohm source.
 
-`make sp MODE=hi` and `make sp MODE=lo` write the two-port at tt, from the extracted layouts with the pad at port 1 and the mixer beside port 2, as Touchstone files build/sim/charter_lna_hi_tt.s2p and build/sim/charter_lna_lo_tt.s2p, whose header names the mode, corner, codes and view. They are built, not kept in the repository. Port 2 is 50 ohm through a DC block beside the mixer fixture, so S21 (s21_868_db, 12.8 dB in high mode at tt) is the gain into that 50 ohm, not the gain into the mixer.
+`make sp MODE=hi` and `make sp MODE=lo` write the two-port at tt, from the extracted layouts with the pad at port 1 and the mixer beside port 2, as Touchstone files build/sim/charter_lna_hi_tt.s2p and build/sim/charter_lna_lo_tt.s2p, whose header names the mode, corner, codes and view. They are built, not kept in the repository. Port 2 is 50 ohm through a DC block beside the mixer fixture, so S21 (s21_868_db, 12.7 dB in high mode at tt) is the gain into that 50 ohm, not the gain into the mixer.
 
 ## Settling
 
-After the supply ramps from 0 V in 10 us, after each MODE edge and after each EN edge, the settling bench waits until the supply current stays within 1% of its final value and OUT's DC level within 10 mV of its own (`make datasheet`, lna_core and bias_cgm extracted, doc/settling.md). In power-down OUT drifts on leakage, so after EN falls only the supply current is judged, within 1% of the running current.
+After the supply ramps from 0 V in 10 us, after each MODE edge and after each EN edge, the settling bench waits until the supply current stays within 1% of its final value and OUT's DC level within 10 mV of its own (`make datasheet`, lna_core and bias_cgm extracted, doc/settling.md). These figures come from the design before the antenna port and the keeper, with a 1 nF board capacitor and a linear pad, and were not run again. The wake-up rows in Power-down above are from the present design. In power-down OUT drifts on leakage, so after EN falls only the supply current is judged, within 1% of the running current.
 
 | Event | tt | Worst over the five corners |
 |---|---|---|
@@ -131,7 +138,7 @@ The constant-gm bias gives 13.3 uA at ss_cold against 20 uA at tt, so every curr
 
 ## Mismatch
 
-Over 30 fixed seeds at tt, with lna_core and bias_cgm extracted (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`), I_top has a sigma of 0.107 mA (12% of its nominal 0.92 mA) and ranges from 0.68 to 1.09 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.1%. The noise figure at 868 MHz ranges from 2.27 to 2.40 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.970 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.21 mA there.
+Over 30 fixed seeds at tt, with lna_core and bias_cgm extracted (`signoff sim signoff/charter_lna.toml bias --corner tt --samples 30`, on the design before the antenna port), I_top has a sigma of 0.107 mA (12% of its nominal 0.92 mA) and ranges from 0.68 to 1.09 mA. The spread comes mostly from M1 against M_bottom, whose current ratio has a sigma of 1.1%. The noise figure at 868 MHz ranges from 2.32 to 2.45 dB over the 30 seeds of the sign-off run, so the cancelling is not sensitive to this spread. At DP = 31 the worst seed takes I_par to 0.970 of I_bottom, above the 0.95 that the codes rows hold at the nominal devices, and I_top stays above 0.21 mA there.
 
 ## Noise not simulated
 
