@@ -11,6 +11,14 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 # CORNER=ss runs ss_hot and ss_cold, and CORNER=ff both ff corners
 RUN_CORNERS = $(or $(filter $(CORNER),$(CORNERS)),$(if $(filter ss ff,$(CORNER)),$(filter $(CORNER)_%,$(CORNERS))))
 
+# One signoff sim of a bench at each of the corners $(2), $(3) at a time, each
+# into build/sim/BENCH_CORNER with its log beside it
+define corner_runs
+printf '%s\n' $(2) | xargs -P $(3) -I{} sh -c \
+  'signoff sim $(CONFIG) $(1) --corner {} --samples 0 --out build/sim/$(1)_{} > build/sim/$(1)_{}.log 2>&1 \
+   || { tail -5 build/sim/$(1)_{}.log; exit 1; }'
+endef
+
 # OPTIONS
 # MODE and CORNER are checked before anything is built or simulated
 ifneq ($(filter ac noise sp,$(MAKECMDGOALS)),)
@@ -176,9 +184,7 @@ pad-sweep: netlists layout
 # corner three at a time, into doc/shared_antenna.md
 antenna: netlists layout
 	@mkdir -p build/sim
-	printf '%s\n' $(CORNERS) | xargs -P 3 -I{} sh -c \
-	  'signoff sim $(CONFIG) antenna --corner {} --samples 0 --out build/sim/antenna_{} > build/sim/antenna_{}.log 2>&1 \
-	   || { tail -5 build/sim/antenna_{}.log; exit 1; }'
+	$(call corner_runs,antenna,$(CORNERS),3)
 	{ echo "# Shared antenna"; echo; \
 	  echo "Written by \`make antenna\` from the antenna command bench (charter_lna/antenna.py) through $(CONFIG),"; \
 	  echo "run by \`signoff sim $(CONFIG) antenna --corner CORNER --samples 0\` at each corner, so lna_core and"; \
@@ -232,9 +238,7 @@ datasheet: netlists layout iip3
 	$(PYTHON) -m charter_lna.plots build/signoff/charter_lna doc
 	$(PYTHON) -m charter_lna.iip3 build/signoff/charter_lna/spec/model/tt --compression doc/compression.png
 	@mkdir -p build/sim
-	printf '%s\n' $(SETTLING_CORNERS) | xargs -P 2 -I{} sh -c \
-	  'signoff sim $(CONFIG) settling --corner {} --samples 0 --out build/sim/settling_{} > build/sim/settling_{}.log 2>&1 \
-	   || { tail -5 build/sim/settling_{}.log; exit 1; }'
+	$(call corner_runs,settling,$(SETTLING_CORNERS),2)
 	{ echo "# Settling"; echo; \
 	  echo "Written by \`make datasheet\` from the settling bench (benches/settling.sp) through $(CONFIG), run by"; \
 	  echo "\`signoff sim $(CONFIG) settling --corner CORNER --samples 0\` at each corner, DM = DP = 16."; \
