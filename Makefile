@@ -199,7 +199,7 @@ antenna: netlists layout
 	  echo "- rfin_off_v and idd_off_ua are RFIN's level and the supply current at the power-down operating point"; \
 	  echo "  without the transmitter. The bench fails above 50 uA, which would mean a running bias."; \
 	  echo "- rfin_hold_v is the level found. rfin_drift_mv is the DC level of the window's second half less its"; \
-	  echo "  first half, and board_current_ua the capacitor's remaining average current (1 uA moves RFIN 0.1 mV/us)."; \
+	  echo "  first half, and board_current_ua the capacitor's remaining average current (1 uA moves RFIN 0.2 mV/us on 4.7 nF)."; \
 	  echo "- esd_up (RFIN to VDD) and esd_down (VSS to RFIN) are each junction's conduction current without its"; \
 	  echo "  capacitance's, forward positive, so a negative peak is reverse leakage."; \
 	  echo "- absorbed_mw is the average power into the antenna node from the source side, and harmonic2_dbm and"; \

@@ -351,7 +351,7 @@ Found while the keeper and the antenna port were built:
      - The datasheet's board capacitor range is 1 to 4.7 nF, and the wake-up rows run at 4.7 nF.
      - the wake-up rows; ``doc/failure_wakeup_board_capacitor.md``
    * - S15
-     - The shared-antenna bench finds RFIN's DC level under drive by a search whose trial runs settle for four RF periods only. In the read run that follows, the board capacitor still carries 1.7 to 4.7 uA, so the level found (1.03 to 1.44 V, against the keeper's 0.73 to 0.86 V) is not the settled one, and the gate-oxide peaks that rest on it (up to 2.38 V at RFIN) are not measured figures.
+     - The shared-antenna bench finds RFIN's DC level under drive by a search whose trial runs settle for four RF periods only. In the read run that follows, the board capacitor still carries 1.7 to 5.1 uA, so the level found (1.03 to 1.44 V, against the keeper's 0.71 to 0.86 V) is not the settled one, and the gate-oxide peaks that rest on it (up to 2.38 V at RFIN) are not measured figures.
      - major
      - Open. The settled level needs RF runs of microseconds, with the board capacitor held as a charged source, and stays in ``signoff/pending``.
      - ``doc/shared_antenna.md``; ``signoff/pending``

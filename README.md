@@ -164,10 +164,12 @@ Other targets, with the wall-clock time each took on 8 cores in the runs behind 
 | `make mc` | 30 fixed-seed mismatch samples of the high-mode noise bench at tt | 36 s |
 | `make pex CORNER=tt` | reruns the six benches behind the extracted rows; each run extracts the layouts itself | 1.7 min a corner |
 | `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md | 8.8 min |
-| `make crossings` | the short benches at the crossings of the ranges, into doc/crossings.md | 57 s |
+| `make crossings` | the short benches and the power-down rows at the crossings of the ranges, into doc/crossings.md | under 5 min, while `make antenna` held three cores |
+| `make pad-sweep` | sp_hi and sp_lo at every corner over seven pad capacitances, into doc/pad_sweep.md | about 2 min |
+| `make antenna` | the shared-antenna bench at every corner, three at a time, into doc/shared_antenna.md | 10.4 min (23 CPU-minutes) |
 | `make dp-noise` | the noise figure over DP codes 8 to 24, into doc/dp_noise.md | 62 s |
 | `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md | 92 s |
-| `make signoff` | `signoff run` on each configuration in signoff/, one after another | 25 min (bias_cgm 15 s, charter_lna 13.5 min, charter_lna_macro 3.0 min, charter_lna_schematic 7.6 min, lna_core 1.0 min) |
+| `make signoff` | `signoff run` on each configuration in signoff/, one after another | 27 min, while `make pad-sweep` and part of `make antenna` shared the cores; charter_lna alone took 13.9 min |
 | `make plots` | the PNG plots in doc/ from the last sign-off run | 5 s |
 | `make datasheet` | `make iip3`, then the plots, the model's compression curves, every row at every corner into doc/datasheet.md from the last sign-off runs, and the settling bench at every corner into doc/settling.md | 25 min |
 | `make picture` | doc/layout.png from the macro's GDS; needs PYTHON_EXE to name a Python with the klayout module | under 1 s |
