@@ -38,9 +38,11 @@ FINAL_SPAN = 1e-6  # the last microsecond gives the final current
 # QUIET_STEP there. From EN's edge on, pulse sources on nodes of their own put
 # breakpoints at most COARSE_STEP apart up to the bias reading and TAIL_STEP
 # apart after it, and in the waking window up to the tone. At tt on the
-# extraction, a 1 us QUIET_STEP with breakpoints 10 ns apart for the currents
+# extraction of the design before the keeper, with EN low from the supply ramp
+# and 10 nF, a 1 us QUIET_STEP with breakpoints 10 ns apart for the currents
 # and 5 ns apart in the waking window moved the settling time by 1 ns, the bias
-# current by under 0.1 nA and the gain 5 us after the edge by 0.03 dB.
+# current by under 0.1 nA and the gain 5 us after the edge by 0.03 dB. It was
+# not repeated on the present schedule.
 QUIET_STEP = 10e-6
 COARSE_STEP = 20e-9
 TAIL_STEP = 500e-9
