@@ -10,7 +10,9 @@ reaches RFIN and the pad fixture through the 4.7 nF board capacitor. That capaci
 microseconds or more to charge, so the bench searches RFIN's settled DC level instead: RFIN is held at a
 trial level for the operating point and released at 1 ps, and false position moves the level until the
 board capacitor's average current over 3 periods, after 4, is under 0.2 uA or the bracket is under 5 mV.
-The read run starts from that level and reads the last 16 of 24 periods at a 5 ps bound.
+The read run starts from that level and reads the last 16 of 24 periods at a 5 ps bound. Where its
+board_current_ua is still microamps, the trial runs were too short for the nodes inside the IP to settle,
+the level found is not RFIN's settled level, and the record stays open in signoff/pending.
 
 - rfin_off_v and idd_off_ua are RFIN's level and the supply current at the power-down operating point
   without the transmitter. The bench fails above 50 uA, which would mean a running bias.
