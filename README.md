@@ -105,7 +105,7 @@ Recorded runs outside CI, each written by a make target. The first three were ru
 - doc/iip3.md and doc/im3.png (`make iip3`): the model's two-tone sweep from -45 to -10 dBm a tone, and one level on the extracted transistors.
 - doc/settling.md (`make datasheet`): settling after power-up, after each MODE edge and after each EN edge, lna_core and bias_cgm extracted, every corner.
 
-The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) were written by `make datasheet` from the same run of signoff/charter_lna.toml, and doc/layout.png, the macro, by `make picture`. The same target writes every row at every corner into doc/datasheet.md.
+The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) and the rows at every corner in doc/datasheet.md were written by the plots, iip3 and datasheet modules that `make datasheet` calls, from the sign-off runs of that clean-clone run, and doc/layout.png, the macro, by `make picture`. `make iip3` and the settling bench were not run again on this design.
 
 ## Behavioural model
 
@@ -143,7 +143,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME it took 24 min 55 s and 26 min 29 s in two runs on 8 cores, most of it in the five sign-off runs.
+On a clean clone with an empty HOME it took 27 min 0 s on 8 cores (100 CPU-minutes), most of it in the five sign-off runs.
 
 This runs the tests alone:
 

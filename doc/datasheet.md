@@ -147,26 +147,26 @@ The kit's transistor models have no gate resistance, and the extraction adds non
 ## Behavioural model
 
 model/charter_lna.va is the view for system simulation. `make model` compiles it with OpenVAF into build/model/charter_lna.osdi, which ngspice loads with `pre_osdi`. The module charter_lna_model has the pins VDD, VSS, RFIN, OUT, EN and MODE, and its equations are these:
-- RFIN sinks V/rin + cin dV/dt.
-- The input voltage passes a cubic term, v + c3 v^3, which holds its peak beyond the turning point.
+- RFIN sinks (V - vin_dc)/rin + cin dV/dt, so it sits at vin_dc, the pin's bias level.
+- The input voltage less vin_dc passes a cubic term, v + c3 v^3, which holds its peak beyond the turning point.
 - A pole pair, gain / (1 + s/(q w0) + s^2/w0^2), takes it to OUT, which sits at vout_dc.
 - VDD draws idd.
 - Each parameter has a high-mode and a low-mode value, blended by a smooth step of MODE at half the supply.
-- A smooth step of EN at half the supply scales the gain and idd to zero, and VDD then draws idd_off (10 nA by default, not fitted).
+- A smooth step of EN at half the supply scales the gain and idd to zero, and VDD then draws idd_off (0.55 uA by default, the power_down bench's figure at tt, not fitted).
 
-The model bench of `signoff run signoff/charter_lna.toml` fits the model to the extracted lna_core and bias_cgm at tt. The gain's magnitude from 100 MHz to 3 GHz gives gain, f0 and q. The input admittance at 868 MHz, less the pad's, gives rin and cin. A one-tone sweep at 868 MHz gives c3 from the points within 1 dB of the small-signal gain. The fitted card is written to build/signoff/charter_lna/spec/model/tt/charter_lna_fit.lib. It models the IP at DM = DP = 16, and it carries no noise.
+The model bench of `signoff run signoff/charter_lna.toml` fits the model to the extracted lna_core and bias_cgm at tt. The gain's magnitude from 100 MHz to 3 GHz gives gain, f0 and q. The input admittance at 868 MHz, less the pad's, gives rin and cin, and RFIN's level at the bias point gives vin_dc (0.81 V). A one-tone sweep at 868 MHz gives c3 from the points within 1 dB of the small-signal gain. The fitted card is written to build/signoff/charter_lna/spec/model/tt/charter_lna_fit.lib. The table gives the card of the clean-clone run behind the rows below. It models the IP at DM = DP = 16, and it carries no noise.
 
 | Parameter | High mode | Low mode |
 |---|---|---|
-| gain | -12.38 | -11.41 |
-| f0 | 2265 MHz | 2538 MHz |
-| q | 0.417 | 0.365 |
-| c3 | -147 /V^2 | -121 /V^2 |
-| rin | 50.6 ohm | 61.4 ohm |
-| cin | 1.20 pF | 0.55 pF |
+| gain | -12.30 | -11.34 |
+| f0 | 2279 MHz | 2545 MHz |
+| q | 0.418 | 0.364 |
+| c3 | -145 /V^2 | -119 /V^2 |
+| rin | 50.7 ohm | 61.3 ohm |
+| cin | 1.24 pF | 0.58 pF |
 | idd | 9.12 mA | 5.62 mA |
 
-In the same fixtures the model's gain at 868 MHz is within 0.03 dB of the extracted transistors in both modes, and its P1dB within 0.2 dB. Past P1dB it compresses harder than the transistors. At -30 dBm a tone its IM3 is 2.0 dB above the transistors', so its IIP3 is about 1 dB pessimistic (doc/iip3.md). The cubic term is fitted from compression rather than from two tones, because a two-tone run on the transistors takes 9 minutes.
+In the same fixtures the model's gain at 868 MHz is within 0.03 dB of the extracted transistors in both modes, and its P1dB within 0.2 dB. Its IM3 against the transistors' (doc/iip3.md) was measured on the design before the antenna port. Past P1dB it compresses harder than the transistors. At -30 dBm a tone its IM3 is 2.0 dB above the transistors', so its IIP3 is about 1 dB pessimistic (doc/iip3.md). The cubic term is fitted from compression rather than from two tones, because a two-tone run on the transistors takes 9 minutes.
 
 ## Figures at every corner
 
@@ -180,52 +180,53 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 
 | Row | Source | Configuration | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.379 dB | 3.194 dB | 2.246 dB | 1.797 dB | 2.625 dB |
-| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.58 dB | 17.9 dB | 18.09 dB | 20.16 dB | 18.43 dB |
-| s11_hi | extracted | charter_lna.toml | at most -8 dB | -13.08 dB | -9.909 dB | -10.15 dB | -14.87 dB | -12.28 dB |
-| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.59 dB | -8.791 dB | -9.052 dB | -17.81 dB | -12.82 dB |
-| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.377 dB | 4.294 dB | 3.07 dB | 2.541 dB | 3.8 dB |
-| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.4 dB, worst of 30 samples |  |  |  |  |
+| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.42 dB | 3.253 dB | 2.29 dB | 1.803 dB | 2.661 dB |
+| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.55 dB | 17.88 dB | 18.07 dB | 20.12 dB | 18.36 dB |
+| s11_hi | extracted | charter_lna.toml | at most -8 dB | -12.49 dB | -9.583 dB | -9.812 dB | -14.08 dB | -11.74 dB |
+| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.3 dB | -8.641 dB | -8.896 dB | -16.95 dB | -12.4 dB |
+| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.415 dB | 4.345 dB | 3.111 dB | 2.568 dB | 3.833 dB |
+| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.445 dB, worst of 30 samples |  |  |  |  |
 | power_hi | extracted | charter_lna.toml | at most 22 mW | 16.42 mW |  |  |  |  |
-| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.44 dBm (missed) |  |  |  |  |
-| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.379 dB |  |  |  |  |
-| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.75 dB |  |  |  |  |
-| function | extracted | charter_lna.toml | at least 14 dB | 19.75 dB | 17.74 dB | 17.89 dB | 20.33 dB | 18.6 dB |
-| stability_hi | extracted | charter_lna.toml | at least 1 | 2.196 | 2.346 | 2.251 | 2.129 | 2.32 |
-| stability_lo | extracted | charter_lna.toml | at least 1 | 1.986 | 2.102 | 2.047 | 1.97 | 2.139 |
+| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.35 dBm (missed) |  |  |  |  |
+| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.42 dB |  |  |  |  |
+| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.71 dB |  |  |  |  |
+| function | extracted | charter_lna.toml | at least 14 dB | 19.71 dB | 17.71 dB | 17.88 dB | 20.29 dB | 18.53 dB |
+| stability_hi | extracted | charter_lna.toml | at least 1 | 2.222 | 2.372 | 2.274 | 2.156 | 2.348 |
+| stability_lo | extracted | charter_lna.toml | at least 1 | 2.027 | 2.141 | 2.082 | 2.013 | 2.18 |
 | startup | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
-| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.0215 dB |  |  |  |  |
-| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.61 dB | 17.04 dB | 17.11 dB | 19.18 dB | 17.72 dB |
-| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.89 dB |  |  |  |  |
+| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.02443 dB |  |  |  |  |
+| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.55 dB | 16.98 dB | 17.07 dB | 19.13 dB | 17.6 dB |
+| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.86 dB |  |  |  |  |
 | model_current_hi | model | charter_lna.toml | at most 12.2 mA | 9.12 mA |  |  |  |  |
-| power_down | extracted | charter_lna.toml | at most 1 uA | 0.01113 uA |  |  |  |  |
-| power_down_corners | extracted | charter_lna.toml | at most 5 uA | 0.01113 uA | 0.03934 uA | 0.001348 uA | 0.002775 uA | 2.014 uA |
-| wakeup_settle | extracted | charter_lna.toml | at most 5 us | 3.416 us | 4.072 us | 4.255 us | 2.692 us | 2.471 us |
-| wakeup_gain | extracted | charter_lna.toml | at most 1 dB | 0.002606 dB | 0.01685 dB | 0.01078 dB | 0.0001803 dB | 0.0003494 dB |
+| power_down | extracted | charter_lna.toml | at most 1 uA | 0.5473 uA |  |  |  |  |
+| power_down_corners | extracted | charter_lna.toml | at most 5 uA | 0.5473 uA | 0.3927 uA | 0.276 uA | 0.883 uA | 3.33 uA |
+| power_down_rfin | extracted | charter_lna.toml | at most 200 mV | 72.15 mV | 97.52 mV | 97.49 mV | 31.68 mV | 49.2 mV |
+| wakeup_settle | extracted | charter_lna.toml | at most 5 us | 4.058 us | 4.861 us | 4.803 us | 3.309 us | 3.651 us |
+| wakeup_gain | extracted | charter_lna.toml | at most 1 dB | 0.002582 dB | 0.01181 dB | 0.0171 dB | 0.0002155 dB | 0.001031 dB |
 | wakeup_bias | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
 | bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
 | bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
-| codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.401 % | 2.412 % | 2.429 % | 2.387 % | 2.405 % |
-| codes_dm_down | schematic | charter_lna_schematic.toml | at least 30 % | 37.89 % | 37.96 % | 38.47 % | 37.63 % | 37.44 % |
-| codes_dm_up | schematic | charter_lna_schematic.toml | at least 30 % | 34.71 % | 34.4 % | 35.46 % | 34.5 % | 32.95 % |
+| codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.402 % | 2.412 % | 2.429 % | 2.386 % | 2.405 % |
+| codes_dm_down | schematic | charter_lna_schematic.toml | at least 30 % | 37.89 % | 37.96 % | 38.47 % | 37.62 % | 37.44 % |
+| codes_dm_up | schematic | charter_lna_schematic.toml | at least 30 % | 34.71 % | 34.41 % | 35.46 % | 34.5 % | 32.95 % |
 | codes_dm_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| codes_dp_step | schematic | charter_lna_schematic.toml | at most 5 % | 3.825 % | 3.053 % | 3.334 % | 4.136 % | 3.017 % |
-| codes_dp_up | schematic | charter_lna_schematic.toml | at least 35 % | 59.06 % | 47.22 % | 51.54 % | 63.63 % | 47.32 % |
-| codes_dp_down | schematic | charter_lna_schematic.toml | at least 35 % | 51.22 % | 41.08 % | 44.84 % | 54.29 % | 39.92 % |
+| codes_dp_step | schematic | charter_lna_schematic.toml | at most 5 % | 3.829 % | 3.056 % | 3.34 % | 4.138 % | 3.021 % |
+| codes_dp_up | schematic | charter_lna_schematic.toml | at least 35 % | 59.12 % | 47.27 % | 51.63 % | 63.67 % | 47.38 % |
+| codes_dp_down | schematic | charter_lna_schematic.toml | at least 35 % | 51.26 % | 41.12 % | 44.9 % | 54.31 % | 39.97 % |
 | codes_dp_monotonic | schematic | charter_lna_schematic.toml | at least 1 | 1 | 1 | 1 | 1 | 1 |
-| codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2318 mA | 0.2397 mA | 0.1781 mA | 0.2267 mA | 0.3405 mA |
-| codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9391 | 0.9221 | 0.9237 | 0.9445 | 0.9208 |
-| codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4068 V | 0.3561 V | 0.2886 V | 0.436 V | 0.4027 V |
-| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.38 dB | 3.196 dB | 2.247 dB | 1.798 dB | 2.627 dB |
+| codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2314 mA | 0.2394 mA | 0.1777 mA | 0.2265 mA | 0.3399 mA |
+| codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9392 | 0.9222 | 0.9239 | 0.9445 | 0.9209 |
+| codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4069 V | 0.3563 V | 0.2887 V | 0.436 V | 0.4029 V |
+| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.421 dB | 3.254 dB | 2.291 dB | 1.804 dB | 2.662 dB |
 | startup_bias | extracted | bias_cgm.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
-| function_macro | extracted | charter_lna_macro.toml | at least 14 dB | 19.74 dB | 17.74 dB | 17.9 dB | 20.33 dB | 18.59 dB |
+| function_macro | extracted | charter_lna_macro.toml | at least 14 dB | 19.71 dB | 17.72 dB | 17.89 dB | 20.29 dB | 18.52 dB |
 
 The runs:
-- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/bias_cgm.gds sha256 bffb4e43e8d2, build/layout/lna_core.gds sha256 7440da663058
+- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/bias_cgm.gds sha256 17740af08929, build/layout/lna_core.gds sha256 20d11b94e952
 - charter_lna_schematic.toml: `signoff run signoff/charter_lna_schematic.toml` into build/signoff/charter_lna_schematic, signoff 1.6c, verdict PASS
-- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 7440da663058
-- bias_cgm.toml: `signoff run signoff/bias_cgm.toml` into build/signoff/bias_cgm, signoff 1.6c, verdict PASS, layout build/layout/bias_cgm.gds sha256 bffb4e43e8d2
-- charter_lna_macro.toml: `signoff run signoff/charter_lna_macro.toml` into build/signoff/charter_lna_macro, signoff 1.6c, verdict PASS, layout build/layout/charter_lna.gds sha256 23efcb901b1a
+- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 20d11b94e952
+- bias_cgm.toml: `signoff run signoff/bias_cgm.toml` into build/signoff/bias_cgm, signoff 1.6c, verdict PASS, layout build/layout/bias_cgm.gds sha256 17740af08929
+- charter_lna_macro.toml: `signoff run signoff/charter_lna_macro.toml` into build/signoff/charter_lna_macro, signoff 1.6c, verdict PASS, layout build/layout/charter_lna.gds sha256 335af0d36d1a
 
 The first three curves come from the same run of signoff/charter_lna.toml, extracted layouts, both modes (solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling times after power-up and after each MODE and EN edge, on the extracted layouts at every corner, are in [settling.md](settling.md) from the same target.
 
@@ -241,3 +242,5 @@ The first three curves come from the same run of signoff/charter_lna.toml, extra
 
 ![Layout of the macro charter_lna](layout.png)
 <!-- end of rows -->
+
+The rows and the three corner plots above were written by the datasheet and plots modules from the sign-off runs of a clean-clone run of .ci/run on this design, and the compression plot from that run's model bench. `make iip3` and the settling bench were not run again for it, so the IM3 plot and doc/settling.md are from the design before the antenna port and the keeper.
