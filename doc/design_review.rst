@@ -326,7 +326,7 @@ The plan's answers to P1 and P2 and the third version's gain step were reviewed 
    * - G2
      - With a keeper and EN low, +10 dBm swings node B, and Cb carries the swing to M_top's gate, about 2.6 V from gate to drain.
      - major
-     - G has its own power-down switch to VSS, MOFFG (10/0.15 um, two fingers around one drain), so Cb shunts B at RF. A transient on the schematic at tt with RFIN's board capacitor charged to the keeper's level held G within -0.08 to +0.08 V at +10 dBm (a 4/0.15 um switch left -0.17 to +0.19 V).
+     - G has its own power-down switch to VSS, MOFFG (10/0.15 um, two fingers around one drain), so Cb shunts B at RF. A 30 ns transient during the design, on the schematic at tt with the earlier linear pad and RFIN's board capacitor charged to the keeper's level, held G within -0.08 to +0.08 V at +10 dBm (a 4/0.15 um switch left -0.17 to +0.19 V). Its deck is not kept. The shared-antenna record reads M_top's gate-to-drain voltage at every corner, from its unsettled level (S15).
      - ``make antenna``: mtop_gate_drain_v at every corner in ``doc/shared_antenna.md``
    * - G5
      - The ESD pair drawn square (225 um2 for 100 um of perimeter) reads 0.60 pF at ss, which alone takes s11_lo at ss_hot to about -8.2 dB.
