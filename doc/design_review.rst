@@ -353,7 +353,7 @@ Found while the keeper and the antenna port were built:
    * - S15
      - The shared-antenna bench finds RFIN's DC level under drive by a search whose trial runs settle for four RF periods only. In the read run that follows, the board capacitor still carries 1.7 to 5.1 uA, so the level found (1.03 to 1.44 V, against the keeper's 0.71 to 0.86 V) is not the settled one, and the gate-oxide peaks that rest on it (up to 2.38 V at RFIN) are not measured figures.
      - major
-     - Open, and listed in ``signoff/pending``. A 1.5 us run during the design (schematic, tt, deck not kept) held the board capacitor as a fixed 0.74 V source under the same drive. The averages of node B, KEEP, D1 and OX stayed constant within 0.2 mV over 100 ns windows, while the source's average current swung from +12 to -8 uA between windows. That is the error of averaging an RF current of milliamps, not a DC current, so RFIN most likely stays near the keeper's level. The bench's search must judge the level by a measure finer than the board current before the record can close.
+     - Open, and listed in ``signoff/pending``. A 1.5 us run during the design (schematic, tt, deck not kept) held the board capacitor as a fixed 0.74 V source under the same drive. The averages of node B, KEEP, D1 and OX stayed within 0.3 mV from one 200 to 300 ns window to the next, while the source's average current swung from +12 to -8 uA between windows. That is the error of averaging an RF current of milliamps, not a DC current, so RFIN most likely stays near the keeper's level. The bench's search must judge the level by a measure finer than the board current before the record can close.
      - ``doc/shared_antenna.md``; ``signoff/pending``
    * - S16
      - The pad's ESD diode to VSS stopped the model's one-tone sweep ("timestep too small") under the planted mirror_diode_width fault, because the model held RFIN at 0 V and the larger tones took it below -0.2 V. The fault then gave no value and was missed.
