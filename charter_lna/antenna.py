@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, bench_environment, bias, raw, rf
-from .deck import LARGEST_BOARD_CAP, ROOT, TOP, fixture, ngspice, transistor_body
+from .deck import FAILURE as NGSPICE_FAILURE
+from .deck import LARGEST_BOARD_CAP, ROOT, TOP, fixture, transistor_body
+from .deck import simulate as checked_ngspice
 from .post import report
 
 FREQUENCY = 868e6
@@ -41,7 +43,7 @@ OXIDE = {"m1": "i1", "mbottom": "ibottom", "mtop": "itop"}  # device to bias.BRA
 # ngspice in batch mode exits with 0 after most failures, so its log is read. An
 # operating point found only by the transient fallback fails too, because it
 # can leave the power-down state unsettled.
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient op")
+FAILURE = re.compile(NGSPICE_FAILURE.pattern + "|transient op")
 
 
 def emf_of(dbm):
@@ -264,9 +266,7 @@ def quiet_level(peaks_at, levels=LEVELS_DBM):
 # COMMAND
 
 def simulate(folder, name, text):
-    result = ngspice(folder, name, text)
-    if result.returncode or FAILURE.search(result.stdout + result.stderr):
-        raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+    checked_ngspice(folder, name, text, FAILURE)
     return folder / f"{name}.raw"
 
 

@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "netlist" / "charter_lna.spice"
 
@@ -12,6 +14,9 @@ LO_PERIOD = "1.190476n"  # 840 MHz, as in benches/function.sp
 # constant, the capacitor against the source and RFIN's 50 to 80 ohm, keeps
 # the wake-up above 5 us (doc/failure_wakeup_board_capacitor.md).
 LARGEST_BOARD_CAP = "4.7n"
+
+# ngspice in batch mode exits with 0 after most failures, so its log is read
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 def defines_top(text):
@@ -52,4 +57,12 @@ def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def simulate(folder, name, text, failure=FAILURE):
+    """ngspice on one deck in folder, failing on a non-zero exit or on a failure that its log shows."""
+    result = ngspice(folder, name, text)
+    if result.returncode or failure.search(result.stdout + result.stderr):
+        raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     return result

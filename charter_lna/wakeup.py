@@ -1,12 +1,11 @@
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasureError, bench_environment, bias, raw, rf
-from .deck import LARGEST_BOARD_CAP, fixture, ngspice, running_lo, transistor_body
+from .deck import LARGEST_BOARD_CAP, fixture, running_lo, simulate, transistor_body
 from .post import report, window_gain
 from .settling import pin_edges, ramp_end, settle_time
 
@@ -58,8 +57,6 @@ SOURCE = f"xsource vs rfin source50 cboard={LARGEST_BOARD_CAP}"
 BRANCH_NAMES = ("idd", *bias.BRANCHES)
 RAW_FILES = ("wakeup.raw", "wakeup_window.raw", "reference_window.raw")
 
-# ngspice in batch mode exits with 0 after most failures, so its log is read
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 # DECKS
@@ -198,12 +195,6 @@ def figures(folder):
 
 
 # COMMAND
-
-def simulate(folder, name, text):
-    result = ngspice(folder, name, text)
-    if result.returncode or FAILURE.search(result.stdout + result.stderr):
-        raise MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-
 
 def main():
     environment = bench_environment("charter_lna.wakeup")
