@@ -181,39 +181,55 @@ pad-sweep: netlists layout
 	cp build/sim/pad_sweep.md doc/pad_sweep.md
 
 # A transmitter on the shared antenna with EN low, the antenna bench at every
-# corner three at a time, into doc/shared_antenna.md
+# corner and at the crossing where the keeper's level is highest, all six at
+# once, into doc/shared_antenna.md
+ANTENNA_CROSSING := ff_hot_high_supply
 antenna: netlists layout
 	@mkdir -p build/sim
-	$(call corner_runs,antenna,$(CORNERS),3)
+	$(call corner_runs,antenna,$(CORNERS),5) & \
+	signoff sim benches/crossings.toml antenna --corner $(ANTENNA_CROSSING) --samples 0 \
+	  --out build/sim/antenna_$(ANTENNA_CROSSING) > build/sim/antenna_$(ANTENNA_CROSSING).log 2>&1 \
+	  || { tail -5 build/sim/antenna_$(ANTENNA_CROSSING).log; status=1; }; \
+	wait $$! || status=1; exit $${status:-0}
 	{ echo "# Shared antenna"; echo; \
-	  echo "Written by \`make antenna\` from the antenna command bench (charter_lna/antenna.py) through $(CONFIG),"; \
-	  echo "run by \`signoff sim $(CONFIG) antenna --corner CORNER --samples 0\` at each corner, so lna_core and"; \
-	  echo "bias_cgm are their extractions."; echo; \
-	  echo "EN is low from the start. A transmitter that shares the antenna drives the antenna node with 1 V peak"; \
-	  echo "at 868 MHz behind 25 ohm (+10 dBm into the 50 ohm antenna, the PA and the antenna in parallel), which"; \
-	  echo "reaches RFIN and the pad fixture through the 4.7 nF board capacitor. That capacitor would take"; \
-	  echo "microseconds or more to charge, so the bench searches RFIN's settled DC level instead: RFIN is held at a"; \
-	  echo "trial level for the operating point and released at 1 ps, and false position moves the level until the"; \
-	  echo "board capacitor's average current over 3 periods, after 4, is under 0.2 uA or the bracket is under 5 mV."; \
-	  echo "The read run starts from that level and reads the last 16 of 24 periods at a 5 ps bound. Where its"; \
-	  echo "board_current_ua is still microamps, the trial runs were too short for the nodes inside the IP to settle,"; \
-	  echo "the level found is not RFIN's settled level, and the record stays open in signoff/pending."; echo; \
+	  echo "Written by \`make antenna\` from the antenna command bench (charter_lna/antenna.py). It ran as"; \
+	  echo "\`signoff sim $(CONFIG) antenna --corner CORNER --samples 0\` at each corner, and through"; \
+	  echo "benches/crossings.toml at $(ANTENNA_CROSSING) (ff, 85 C, 1.98 V), where the keeper's level and the"; \
+	  echo "supply are highest. lna_core and bias_cgm are their extractions."; echo; \
+	  echo "EN is low throughout. A transmitter that shares the antenna drives the antenna node at 868 MHz behind"; \
+	  echo "25 ohm, the PA and the antenna in parallel, with 1 V peak for +10 dBm into the 50 ohm antenna. It"; \
+	  echo "reaches RFIN and the pad fixture through the 4.7 nF board capacitor."; echo; \
+	  echo "That capacitor is 0.04 ohm at 868 MHz, and its charge would take milliseconds to come to rest through"; \
+	  echo "the keeper's path (1.2 ms for 4.7 nF on the 245 kohm of rfin_off_kohm at tt). Each RF run therefore"; \
+	  echo "holds it as a DC source, and false position moves the source's voltage until the average current it"; \
+	  echo "still gives RFIN, through RFIN's DC resistance with EN low, would move the level by less than 20 mV. A"; \
+	  echo "run settles for 24 periods and reads the next 8 at a 5 ps bound. Averages are taken by the trapezoidal"; \
+	  echo "rule on the simulator's own time points, which holds a DC current to nanoamperes under the port's"; echo "milliamperes of RF."; echo; \
 	  echo "- rfin_off_v and idd_off_ua are RFIN's level and the supply current at the power-down operating point"; \
-	  echo "  without the transmitter. The bench fails above 50 uA, which would mean a running bias."; \
-	  echo "- rfin_hold_v is the level found. rfin_drift_mv is the DC level of the window's second half less its"; \
-	  echo "  first half, and board_current_ua the capacitor's remaining average current (1 uA moves RFIN 0.2 mV/us on 4.7 nF)."; \
+	  echo "  without the transmitter. The bench fails above 50 uA, which would mean a running bias. rfin_off_kohm"; \
+	  echo "  is RFIN's DC resistance there, from 20 nA into RFIN either way."; \
+	  echo "- rfin_shift_mv is RFIN's DC level at +10 dBm less rfin_off_v, and board_current_ua the average current"; \
+	  echo "  that this level still draws from the board capacitor. rfin_unsettled_mv is that current times"; \
+	  echo "  rfin_off_kohm, how far the settled level may lie. rfin_min_v and rfin_max_v bound the swing."; \
 	  echo "- esd_up (RFIN to VDD) and esd_down (VSS to RFIN) are each junction's conduction current without its"; \
-	  echo "  capacitance's, forward positive, so a negative peak is reverse leakage."; \
+	  echo "  capacitance's, forward positive, so a negative figure is reverse leakage."; \
 	  echo "- absorbed_mw is the average power into the antenna node from the source side, and harmonic2_dbm and"; \
 	  echo "  harmonic3_dbm the power at twice and three times 868 MHz sent back into the 25 ohm source."; \
 	  echo "- idd_ua is the average supply current, the pad's diode to VDD included."; \
 	  echo "- The gate_drain and gate_source figures are the largest magnitude over the window and over every finger"; \
-	  echo "  of M1 and M_bottom (gate at RFIN) and M_top (gate at node G), against the kit's 1.8 V device limit."; \
-	  echo "- no_conduction_dbm is the highest of +10, +6, +3, 0, -3, -6 and -10 dBm, tried from the top down, at"; \
-	  echo "  which neither diode's forward peak exceeds 1 uA at its own settled level. search_runs counts the runs"; \
-	  echo "  of every search."; echo; \
+	  echo "  of M1 and M_bottom (gate at RFIN) and M_top (gate at node G). The kit models its 1.8 V devices for gate"; \
+	  echo "  and drain voltages up to 1.95 V (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS FET)."; \
+	  echo "  M_top's gate is held at VSS and its drain is VDD, so mtop_gate_drain_v holds the supply itself, which"; \
+	  echo "  is 1.98 V at ff_cold and at $(ANTENNA_CROSSING)."; \
+	  echo "- no_conduction_dbm is the highest of +16, +14, +12, +10, +6, +3, 0, -3, -6 and -10 dBm at which neither"; \
+	  echo "  diode's forward peak exceeds 1 uA at that level's own settled DC level. The levels are tried upward"; \
+	  echo "  from +10 dBm while no diode conducts, and downward otherwise. search_runs counts the RF runs."; \
+	  echo "- A run that ngspice stops with a too small time step, as the kit's diode model can when RFIN's negative"; \
+	  echo "  peak turns near 0.1 V below VSS, is run again 10 and then 20 mV to either side"; \
+	  echo "  (doc/failure_antenna_level_search.md). search_runs counts those runs too."; echo; \
 	  $(PYTHON) -m charter_lna.records compare command.log --cells \
-	    $(foreach corner,$(CORNERS),$(corner)=build/sim/antenna_$(corner)/spec/antenna/$(corner)); } > build/sim/shared_antenna.md
+	    $(foreach corner,$(CORNERS) $(ANTENNA_CROSSING),$(corner)=build/sim/antenna_$(corner)/spec/antenna/$(corner)); \
+	} > build/sim/shared_antenna.md
 	cp build/sim/shared_antenna.md doc/shared_antenna.md
 
 # CHECKS

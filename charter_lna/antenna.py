@@ -16,23 +16,37 @@ PERIOD = 1 / FREQUENCY
 SOURCE_OHMS = 25.0  # the PA and the antenna in parallel
 ANTENNA_OHMS = 50.0
 TOP_DBM = 10.0
-LEVELS_DBM = (10, 6, 3, 0, -3, -6, -10)  # searched from the top down
+LEVELS_DBM = (16, 14, 12, 10, 6, 3, 0, -3, -6, -10)
 CONDUCTION = 1e-6  # a forward peak above this counts as conduction
 POWER_DOWN_LIMIT = 50e-6  # the running IP draws milliamps
+PROBE = 20e-9  # current into RFIN either side of the power-down operating point
 CODES = "mode=1 dm=16 dp=16"
 
-# RF runs: whole periods to settle the fast nodes, then whole periods read.
-# At a 2 ps bound the trapezoidal rule stopped with a too small time step at
-# tt, so the read run is bounded at 5 ps, 230 points a period.
-SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_STEP = 4, 3, 10e-12
-READ_SETTLE, READ_WINDOW, READ_STEP = 8, 16, 5e-12
-GRID = 512  # points a period for the window's averages
+# RF runs: whole periods for the nodes inside the IP to settle, then whole
+# periods read. Node B follows RFIN through Rf within nanoseconds, but KEEP
+# took about 20 periods at tt. At a 2 ps bound the trapezoidal rule stopped
+# with a too small time step at tt, so the runs are bounded at 5 ps.
+SETTLE, WINDOW, STEP = 24, 8, 5e-12
 
-# RFIN's DC level under drive, where the board current's average vanishes
-SEARCH_RUNS = 20
+# RFIN's DC level under drive. In the RF runs the board capacitor is a DC
+# source, which 4.7 nF is at 868 MHz (0.04 ohm), and the search moves its
+# voltage until the average current it gives RFIN vanishes. That is where the
+# capacitor's charge comes to rest through the keeper's path, milliseconds
+# later and out of a transient's reach. The search ends when the remaining
+# current, through RFIN's DC resistance with EN low, would move the level by
+# less than SEARCH_LEVEL.
+SEARCH_RUNS = 12
 SEARCH_SPAN = 0.1  # first step away from the starting level
 SEARCH_BRACKET = 5e-3
-SEARCH_CURRENT = 0.2e-6  # RFIN then moves by under 0.05 mV/us on 4.7 nF
+SEARCH_LEVEL = 20e-3
+
+# The kit's diode to VSS steps its charge by 0.84 fC at 0.1 V forward at ff_hot,
+# and a run whose negative peak at RFIN turns near there stops ngspice
+# with a too small time step, whatever the integration method or tolerances.
+# At ff_hot, levels from 0.8444 to 0.8544 V stopped but for 0.8464 V. Such a
+# level is run again 10 and then 20 mV to either side.
+NUDGES = (0.0, 10e-3, -10e-3, 20e-3, -20e-3)
+STOPPED = re.compile(r"(?i)timestep too small")
 
 # Each junction's conduction current, anode to cathode: ngspice's id less the
 # capacitance's current, which id includes and which reaches 0.2 mA at +10 dBm
@@ -121,29 +135,25 @@ def oxide_pairs(netlist_text, top_text=None):
 
 # DECKS
 
-def deck(header, netlist, title, name, emf, hold, settle, window, step, saved):
-    """EN low from the start, the transmitter on the antenna node and, for the operating point, RFIN held at hold."""
-    source = [f"vtx tx 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:.6g})",
-              f"rtx tx ant {SOURCE_OHMS:g}",
-              f"xboard ant rfin board_cap cboard={LARGEST_BOARD_CAP}"]
-    extra = []
-    if hold is not None:
-        extra = ["* RFIN held for the operating point, so the board capacitor holds its running charge; released at 1 ps",
-                 f"vhold hold 0 dc {hold:.6g}",
-                 "shold rfin hold release 0 hold_switch",
-                 "vrelease release 0 pwl(0 1 1p 0)",
-                 ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
-    lines = fixture(title, header, transistor_body(netlist), CODES, source, extra=extra)
-    lines.append("alter @ven[dc] = 0")
-    if window:
-        stop = (settle + window) * PERIOD
-        nodes = " ".join(sorted({"tx", "ant", "rfin", *saved}))
-        lines += [f"save i(vdd) {nodes} " + " ".join(f"{probe}[id] {probe}[capcur]" for probe in ESD.values()),
-                  f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
-                  *(f"let esd_{side} = {probe}[id] - {probe}[capcur]" for side, probe in ESD.items()),
-                  f"write {name}.raw i(vdd) esd_up esd_down {nodes}"]
+def deck(header, netlist, title, name, emf, level, saved):
+    """EN low, and either the operating point alone or the transmitter on the antenna node with RFIN's DC at level."""
+    if level is None:
+        source = [f"xboard ant rfin board_cap cboard={LARGEST_BOARD_CAP}", "rant ant 0 50", "iprobe 0 rfin dc 0"]
     else:
-        lines += ["save rfin vdd i(vdd) en", "op", f"write {name}.raw rfin i(vdd) en"]
+        source = [f"vtx tx 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:.6g})",
+                  f"rtx tx ant {SOURCE_OHMS:g}",
+                  f"vboard ant rfin dc {-level:.6g}"]
+    lines = fixture(title, header, transistor_body(netlist), CODES, source)
+    lines.append("alter @ven[dc] = 0")
+    if level is None:
+        # the operating point at the sweep's middle, and RFIN's DC resistance from its ends
+        lines += ["save rfin vdd i(vdd) en", f"dc iprobe {-PROBE:g} {PROBE:g} {PROBE:g}", f"write {name}.raw rfin i(vdd) en"]
+    else:
+        nodes = " ".join(sorted({"tx", "ant", "rfin", *saved}))
+        lines += [f"save i(vdd) i(vboard) {nodes} " + " ".join(f"{probe}[id] {probe}[capcur]" for probe in ESD.values()),
+                  f"tran {STEP:.6g} {(SETTLE + WINDOW) * PERIOD:.9g} 0 {STEP:.6g}",
+                  *(f"let esd_{side} = {probe}[id] - {probe}[capcur]" for side, probe in ESD.items()),
+                  f"write {name}.raw i(vdd) i(vboard) esd_up esd_down {nodes}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -158,23 +168,30 @@ def trace(plot, name, path):
 
 
 def window_of(time, window, path):
-    """Sample times and a uniform grid of the record's last whole periods."""
+    """The record's time and the start and end of its last whole periods."""
     time = rf.finite(np.real(time), f"the time of {path}")
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError(f"the time of {path} is not strictly increasing")
     start = time[-1] - window * PERIOD
     if start < time[0] - 1e-15:
         raise MeasureError(f"{path} spans {(time[-1] - time[0]) * 1e9:.4g} ns, short of {window} periods")
-    grid = start + PERIOD * np.arange(window * GRID) / GRID
-    return time, start, grid
+    return time, start, time[-1]
+
+
+def average(time, values, start, stop):
+    """The average over start to stop by the trapezoidal rule on the simulator's own time points.
+
+    Over whole periods this keeps a current's DC part to nanoamperes under milliamperes of RF."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop - start))
 
 
 def board_current(path, window):
     """Average current from the board capacitor into RFIN over the last periods, in A."""
-    plot = raw.load(path, ["time", "v(tx)", "v(ant)"])
-    time, _, grid = window_of(plot["time"], window, path)
-    current = (trace(plot, "v(tx)", path) - trace(plot, "v(ant)", path)) / SOURCE_OHMS
-    return float(np.mean(np.interp(grid, time, current)))
+    plot = raw.load(path, ["time", "i(vboard)"])
+    time, start, stop = window_of(plot["time"], window, path)
+    return average(time, trace(plot, "i(vboard)", path), start, stop)
 
 
 def esd_peaks(path, window):
@@ -187,27 +204,24 @@ def esd_peaks(path, window):
 
 def read_window(path, window, pairs):
     """The figures of the last periods of an RF run, as (name, value) in volts, amperes and watts."""
-    plot = raw.load(path, ["time", "v(tx)", "v(ant)", "v(rfin)", "i(vdd)"])
-    time, start, grid = window_of(plot["time"], window, path)
+    plot = raw.load(path, ["time", "v(tx)", "v(ant)", "v(rfin)", "i(vdd)", "i(vboard)"])
+    time, start, stop = window_of(plot["time"], window, path)
     inside = time >= start
 
     def mean(values):
-        return float(np.mean(np.interp(grid, time, values)))
+        return average(time, values, start, stop)
 
     rfin = trace(plot, "v(rfin)", path)
     antenna = trace(plot, "v(ant)", path)
     current = (trace(plot, "v(tx)", path) - antenna) / SOURCE_OHMS
-    half = grid[len(grid) // 2]
     figures = [("rfin_dc_v", mean(rfin)),
                ("rfin_min_v", float(rfin[inside].min())),
-               ("rfin_max_v", float(rfin[inside].max())),
-               ("rfin_drift_mv", 1e3 * (float(np.mean(np.interp(grid[grid >= half], time, rfin)))
-                                        - float(np.mean(np.interp(grid[grid < half], time, rfin)))))]
+               ("rfin_max_v", float(rfin[inside].max()))]
     for side in ESD:
         values = trace(plot, f"esd_{side}", path)
         figures += [(f"esd_{side}_peak_ua", 1e6 * float(values[inside].max())),
                     (f"esd_{side}_average_ua", 1e6 * mean(values))]
-    figures += [("board_current_ua", 1e6 * mean(current)),
+    figures += [("board_current_ua", 1e6 * mean(trace(plot, "i(vboard)", path))),
                 ("absorbed_mw", 1e3 * mean(antenna * current))]
     for harmonic in (2, 3):
         amplitude = rf.tone(time[time >= start - PERIOD], antenna[time >= start - PERIOD],
@@ -223,29 +237,29 @@ def read_window(path, window, pairs):
     return figures
 
 
-def find_level(current_at, start, span=SEARCH_SPAN, runs=SEARCH_RUNS):
+def find_level(current_at, start, settled, span=SEARCH_SPAN, runs=SEARCH_RUNS):
     """RFIN's DC level at which the board capacitor's average current vanishes, and that current.
 
-    The current into RFIN rises with the level, so the search steps away from start until the
-    sign changes, then closes the bracket by the Illinois form of false position."""
-    level, current = start, current_at(start)
+    current_at(level) gives the level it ran, which may lie a few millivolts off the one asked
+    for, and the current there. The current into RFIN rises with the level, so the search steps
+    away from start until the sign changes, then closes the bracket by the Illinois form of
+    false position, until the current is within settled amperes."""
+    level, current = current_at(start)
     count = 1
     other, other_current = None, None
-    while abs(current) > SEARCH_CURRENT:
+    while abs(current) > settled:
         if count >= runs:
             raise MeasureError(f"RFIN's DC level was not found in {runs} runs; the board current was "
                                f"{current * 1e6:.4g} uA at {level:.4g} V")
         if other is None or (other_current > 0) == (current > 0):
             # no bracket yet: step on, twice as far each time
             other, other_current = level, current
-            level += -span if current > 0 else span
+            level, current = current_at(level + (-span if current > 0 else span))
             span *= 2
-            current = current_at(level)
         else:
             if abs(level - other) <= SEARCH_BRACKET:
                 break
-            guess = (other * current - level * other_current) / (current - other_current)
-            guess_current = current_at(guess)
+            guess, guess_current = current_at((other * current - level * other_current) / (current - other_current))
             if (guess_current > 0) == (current > 0):
                 other_current /= 2
             else:
@@ -255,12 +269,23 @@ def find_level(current_at, start, span=SEARCH_SPAN, runs=SEARCH_RUNS):
     return level, current
 
 
-def quiet_level(peaks_at, levels=LEVELS_DBM):
-    """The highest level, searched from the top down, at which no ESD diode's forward peak exceeds CONDUCTION."""
-    for dbm in sorted(levels, reverse=True):
-        if max(peaks_at(dbm).values()) <= CONDUCTION:
+def quiet_level(peaks_at, levels=LEVELS_DBM, first=TOP_DBM):
+    """The highest level at which no ESD diode's forward peak exceeds CONDUCTION, and the levels tried.
+
+    The search starts at first and goes up while no diode conducts, or down until none does."""
+    def quiet(dbm):
+        return max(peaks_at(dbm).values()) <= CONDUCTION
+
+    levels = sorted(levels)
+    index = levels.index(first)
+    if quiet(first):
+        while index + 1 < len(levels) and quiet(levels[index + 1]):
+            index += 1
+        return levels[index]
+    for dbm in reversed(levels[:index]):
+        if quiet(dbm):
             return dbm
-    raise MeasureError(f"an ESD diode conducts at every level down to {min(levels):g} dBm")
+    raise MeasureError(f"an ESD diode conducts at every level down to {levels[0]:g} dBm")
 
 
 # COMMAND
@@ -268,6 +293,21 @@ def quiet_level(peaks_at, levels=LEVELS_DBM):
 def simulate(folder, name, text):
     checked_ngspice(folder, name, text, FAILURE)
     return folder / f"{name}.raw"
+
+
+def run_level(folder, prefix, text_of, asked, ran):
+    """The level that ran, asked or a few millivolts above it, and its raw file; ran gathers every run's name."""
+    for nudge in NUDGES:
+        level, name = asked + nudge, f"{prefix}_{len(ran)}"
+        ran.append(name)
+        try:
+            return level, simulate(folder, name, text_of(name, level))
+        except MeasureError:
+            log = folder / f"{name}.log"
+            if not log.exists() or not STOPPED.search(log.read_text()):
+                raise
+    raise MeasureError(f"ngspice stopped with a too small time step at {asked:.4g} V and at every level "
+                       f"within {max(NUDGES) * 1e3:g} mV of it")
 
 
 def measure(folder, header, netlist):
@@ -278,48 +318,48 @@ def measure(folder, header, netlist):
 
     # power-down state
     path = simulate(folder, "power_down", deck(header, netlist, "charter_lna power-down operating point",
-                                                "power_down", 0, None, 0, 0, 0, saved))
+                                                "power_down", 0, None, saved))
     plot = raw.load(path, ["v(rfin)", "i(vdd)", "v(en)"])
-    off_level = float(np.real(plot["v(rfin)"])[0])
-    off_current = -float(np.real(plot["i(vdd)"])[0])
-    if abs(float(np.real(plot["v(en)"])[0])) > 1e-3 or not abs(off_current) < POWER_DOWN_LIMIT:
+    sweep = rf.finite(np.real(plot["v(rfin)"]), f"v(rfin) of {path}")
+    if sweep.size != 3:
+        raise MeasureError(f"{path} holds {sweep.size} points of the probe's sweep, not 3")
+    off_level = float(sweep[1])
+    off_resistance = float(sweep[2] - sweep[0]) / (2 * PROBE)
+    if not 1e3 < off_resistance < 1e9:
+        raise MeasureError(f"RFIN's DC resistance with EN low reads {off_resistance:.4g} ohm")
+    off_current = -float(np.real(plot["i(vdd)"])[1])
+    if abs(float(np.real(plot["v(en)"])[1])) > 1e-3 or not abs(off_current) < POWER_DOWN_LIMIT:
         raise MeasureError(f"the operating point with EN low draws {off_current * 1e6:.4g} uA, "
                            f"so it is not the power-down state")
 
-    runs = {}
+    runs, found, ran = {}, {}, []
 
     def search(dbm, start):
-        def current_at(level):
-            name = f"search_{dbm:+g}dbm_{len(runs)}"
-            path = simulate(folder, name, deck(header, netlist, f"charter_lna with EN low, {dbm:+g} dBm at 868 MHz",
-                                               name, emf_of(dbm), level, SEARCH_SETTLE, SEARCH_WINDOW,
-                                               SEARCH_STEP, []))
-            current = board_current(path, SEARCH_WINDOW)
-            runs[(dbm, level)] = (path, current)
-            return current
-        return find_level(current_at, start)
+        def current_at(asked):
+            def text(name, level):
+                return deck(header, netlist, f"charter_lna with EN low, {dbm:+g} dBm at 868 MHz",
+                            name, emf_of(dbm), level, saved)
+            level, path = run_level(folder, f"antenna_{dbm:+g}dbm", text, asked, ran)
+            runs[(dbm, level)] = path
+            return level, board_current(path, WINDOW)
+        level, _ = find_level(current_at, start, SEARCH_LEVEL / off_resistance)
+        found[dbm] = level
+        return runs[(dbm, level)]
 
     # full drive
-    level, _ = search(TOP_DBM, off_level)
-    name = "antenna"
-    path = simulate(folder, name, deck(header, netlist, f"charter_lna with EN low, {TOP_DBM:+g} dBm at 868 MHz",
-                                       name, emf_of(TOP_DBM), level, READ_SETTLE, READ_WINDOW, READ_STEP, saved))
-    figures = [("rfin_off_v", off_level), ("idd_off_ua", off_current * 1e6), ("rfin_hold_v", level),
-               *read_window(path, READ_WINDOW, pairs)]
-    top_peaks = esd_peaks(path, READ_WINDOW)
+    top = read_window(search(TOP_DBM, off_level), WINDOW, pairs)
+    figures = [("rfin_off_v", off_level), ("rfin_off_kohm", off_resistance / 1e3), ("idd_off_ua", off_current * 1e6),
+               ("rfin_shift_mv", 1e3 * (dict(top)["rfin_dc_v"] - off_level)),
+               ("rfin_unsettled_mv", 1e-3 * abs(dict(top)["board_current_ua"]) * off_resistance), *top]
 
-    # level sweep
-    starts = [level]
-
+    # level sweep, each level from the nearest level's settled point
     def peaks_at(dbm):
-        if dbm == TOP_DBM:
-            return top_peaks
-        found, _ = search(dbm, starts[-1])
-        starts.append(found)
-        return esd_peaks(runs[(dbm, found)][0], SEARCH_WINDOW)
+        if dbm not in found:
+            search(dbm, found[min(found, key=lambda other: abs(other - dbm))])
+        return esd_peaks(runs[(dbm, found[dbm])], WINDOW)
 
     figures.append(("no_conduction_dbm", quiet_level(peaks_at)))
-    figures.append(("search_runs", len(runs)))
+    figures.append(("search_runs", len(ran)))
     return figures
 
 

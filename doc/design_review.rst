@@ -296,7 +296,7 @@ The landed power-down version was read again on its netlists and benches, and th
    * - P2
      - With RFIN at 0 V in power-down, a transmitter sharing the antenna (+10 dBm) drives the pad's ESD diode to VSS, and no bench applies RF with EN low.
      - major
-     - The keeper holds RFIN near 0.74 V (tt) instead of 0 V, and the shared-antenna command bench (``charter_lna/antenna.py``) applies the transmitter with EN low at every corner and reads RFIN's level and swing, the diode currents, the absorbed power, the harmonics, the supply current and the gate-oxide voltages. Its record is open: see S15.
+     - The keeper holds RFIN near 0.74 V (tt) instead of 0 V, and the shared-antenna command bench (``charter_lna/antenna.py``) applies the transmitter with EN low at every corner and at ff, 85 C, 1.98 V, and reads RFIN's level and swing, the diode currents, the absorbed power, the harmonics, the supply current and the gate-oxide voltages. At +10 dBm RFIN keeps the keeper's level and no diode conducts anywhere. The largest level with no conduction is +10 dBm at ss_hot and ff_hot and +12 dBm elsewhere, and the gates on RFIN see at most 1.89 V (extracted).
      - ``make antenna``, recorded in ``doc/shared_antenna.md``
    * - P3
      - The model bench stops before it prints model_current_hi when its compression fit fails, so the degeneration fault gives no value.
@@ -326,7 +326,7 @@ The plan's answers to P1 and P2 and the third version's gain step were reviewed 
    * - G2
      - With a keeper and EN low, +10 dBm swings node B, and Cb carries the swing to M_top's gate, about 2.6 V from gate to drain.
      - major
-     - G has its own power-down switch to VSS, MOFFG (10/0.15 um, two fingers around one drain), so Cb shunts B at RF. A 30 ns transient during the design, on the schematic at tt with the earlier linear pad and RFIN's board capacitor charged to the keeper's level, held G within -0.08 to +0.08 V at +10 dBm (a 4/0.15 um switch left -0.17 to +0.19 V). Its deck is not kept. The shared-antenna record reads M_top's gate-to-drain voltage at every corner, from its unsettled level (S15).
+     - G has its own power-down switch to VSS, MOFFG (10/0.15 um, two fingers around one drain), so Cb shunts B at RF. A 30 ns transient during the design, on the schematic at tt with the earlier linear pad and RFIN's board capacitor charged to the keeper's level, held G within -0.08 to +0.08 V at +10 dBm (a 4/0.15 um switch left -0.17 to +0.19 V). Its deck is not kept. On the extraction with the ESD fixture, the shared-antenna record gives G a swing of 0.08 to 0.14 V at +10 dBm. M_top's gate-to-drain voltage is the supply plus that swing: 1.89 V at tt, within the 1.95 V for which the kit models its 1.8 V devices, and 2.10 V at ff, 85 C, 1.98 V, where the supply alone exceeds that figure, as it does across every 1.8 V device held off. A wider switch would halve G's swing but cannot take the supply off M_top's oxide, so MOFFG stays as drawn.
      - ``make antenna``: mtop_gate_drain_v at every corner in ``doc/shared_antenna.md``
    * - G5
      - The ESD pair drawn square (225 um2 for 100 um of perimeter) reads 0.60 pF at ss, which alone takes s11_lo at ss_hot to about -8.2 dB.
@@ -351,12 +351,17 @@ Found while the keeper and the antenna port were built:
      - The datasheet's board capacitor range is 1 to 4.7 nF, and the wake-up rows run at 4.7 nF.
      - the wake-up rows; ``doc/failure_wakeup_board_capacitor.md``
    * - S15
-     - The shared-antenna bench finds RFIN's DC level under drive by a search whose trial runs settle for four RF periods only. In the read run that follows, the board capacitor still carries 1.7 to 5.1 uA, so the level found (1.03 to 1.44 V, against the keeper's 0.71 to 0.86 V) is not the settled one, and the gate-oxide peaks that rest on it (up to 2.38 V at RFIN) are not measured figures.
+     - The shared-antenna bench found RFIN's DC level under drive by a search whose trial runs settled for four RF periods, which measured the start-up charge of RFIN's gate capacitance and not the DC balance. The read run after it still carried 1.7 to 5.1 uA in the board capacitor, so the levels found (1.03 to 1.44 V, against the keeper's 0.71 to 0.86 V) and the gate-oxide peaks on them (up to 2.38 V at RFIN) were not settled figures.
      - major
-     - Open, and listed in ``signoff/pending``. A 1.5 us run during the design (schematic, tt, deck not kept) held the board capacitor as a fixed 0.74 V source under the same drive. The averages of node B, KEEP, D1 and OX stayed within 0.3 mV from one 200 to 300 ns window to the next, while the source's average current swung from +12 to -8 uA between windows. That is the error of averaging an RF current of milliamps, not a DC current, so RFIN most likely stays near the keeper's level. The bench's search must judge the level by a measure finer than the board current before the record can close.
-     - ``doc/shared_antenna.md``; ``signoff/pending``
+     - The board capacitor is a DC source in the RF runs, each run settles for 24 periods, and averages over whole periods hold the DC current to nanoamperes. The search ends when the remaining current through RFIN's DC resistance with EN low (rfin_off_kohm, read by the bench) would move the level by less than 20 mV. At +10 dBm the keeper's own level was taken at every corner, at most 14 mV from the settled one.
+     - ``make antenna``: rfin_unsettled_mv in ``doc/shared_antenna.md``; ``doc/failure_antenna_level_search.md``; ``tests/test_antenna.py``
    * - S16
      - The pad's ESD diode to VSS stopped the model's one-tone sweep ("timestep too small") under the planted mirror_diode_width fault, because the model held RFIN at 0 V and the larger tones took it below -0.2 V. The fault then gave no value and was missed.
      - minor
      - The model holds RFIN at its fitted bias level (``vin_dc``, 0.81 V at tt), as the pin does.
      - the faults of ``signoff/charter_lna.toml``
+   * - S17
+     - The kit's diode to VSS steps its charge by about 0.84 fC at 0.1 V forward (a DC sweep at ff_hot), and a shared-antenna run whose negative peak at RFIN turns near there stops ngspice with a too small time step, whatever the integration method or tolerances. At ff_hot the level that the first form of the search asked for at +10 dBm, 0.845 V, lies in that band.
+     - minor
+     - The fixture keeps the kit's diode. The bench runs a stopped level again 10 and then 20 mV to either side, and fails if all five stop.
+     - ``tests/test_antenna.py``; ``doc/failure_antenna_level_search.md``

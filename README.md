@@ -98,7 +98,7 @@ The planted layout fault of lna_core (one DAC unit in the wrong group) is caught
 Recorded runs outside CI, each written by a make target. The first three were run on the present design, and the others on the design with EN before the antenna port and the keeper:
 - doc/crossings.md (`make crossings`): the short benches at eight crossings of the ranges, lna_core and bias_cgm extracted, run again with the antenna port and the keeper. Every row is met. The tightest is S11 in low mode, -8.71 dB at ff, 85 C, 1.62 V with high R and C. The power-down rows run at ff, 85 C, 1.98 V too, where MPL's leakage into the keeper is largest: 4.07 uA with EN low, and RFIN within 132 mV of its running level.
 - doc/pad_sweep.md (`make pad-sweep`): the worst S11 of each mode at every corner against the pad's metal capacitance, lna_core and bias_cgm extracted.
-- doc/shared_antenna.md (`make antenna`): a transmitter on the shared antenna with EN low, at every corner, lna_core and bias_cgm extracted. It is open (signoff/pending), because its search does not reach RFIN's settled DC level under drive.
+- doc/shared_antenna.md (`make antenna`): a transmitter on the shared antenna with EN low, at every corner and at ff, 85 C, 1.98 V, lna_core and bias_cgm extracted. doc/datasheet.md gives the transmitter level that the port takes and the gate-oxide voltages it leaves.
 - doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, lna_core and bias_cgm extracted.
 - doc/rc_extraction.md (`make rc`): branch currents on the schematic, on the capacitance-only extractions and with lna_core's resistance-and-capacitance extraction.
 - doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
@@ -133,7 +133,7 @@ The macro charter_lna (build/layout/charter_lna.gds, with its abstract build/lay
 | DM4 to DM0 | input | matching-stage current, nominal 16 |
 | DP4 to DP0 | input | cancelling-ratio trim, nominal 16 |
 
-RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 to 4.7 nF between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us. The pad ring is the integrator's, and every S11 row holds with up to 0.5 pF of pad metal beside ESD diodes like the benches' (doc/pad_sweep.md). The control pins are static CMOS levels from the radio's register bank. With EN low, every bias line is forced to its off rail, the keeper holds node B and with it RFIN within 0.1 V of their running level, OUT sits at VSS, and the supply current is 0.55 uA at tt and 3.3 uA at worst (ff_hot). After EN rises with the supply up, every branch current is within 2% of its final value in 4.9 us at worst (ss_hot, 4.7 nF). doc/datasheet.md gives the trim codes, the modes and the budgets.
+RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 to 4.7 nF between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us. The pad ring is the integrator's, and every S11 row holds with up to 0.5 pF of pad metal beside ESD diodes like the benches' (doc/pad_sweep.md). The control pins are static CMOS levels from the radio's register bank. With EN low, every bias line is forced to its off rail, the keeper holds node B and with it RFIN within 0.1 V of their running level, OUT sits at VSS, and the supply current is 0.55 uA at tt and 3.3 uA at worst (ff_hot). A transmitter that shares the antenna may put up to +10 dBm on the port while EN is low, with no ESD diode conducting (doc/datasheet.md). After EN rises with the supply up, every branch current is within 2% of its final value in 4.9 us at worst (ss_hot, 4.7 nF). doc/datasheet.md gives the trim codes, the modes and the budgets.
 
 ## Running it
 
@@ -166,7 +166,7 @@ Other targets, with the wall-clock time each took on 8 cores in the runs behind 
 | `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md | 8.8 min |
 | `make crossings` | the short benches and the power-down rows at the crossings of the ranges, into doc/crossings.md | under 5 min, while `make antenna` held three cores |
 | `make pad-sweep` | sp_hi and sp_lo at every corner over seven pad capacitances, into doc/pad_sweep.md | about 2 min |
-| `make antenna` | the shared-antenna bench at every corner, three at a time, into doc/shared_antenna.md | 10.4 min (23 CPU-minutes) |
+| `make antenna` | the shared-antenna bench at every corner and at ff, 85 C, 1.98 V, all at once, into doc/shared_antenna.md | 18.5 min (77 CPU-minutes) |
 | `make dp-noise` | the noise figure over DP codes 8 to 24, into doc/dp_noise.md | 62 s |
 | `make codes` | every DM and DP code in both modes at tt and ss_cold, into doc/code_sweep.md | 92 s |
 | `make signoff` | `signoff run` on each configuration in signoff/, one after another | 27 min, while `make pad-sweep` and part of `make antenna` shared the cores; charter_lna alone took 13.9 min |

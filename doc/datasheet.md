@@ -80,7 +80,7 @@ These ranges span the five corners of `signoff run signoff/charter_lna_schematic
 - RFIN is DC-coupled to M1's gate, which the feedback resistor biases one Vgs above VSS. A series capacitor of 1 to 4.7 nF must sit between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us (Power-down, above).
 - The benches load RFIN with the radio's pad ring: the kit's ESD diode variants to VDD (sky130_fd_pr__diode_pd2nw_05v5_esd) and to VSS (sky130_fd_pr__diode_pw2nd_05v5_esd), each a stripe of 100 um perimeter and 36 um2, and the pad metal as 0.3 pF of MIM. The fixture reads 0.39 pF at RFIN's level at tt.
 - Every S11 row holds at every corner with up to 0.5 pF of pad metal, about 0.6 pF of pad in all at tt, and s11_lo at ss_hot misses with 0.6 pF of metal (`make pad-sweep`, extracted layouts, doc/pad_sweep.md).
-- A transmitter that shares the antenna with no switch reaches RFIN while the IP is powered down. doc/shared_antenna.md (`make antenna`) records RFIN's level and swing, the ESD diodes' currents, the absorbed power and the gate-oxide voltages at +10 dBm, and the largest level at which no ESD diode conducts. That record does not yet reach RFIN's settled DC level under drive, so its figures are not given here, and the item stays in signoff/pending.
+- A transmitter that shares the antenna with no switch reaches RFIN while the IP is powered down. With +10 dBm at 868 MHz into the antenna (1 V peak behind 25 ohm, the PA and the antenna in parallel), RFIN keeps the keeper's level, no ESD diode conducts and the supply current stays at its power-down value, at every corner and at ff, 85 C, 1.98 V. The largest transmitter level at which no diode conducts is +10 dBm, set by ss_hot and ff_hot, and +12 dBm at the other corners. The gates on RFIN (M1 and M_bottom) see at most 1.89 V, at ff, 85 C, 1.98 V, within the 1.95 V for which the kit models its 1.8 V devices. M_top's gate is held at VSS with its drain at VDD, so the supply itself lies across its oxide, and the transmitter adds G's swing of up to 0.14 V to it. The port sends the second harmonic back at -18.4 to -20.3 dBm into the PA and the antenna together, about 29 dB below the carrier, so the transmitter's harmonic filter must sit between this junction and the antenna. (`make antenna`, lna_core and bias_cgm extracted, doc/shared_antenna.md.)
 - OUT drives the mixer through the mixer's own 2 pF coupling capacitor, and each switch sees 500 ohm of baseband load. The gain in this datasheet is measured into that load, from RFIN to OUT.
 - MODE may change while the radio is idle. The amplifier's currents settle within 1.12 us of a MODE edge at every corner (below).
 - EN may fall at any time. After it rises the radio must wait 5 us before it trusts the amplifier's gain.
