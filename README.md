@@ -143,7 +143,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME it took 27 min 0 s on 8 cores (100 CPU-minutes), most of it in the five sign-off runs.
+On a clean clone with an empty HOME it took 29 min 50 s on 8 cores (105 CPU-minutes), most of it in the five sign-off runs.
 
 This runs the tests alone:
 
