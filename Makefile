@@ -204,7 +204,8 @@ antenna: netlists layout
 	  echo "holds it as a DC source, and false position moves the source's voltage until the average current it"; \
 	  echo "still gives RFIN, through RFIN's DC resistance with EN low, would move the level by less than 20 mV. A"; \
 	  echo "run settles for 24 periods and reads the next 8 at a 5 ps bound. Averages are taken by the trapezoidal"; \
-	  echo "rule on the simulator's own time points, which holds a DC current to nanoamperes under the port's"; echo "milliamperes of RF."; echo; \
+	  echo "rule on the simulator's own time points, which holds a DC current to nanoamperes under the port's"; \
+	  echo "milliamperes of RF."; echo; \
 	  echo "- rfin_off_v and idd_off_ua are RFIN's level and the supply current at the power-down operating point"; \
 	  echo "  without the transmitter. The bench fails above 50 uA, which would mean a running bias. rfin_off_kohm"; \
 	  echo "  is RFIN's DC resistance there, from 20 nA into RFIN either way."; \
