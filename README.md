@@ -143,7 +143,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME, two runs of the same design took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. Every check took 5 to 20% longer in the second, so the spread is the machine's.
+On a clean clone with an empty HOME, two runs of the same design took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. The longest sign-off checks (charter_lna's rows and faults, the macro's rows and the schematic's) took 5 to 21% longer in the second with the same work, so we take the spread to be the machine's.
 
 This runs the tests alone:
 
