@@ -40,7 +40,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 MODEL := build/model/charter_lna.osdi
 
-.PHONY: netlists layout model iip3 ac noise sp mc pex rc codes dp-noise crossings pad-sweep antenna test signoff plots datasheet picture
+.PHONY: netlists layout model iip3 ac noise sp mc pex rc compression codes dp-noise crossings pad-sweep antenna test signoff plots datasheet picture
 netlists: $(NETLISTS) build/netlist/charter_lna.spice
 
 build/xschem/lna_core.spice: xschem/lna_amp.sch xschem/idac5.sch xschem/core_mirrors.sch
@@ -118,12 +118,18 @@ codes: netlists
 
 # Branch currents at the bias point and the end codes on the schematic, the
 # capacitance-only extraction and the resistance-and-capacitance extraction,
-# into doc/rc_extraction.md
+# then the noise, S11 and compression benches on both extractions at tt and
+# ss_hot, into doc/rc_extraction.md
 RC_CORNERS := tt ss_cold ff_cold
+RC_SIGNAL_BENCHES := noise_hi sp_hi sp_lo compression
+RC_SIGNAL_CORNERS := tt,ss_hot
+# signoff sim exits 1 whenever a row misses, as the ratio rows of the bias
+# bench do, so the runs' status is ignored and each table fails on a run that
+# left no figure
 rc: netlists layout
-	for corner in $(RC_CORNERS); do \
-	  signoff sim $(CONFIG) bias --corner $$corner --schematic --out build/sim/rc_schematic_$$corner || exit 1; \
-	  signoff sim $(CONFIG) bias --corner $$corner --out build/sim/rc_c_$$corner || exit 1; \
+	-for corner in $(RC_CORNERS); do \
+	  signoff sim $(CONFIG) bias --corner $$corner --schematic --out build/sim/rc_schematic_$$corner; \
+	  signoff sim $(CONFIG) bias --corner $$corner --out build/sim/rc_c_$$corner; \
 	done
 	signoff sim benches/rc.toml bias --out build/sim/rc_rc
 	{ echo "# Resistance of the core's wiring"; echo; \
@@ -135,7 +141,30 @@ rc: netlists layout
 	  for corner in $(RC_CORNERS); do echo; echo "## $$corner"; echo; \
 	    $(PYTHON) -m charter_lna.records compare command.log schematic=build/sim/rc_schematic_$$corner/spec/bias/$$corner \
 	      capacitance=build/sim/rc_c_$$corner/spec/bias/$$corner rc=build/sim/rc_rc/spec/bias/$$corner || exit 1; \
-	  done; } > doc/rc_extraction.md
+	  done; } > build/sim/rc_extraction.md
+	-signoff sim $(CONFIG) $(RC_SIGNAL_BENCHES) --corner $(RC_SIGNAL_CORNERS) --samples 0 -j 4 --out build/sim/rc_signal_c
+	signoff sim benches/rc_signal.toml $(RC_SIGNAL_BENCHES) --corner $(RC_SIGNAL_CORNERS) --samples 0 -j 4 --out build/sim/rc_signal_rc
+	{ echo; echo "# Noise, S11 and compression with the wires' resistance"; echo; \
+	  echo "Written by \`make rc\` from the noise_hi, sp_hi and sp_lo benches and the compression command bench"; \
+	  echo "(charter_lna/compression.py), on lna_core's capacitance-only extraction through $(CONFIG) and on its"; \
+	  echo "resistance-and-capacitance extraction through benches/rc_signal.toml. bias_cgm is its capacitance-only"; \
+	  echo "extraction in both. Figures are in dB and dBm."; \
+	  for corner in tt ss_hot; do for bench in $(RC_SIGNAL_BENCHES); do \
+	    log=$$( [ $$bench = compression ] && echo command.log || echo post.log ); \
+	    echo; echo "## $$bench at $$corner"; echo; \
+	    $(PYTHON) -m charter_lna.records compare $$log capacitance=build/sim/rc_signal_c/spec/$$bench/$$corner \
+	      rc=build/sim/rc_signal_rc/spec/$$bench/$$corner || exit 1; \
+	  done; done; } >> build/sim/rc_extraction.md
+	cp build/sim/rc_extraction.md doc/rc_extraction.md
+
+# Input P1dB in both modes at every corner, five at a time, into
+# doc/compression.md
+compression: netlists layout
+	@mkdir -p build/sim
+	$(call corner_runs,compression,$(CORNERS),5)
+	$(PYTHON) -m charter_lna.compression --record \
+	  $(foreach corner,$(CORNERS),$(corner)=build/sim/compression_$(corner)/spec/compression/$(corner)) > build/sim/compression.md
+	cp build/sim/compression.md doc/compression.md
 
 # The noise figure over DP codes 8 to 24 at tt and ss_hot, into doc/dp_noise.md
 DP_CODES := 8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24

@@ -14,3 +14,18 @@ def bench_environment(program):
     except KeyError as error:
         print(f"{program}: {error.args[0]} is not set; run it as a signoff command bench", file=sys.stderr)
         return None
+
+
+def run_bench(program, measure):
+    """Run measure(folder, header, netlist) as a signoff command bench and print its figures, or fail with the reason."""
+    environment = bench_environment(program)
+    if environment is None:
+        return 2
+    try:
+        figures = measure(*environment)
+    except (MeasureError, OSError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -22,9 +22,19 @@ BRANCHES = {
     "itop": [("sky130_fd_pr__nfet_01v8_lvt", {"xcore_xamp_g"}, {"vdd"}, {"xcore_xamp_ox"}),
              ("sky130_fd_pr__nfet_01v8_lvt", {"xcore_xamp_g"}, {"xcore_xamp_dtb"}, {"xcore_xamp_ox"})],
     "ibias": [("sky130_fd_pr__pfet_01v8", {"xbias_pgate"}, IREF, {"vdd"})],
+    "impl": [("sky130_fd_pr__pfet_01v8_lvt", {"xcore_vgp"}, {"xcore_xamp_b"}, {"vdd"})],
+    "ipar": [("sky130_fd_pr__pfet_01v8_lvt", {"xcore_vgp"}, {"xcore_xamp_pa"}, {"vdd"}),
+             ("sky130_fd_pr__pfet_01v8_lvt", {"xcore_vgp"}, {"xcore_xamp_pb"}, {"vdd"})],
 }
-WIDTHS = {"i1": 139.2, "ibottom": 571.2, "itop": 24.0, "ibias": 160.0}
-AMPLIFIER = ("i1", "ibottom", "itop")
+WIDTHS = {"i1": 139.2, "ibottom": 571.2, "itop": 24.0, "ibias": 160.0, "impl": 102.0, "ipar": 240.0}
+AMPLIFIER = ("i1", "ibottom", "itop", "impl", "ipar")
+
+# Width ratios at the bias point in each mode. Low mode opens MBB's drain
+# switch and lifts MPB's cascode gate, so only MBA and MPA carry current.
+RATIOS = {
+    "ibottom_over_i1": {"hi": 571.2 / 139.2, "lo": 285.6 / 139.2},
+    "ipar_over_impl": {"hi": 240.0 / 102.0, "lo": 120.0 / 102.0},
+}
 
 # Bias point and the code sweep's end codes: name, mode, DM, DP
 CASES = [
@@ -137,12 +147,24 @@ def deck(header, netlist, probes):
         for branch, names in probes.items():
             lines.append(f"let {branch} = " + " + ".join(f"abs({name})" for name in names))
         lines += ["let itop_ma = 1000*itop", "let ipar_share = (ibottom - itop)/ibottom",
-                  "let ratio = ibottom/i1",
+                  "let ratio = ibottom/i1", "let par_ratio = ipar/impl",
                   f'echo "itop_ma_{case} = $&itop_ma"',
                   f'echo "ipar_over_ibottom_{case} = $&ipar_share"',
-                  f'echo "ibottom_over_i1_{case} = $&ratio"']
+                  f'echo "ibottom_over_i1_{case} = $&ratio"',
+                  f'echo "ipar_over_impl_{case} = $&par_ratio"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ratio_errors(lines):
+    """Each ratio's departure from its width ratio in percent, per mode, and the larger of the two."""
+    values = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    errors = {}
+    for ratio, widths in RATIOS.items():
+        for mode_name, width_ratio in widths.items():
+            errors[f"{ratio}_error_pct_{mode_name}"] = 100 * (values[f"{ratio}_{mode_name}"] / width_ratio - 1)
+        errors[f"{ratio}_error_pct"] = max(abs(errors[f"{ratio}_error_pct_{mode_name}"]) for mode_name in widths)
+    return errors
 
 
 # COMMAND
@@ -160,11 +182,12 @@ def main():
 
     result = ngspice(folder, "bias", deck(header, netlist, probes))
     figures = [line for line in result.stdout.splitlines() if re.match(r"^[a-z0-9_]+ = -?[0-9.]", line)]
-    if result.returncode or len(figures) != 3 * len(CASES):
-        print(f"charter_lna.bias: ngspice failed or printed {len(figures)} of {3 * len(CASES)} figures; "
+    if result.returncode or len(figures) != 4 * len(CASES):
+        print(f"charter_lna.bias: ngspice failed or printed {len(figures)} of {4 * len(CASES)} figures; "
               f"see {folder / 'bias.log'}", file=sys.stderr)
         return 1
     print("\n".join(figures))
+    print("\n".join(f"{name} = {value:.6g}" for name, value in ratio_errors(figures).items()))
     return 0
 
 

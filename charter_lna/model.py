@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, bench_environment, fit, raw, rf
+from . import MeasureError, fit, raw, rf, run_bench
 from .deck import ROOT, fixture, ngspice, transistor_body
 
 OSDI = ROOT / "build" / "model" / "charter_lna.osdi"
@@ -13,8 +13,9 @@ CHANNEL = 868e6
 SPACING = 1e6
 MODES = {"hi": 1, "lo": 0}
 
-# Available power of the one tone, for the compression sweep of both views
-COMPRESSION_DBM = [-40, -31, -25, -22, -19, -16, -13, -10, -7]
+# Available power of the one tone, for the compression sweep of both views,
+# in 1 dB steps where the p1db_hi row reads the transistors' compression
+COMPRESSION_DBM = [-40, -31, -25, -22, -19, -18, -17, -16, -13, -10, -7]
 
 # Each tone of the model's two-tone run for the intercept, 10 dB below P1dB
 TWO_TONE_DBM = -30
@@ -160,9 +161,9 @@ def tone_amplitudes(folder, name, frequencies, window):
             for node in ("v(rfin)", "v(out)")]
 
 
-def compression(folder, view, mode_name):
+def compression(folder, view, mode_name, count=len(COMPRESSION_DBM)):
     amplitude_in, amplitude_out = [], []
-    for index in range(len(COMPRESSION_DBM)):
+    for index in range(count):
         (vin,), (vout,) = tone_amplitudes(folder, f"{view}_tone_{mode_name}_{index}", [CHANNEL], WINDOW)
         amplitude_in.append(vin)
         amplitude_out.append(vout)
@@ -254,18 +255,7 @@ def main(argv=None):
         description="Fit the behavioural model to the transistors at one corner, run it in the same fixtures "
                     "and print its figures. Runs as a signoff command bench.")
     parser.parse_args(argv)
-    environment = bench_environment("charter_lna.model")
-    if environment is None:
-        return 2
-    folder, header, netlist = environment
-    try:
-        figures = run(folder, header, netlist)
-    except (MeasureError, OSError) as error:
-        print(f"charter_lna.model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_bench("charter_lna.model", run)
 
 
 if __name__ == "__main__":

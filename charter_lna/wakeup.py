@@ -54,7 +54,8 @@ RF_LEAD = 100e-9
 CODES = "mode=1 dm=16 dp=16"
 SUPPLY = f"vdd vdd 0 pwl 0 0 {RAMP:.6g} {{vdd}}"
 SOURCE = f"xsource vs rfin source50 cboard={LARGEST_BOARD_CAP}"
-BRANCH_NAMES = ("idd", *bias.BRANCHES)
+BRANCHES = ("i1", "ibottom", "itop", "ibias")
+BRANCH_NAMES = ("idd", *BRANCHES)
 RAW_FILES = ("wakeup.raw", "wakeup_window.raw", "reference_window.raw")
 
 
@@ -203,7 +204,7 @@ def main():
     folder, header, netlist = environment
 
     def measure():
-        probes = bias.branches(Path(netlist).read_text(), wanted=tuple(bias.BRANCHES))
+        probes = bias.branches(Path(netlist).read_text(), wanted=BRANCHES)
         for name in RAW_FILES:
             (folder / name).unlink(missing_ok=True)
         simulate(folder, "wakeup", currents_deck(header, netlist, probes))

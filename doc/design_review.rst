@@ -174,7 +174,7 @@ The leaf schematics had been written by Python scripts as grids of devices joine
 Review of the drawn first version and of the second version's plan
 ------------------------------------------------------------------
 
-The signed-off first version was read again on its transistor netlists and its extraction, and found D1 to D5. The plan for the second version (a power-down pin, the whole IP drawn as one macro, an antenna port with ESD diodes, a wider signal window and a system model) was then reviewed and found V1 to V5. The power-down pin and the macro are built. The antenna port, the signal window and the system model come next, and the rows below say which of that work covers each case. The figures come from ``signoff run signoff/charter_lna.toml``, where lna_core and bias_cgm are both simulated from their capacitance-only extractions, and from ``signoff run signoff/charter_lna_macro.toml``, unless the row says otherwise.
+The signed-off first version was read again on its transistor netlists and its extraction, and found D1 to D5. The plan for the second version (a power-down pin, the whole IP drawn as one macro, an antenna port with ESD diodes, a wider signal window and a system model) was then reviewed and found V1 to V5. The power-down pin, the macro and the antenna port are built. Five attempts at the signal window are recorded in ``doc/signal_window.md``, and none held every row, so the window is still open. The system model comes next, and the rows below say which run or which of that work covers each case. The figures come from ``signoff run signoff/charter_lna.toml``, where lna_core and bias_cgm are both simulated from their capacitance-only extractions, and from ``signoff run signoff/charter_lna_macro.toml``, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +188,8 @@ The signed-off first version was read again on its transistor netlists and its e
    * - D1
      - The signal window at OX is about -0.24/+0.20 V around 0.35 V at tt. M_par's cascodes leave saturation, M_bottom enters triode and M_top's signal current reaches its bias near 32 mV at node A, so input P1dB is about -20 dBm at tt and lower at ss_cold.
      - major
-     - Not fixed yet. The signal window work moves M_par's cascode gates to a generated VCP, chooses OX's level from both ends of the window and raises M_top's bias current against its gm.
-     - the signal window work: input P1dB at every corner in ``doc/compression.md`` and a project row at tt
+     - Not fixed. Five attempts (a generated VCP at 0.28 to 0.40 V, OX raised to 0.5 to 0.6 V, a cascode under MPL, a VCP that follows the supply, a degenerated M_top) reached -17.1 to -18.3 dBm at tt and up to 4.5 dB above the first version at ss_cold, but each missed s11_lo at ss_hot, the DM or DP trim range at 1.62 V, or the power-down current (``doc/signal_window.md``). The landed design keeps the first version's levels, and p1db_hi reads -20.13 dBm at tt, open in ``signoff/pending``.
+     - p1db_hi in ``signoff/charter_lna.toml``; ``make compression``, recorded in ``doc/compression.md``; the attempts in ``doc/signal_window.md``
    * - D2
      - RFIN is an antenna pin on thin gate oxide, and the pad fixture is a linear 0.3 pF MIM with no ESD device. S11 in low mode is -8.8 dB at ss_hot (-8.79 dB in this run).
      - major
@@ -208,13 +208,13 @@ The signed-off first version was read again on its transistor netlists and its e
    * - D5
      - The switched half's cascode gates hang on MODEB, held low in high mode only by MODE's inverter (about 0.4 kohm), a pole near 750 MHz.
      - minor
-     - Not fixed yet. The same VCP as D1 drives those gates, switched to VDD in low mode.
-     - the signal window work: ac_hi and noise_hi at every corner
+     - Fixed. MPCB and MDCB take their gates from VCPB, which MCPS joins to VCP (VSS and its MIM while running) in high mode and MCPU lifts to VDD in low mode and in power-down. An inverter on MODEB drives both, so VCPB reaches a full VDD whenever MODE or EN is low. nf_hi reads 3.245 dB and gain_hi 17.88 dB at ss_hot, against 3.253 and 17.88 dB before, and power_down_corners 3.36 uA at ff_hot, against 3.33 uA.
+     - nf_hi, gain_hi and power_down_corners at every corner
    * - V1
      - Moving OX up breaks the equal-Vds rule, so I_bottom/I1 and I_par/I_MPL drift and I_top rises by up to 79% at tt.
      - major
-     - Not fixed yet. VCAS moves with OX, and M_par gets its own diode or longer devices with MPL.
-     - the signal window work: a bias-point row at every corner for both ratios
+     - Not fixed. The rows are in place and read, worse mode, I_bottom/I1 within 0.87% (tt) to 2.80% (ss_hot) and I_par/I_MPL within 1.13% (ff_hot) to 2.89% (ss_cold) of their width ratios on the landed design. A cascode under MPL held both within 1% at tt, but at 1.62 V MPL and that cascode do not fit between VDD and node B, which cost s11_lo at ss_hot and the DM trim range (``doc/signal_window.md``). Both rows are open in ``signoff/pending``.
+     - bias_ratio_bottom and bias_ratio_par at every corner
    * - V2
      - A wake-up bench that follows the gain for 20 us at an RF step on the whole IP costs about 4,000 s of CPU a corner.
      - major
@@ -223,8 +223,8 @@ The signed-off first version was read again on its transistor netlists and its e
    * - V3
      - Low mode has less gain margin than high mode (17.06 dB at ss_hot, 16.39 dB at the slow, hot, low-R crossing), and the larger pad, node B's power-down switch and the macro's wiring take from it too.
      - minor
-     - Node B's switch and the EN wiring cost 0.02 dB or less of gain at every corner (gain_lo 17.04 dB at ss_hot, against 17.06 dB before). The macro's own wiring moves the function row by 0.011 dB or less at every corner (17.741 dB at ss_hot from the macro's extraction, 17.736 dB from the two cells' extractions). The swing budget of the signal window work still has to hold 1.5 dB above 14 dB.
-     - gain_lo at every corner; function_macro; ``make crossings`` with the signal window work
+     - Node B's switch and the EN wiring cost 0.02 dB or less of gain at every corner (gain_lo 17.04 dB at ss_hot, against 17.06 dB before). The macro's own wiring moves the function row by 0.011 dB or less at every corner (17.741 dB at ss_hot from the macro's extraction, 17.736 dB from the two cells' extractions). Two project rows hold every gain row 1.5 dB above 14 dB at every corner. They read 17.88 dB (high mode) and 16.97 dB (low mode) at ss_hot, the least.
+     - gain_hi_margin and gain_lo_margin at every corner; function_macro; ``make crossings``
    * - V4
      - The noise figure at 50 ohm fixes only en^2 + in^2 Rs^2, and the canceller's en and in are correlated, so a model fitted at 50 ohm alone can be 2.5 dB off at 100 ohm.
      - minor
@@ -321,7 +321,7 @@ The plan's answers to P1 and P2 and the third version's gain step were reviewed 
    * - G1
      - A keeper turns M_bottom on in power-down, which pulls OX to VSS and puts the whole supply across M_par's stacks, 5.7 uA at ff_hot before the keeper's own current.
      - major
-     - M_par's fixed cascode gates are on VCP, an inverter from EN with a 0.45 pF MIM to VSS, at VSS while running and at VDD in power-down. MODEB is now MODE nanded with EN, so the switched cascodes go to VDD in power-down too. With the keeper the supply current with EN low is 0.55 uA at tt and 3.33 uA at ff_hot (extracted), and 4.07 uA at ff, 85 C, 1.98 V, the crossing ``make crossings`` added for this case.
+     - M_par's fixed cascode gates are on VCP, an inverter from EN with a 0.45 pF MIM to VSS, at VSS while running and at VDD in power-down. MODEB is now MODE nanded with EN, and the switched cascodes sit on VCPB, which an inverter on MODEB lifts to VDD whenever MODE or EN is low, so they go to VDD in power-down too. With the keeper the supply current with EN low is 0.55 uA at tt and 3.36 uA at ff_hot (extracted), and 4.07 uA at ff, 85 C, 1.98 V, the crossing ``make crossings`` added for this case.
      - power_down and power_down_corners at every corner; ``make crossings`` at ff, 85 C, 1.98 V
    * - G2
      - With a keeper and EN low, +10 dBm swings node B, and Cb carries the swing to M_top's gate, about 2.6 V from gate to drain.

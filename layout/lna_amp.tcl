@@ -143,7 +143,7 @@ rect m4 [expr {$L1 - 1.1}] 15.4 89.0 16.2
 # SWITCH AND CASCODE ROW
 set yB 18.5
 # SWB
-set x 46.0
+set x 39.6
 set half [gate_row XSWB $x [expr {$yB + 5.0}] 10 20 [expr {$yB + 0.3}] [expr {$yB + 3.3}] [expr {$yB + 3.9}] [expr {$yB + 9.7}]]
 set swb1 [expr {$x - $half}]
 set swb2 [expr {$x + $half}]
@@ -157,7 +157,7 @@ rect m4 [expr {$xm - 0.3}] [expr {$yB + 10.3}] [expr {$xm + 0.3}] [expr {$H - 0.
 topport MODE $xm
 
 # Risers from the input row: OX to SWB and the cascodes, DBB to SWB
-foreach {net xr} {OX 42.0 DBB 43.4 OX 48.6 DBB 50.0 OX 55.5 OX 70.0} {
+foreach {net xr} {OX 35.6 DBB 37.0 OX 42.2 DBB 43.6 OX 49.1 OX 63.6} {
     lassign $track($net) t1 t2
     set ya [expr {$yN1 + $t1 + 0.1}]
     stack_area [expr {$xr - 0.25}] $ya [expr {$xr + 0.25}] [expr {$yN1 + $t2 - 0.1}] 2 3
@@ -166,32 +166,32 @@ foreach {net xr} {OX 42.0 DBB 43.4 OX 48.6 DBB 50.0 OX 55.5 OX 70.0} {
     rect m3 [expr {$xr - 0.31}] $ya [expr {$xr + 0.31}] [expr {$yb + 2.6}]
 }
 
-# M_par cascodes: gates of MPCA and MDCA on VCP, of MPCB and MDCB on MODEB.
-# N-taps run between the devices, which are too tall for the rail tap alone.
+# CASCODE ROW
+# M_par's cascodes, all with 15 um fingers. MPCB and MDCB share a gate strap
+# on VCPB, and MDCA and MPCA one on VCP. N-taps run between the devices, which
+# are too tall for the rail tap alone.
 set yC [expr {$yB + 7.5}]
-set xc 52.6
+set xc 46.2
 set xw1 [expr {$xc - 0.2}]
-foreach {name nf src} {MPCA 8 PA MDCA 5 PD MDCB 5 DB MPCB 8 PB} {
+set strap {}
+foreach {name nf src gate} {MPCB 8 PB VCPB MDCB 5 DB VCPB MDCA 5 PD VCP MPCA 8 PA VCP} {
     set wd [expr {$nf * 0.64 + 0.29}]
     set x [expr {$xc + $wd / 2.0}]
     set bb [centred_device X$name pfet_01v8_lvt $x $yC w 15 l 0.35 nf $nf guard 0 topc 1 botc 0]
     set p [pitch $bb $nf 0.18]
     set x1 [expr {$x - $wd / 2.0}]
     set x2 [expr {$x + $wd / 2.0}]
-    rect m1 $x1 [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
-    if {$name eq "MDCA"} {
-        rect m1 [expr {$xc - 2.6}] [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
-    } elseif {$name ne "MPCA"} {
-        stack_area [expr {$x - 0.3}] [expr {$yC + 7.8}] [expr {$x + 0.3}] [expr {$yC + 8.4}] 1 3
-        rect m3 [expr {$x - 0.36}] [expr {$yC + 7.74}] [expr {$x + 0.36}] 35.3
-    }
+    set s1 [expr {$gate eq $strap ? $xc - 2.6 : $x1}]
+    rect m1 $s1 [expr {$yC + 7.71}] $x2 [expr {$yC + 8.5}]
+    set strap $gate
     for {set k 0} {$k <= $nf} {incr k} {
         if {$k % 2} { tap2 [stripe $x $p $nf $k] [expr {$yB + 0.3}] [expr {$yB + 3.3}] } \
         else { tap2 [stripe $x $p $nf $k] [expr {$yB + 3.9}] [expr {$yB + 14.7}] }
     }
     rect m2 $x1 [expr {$yB + 3.9}] $x2 [expr {$yB + 14.7}]
     set xsrc($src) $x
-    if {$name ne "MPCB"} {
+    set span($name) [list $x1 $x2]
+    if {$name ne "MPCA"} {
         set xt [expr {$x2 + 0.8}]
         rect nsd [expr {$xt - 0.35}] $yB [expr {$xt + 0.35}] 35.9
         rect li [expr {$xt - 0.25}] $yB [expr {$xt + 0.25}] 35.9
@@ -200,19 +200,103 @@ foreach {name nf src} {MPCA 8 PA MDCA 5 PD MDCB 5 DB MPCB 8 PB} {
     set xc [expr {$x2 + 1.6}]
 }
 set xw2 [expr {$xc - 1.4}]
-rect m2 52.6 [expr {$yB + 0.3}] [expr {$xc - 1.6}] [expr {$yB + 3.3}]
+# Drain strap on OX from MPCB to MPCA
+rect m2 [lindex $span(MPCB) 0] [expr {$yB + 0.3}] [lindex $span(MPCA) 1] [expr {$yB + 3.3}]
+# B's riser from the load row's MPL drain track, right of the cascodes
+set xbr [expr {$xc + 2.4}]
+set xsrc(B) $xbr
 rect nwell $xw1 18.0 $xw2 36.4
 rect nsd [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
 rect li [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
 rect m1 [expr {$xw1 + 0.2}] 34.9 [expr {$xw2 - 0.2}] 35.9
 rect nsc [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
 rect mcon [expr {$xw1 + 0.4}] 35.1 [expr {$xw2 - 0.4}] 35.7
-# VCP from the top edge
-rect m1 51.3 [expr {$yC + 7.71}] 52.6 [expr {$yC + 8.5}]
-stack_area 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 1 4
+
+# CASCODE GATE SWITCH
+# MCPS and MCPU left of SWB, gated on HIGH from the inverter left of them.
+# MCPU and the inverter's pfet share an n-well pocket hung from the load row's
+# well, whose VDD stripes drop into the pocket tap.
+set xcps 31.6
+set ycps [expr {$yB + 7.5}]
+set half [gate_row XMCPS $xcps $ycps 5 2 [expr {$ycps + 0.2}] [expr {$ycps + 2.3}] [expr {$ycps - 2.3}] [expr {$ycps - 0.4}]]
+rect m2 [expr {$xcps - $half}] [expr {$ycps - 2.3}] [expr {$xcps + $half}] [expr {$ycps - 0.4}]
+
+set xcpu 31.05
+set ycpu 32.0
+set pocket {27.0 32.4}
+centred_device XMCPU pfet_01v8 $xcpu $ycpu w 2 l 0.15 nf 1 guard 0 topc 0 botc 1
+rect nwell [lindex $pocket 0] 30.0 [lindex $pocket 1] 36.4
+rect nsd 27.2 34.9 32.2 35.9
+rect li 27.2 34.9 32.2 35.9
+rect m1 27.2 34.9 32.2 35.9
+rect nsc 27.4 35.1 32.0 35.7
+rect mcon 27.4 35.1 32.0 35.7
+# source up to the VDD stripe that drops into the pocket tap
+set xvdd [expr {$xcpu - 0.24}]
+tap2 $xvdd [expr {$ycpu - 0.8}] [expr {$ycpu + 0.8}]
+rect m2 [expr {$xvdd - 0.2}] [expr {$ycpu - 0.8}] [expr {$xvdd + 0.2}] 35.2
+# gate down to MCPS's gate bar
+rect m1 [expr {$xcpu - 0.16}] [expr {$ycps + 3.4}] [expr {$xcpu + 0.16}] [expr {$ycpu - 1.2}]
+
+# VCPB on metal1 from both drains to the MPCB and MDCB strap
+set ygate [expr {$yC + 8.1}]
+rect m1 [expr {$xcpu + 0.08}] [expr {$ycpu + 0.8}] [expr {$xcpu + 0.4}] [expr {$yC + 8.5}]
+rect m1 [expr {$xcpu + 0.08}] [expr {$yC + 7.71}] [lindex $span(MPCB) 0] [expr {$yC + 8.5}]
+rect m2 [expr {$xcps - 0.16}] [expr {$ycps + 0.2}] [expr {$xcps + 0.16}] [expr {$ygate + 0.16}]
+via1 $xcps $ygate
+
+# HIGH INVERTER
+# XMHN below the pocket, XMHP inside it. Sources on the left, drains on the
+# right, gates joined on metal1 between the two.
+set xinv 28.2
+set ynmos 27.0
+set ypmos 32.0
+centred_device XMHN nfet_01v8 $xinv $ynmos w 1 l 0.15 nf 1 guard 0 topc 1 botc 0
+centred_device XMHP pfet_01v8 $xinv $ypmos w 1 l 0.15 nf 1 guard 0 topc 0 botc 1
+rect m1 [expr {$xinv - 0.145}] [expr {$ynmos + 0.66}] [expr {$xinv + 0.145}] [expr {$ypmos - 0.705}]
+
+# substrate tap left of XMHN, tied with its source down to the VSS strap
+set xtap [expr {$xinv - 1.165}]
+rect psd $xtap [expr {$ynmos - 0.5}] [expr {$xtap + 0.5}] [expr {$ynmos + 0.5}]
+rect li $xtap [expr {$ynmos - 0.5}] [expr {$xtap + 0.5}] [expr {$ynmos + 0.5}]
+rect psc [expr {$xtap + 0.1}] [expr {$ynmos - 0.3}] [expr {$xtap + 0.4}] [expr {$ynmos + 0.3}]
+rect mcon [expr {$xtap + 0.1}] [expr {$ynmos - 0.3}] [expr {$xtap + 0.4}] [expr {$ynmos + 0.3}]
+rect m1 $xtap [expr {$ynmos - 0.5}] [expr {$xinv - 0.105}] [expr {$ynmos + 0.5}]
+rect m1 $xtap $ystrap [expr {$xtap + 0.5}] [expr {$ynmos - 0.5}]
+
+# XMHP's source up to the pocket tap
+rect m1 [expr {$xinv - 0.335}] $ypmos [expr {$xinv - 0.105}] 35.0
+
+# HIGH on metal2 from both drains to MCPS's top gate bar, which MCPU's gate
+# already meets
+set xdrain [expr {$xinv + 0.22}]
+tap2 $xdrain [expr {$ynmos - 0.4}] [expr {$ynmos + 0.4}]
+tap2 $xdrain [expr {$ypmos - 0.4}] [expr {$ypmos + 0.4}]
+rect m2 [expr {$xdrain - 0.16}] [expr {$ynmos - 0.4}] [expr {$xdrain + 0.16}] [expr {$ypmos + 0.4}]
+set yhigh [expr {$ycps + 3.1}]
+rect m2 [expr {$xdrain - 0.16}] [expr {$yhigh - 0.3}] 30.46 [expr {$yhigh + 0.3}]
+via1 30.3 $yhigh
+rect m1 30.14 [expr {$ycps + 2.71}] [expr {$xcps - $half}] [expr {$ycps + 3.5}]
+
+# MODEB from SWT's column on metal3 along the top, then down on metal4
+set xmodeb 27.0
+set ymodeb 44.7
+rect m3 [expr {$xmodeb - 0.31}] [expr {$ymodeb - 0.3}] 95.71 [expr {$ymodeb + 0.3}]
+stack_area [expr {$xmodeb - 0.25}] [expr {$ymodeb - 0.25}] [expr {$xmodeb + 0.25}] [expr {$ymodeb + 0.25}] 3 4
+rect m4 [expr {$xmodeb - 0.3}] [expr {$yhigh - 0.36}] [expr {$xmodeb + 0.3}] [expr {$ymodeb + 0.31}]
+stack_area [expr {$xmodeb - 0.3}] [expr {$yhigh - 0.3}] [expr {$xmodeb + 0.3}] [expr {$yhigh + 0.3}] 1 4
+rect m1 [expr {$xmodeb - 0.36}] [expr {$yhigh - 0.36}] [expr {$xinv + 0.145}] [expr {$yhigh + 0.36}]
+
+# VCP from the top edge. Its met4 lands on met3 only, because the strap
+# under it carries VCPB. Met3 runs on to the VCP strap and down to MCPS.
+stack_area 51.3 [expr {$yC + 7.8}] 51.9 [expr {$yC + 8.4}] 3 4
 rect m4 51.3 [expr {$yC + 7.74}] 51.9 [expr {$H - 0.64}]
 topport VCP 51.6
-rect m3 [expr {$xsrc(DB) - 0.36}] 34.7 95.71 35.3
+set xvcp $xsrc(PD)
+stack_area [expr {$xvcp - 0.3}] [expr {$yC + 7.8}] [expr {$xvcp + 0.3}] [expr {$yC + 8.4}] 1 3
+rect m3 [expr {$xcps - 0.36}] [expr {$yC + 7.74}] [expr {$xvcp + 0.36}] [expr {$yC + 8.46}]
+stack_area [expr {$xcps - 0.3}] [expr {$ycps - 2.2}] [expr {$xcps + 0.3}] [expr {$ycps - 0.5}] 2 3
+rect m3 [expr {$xcps - 0.36}] [expr {$ycps - 2.26}] [expr {$xcps + 0.36}] [expr {$yC + 8.46}]
 
 # M1C with RF beside it
 set x 83.0
@@ -239,9 +323,11 @@ stack_area [expr {$xrf - 0.45}] [expr {$yrf - 2.85}] [expr {$xrf + 0.45}] [expr 
 rect m4 [expr {$xrf - 0.45}] 15.4 [expr {$xrf + 0.45}] [expr {$yrf - 1.2}]
 stack_area [expr {$xrf - 0.45}] [expr {$yrf + 1.2}] [expr {$xrf + 0.45}] [expr {$yrf + 2.85}] 1 4
 
-# Node B on met4: M1C drain, RF and the top plate of CB
+# Node B on met4: M1C drain, MPL's riser, RF and the top plate of CB
 stack_area [expr {$x + 0.9}] [expr {$yB + 3.1}] [expr {$x + 1.5}] [expr {$yB + 5.5}] 2 4
 rect m4 [expr {$x + 0.84}] [expr {$yB + 3.04}] 99.5 [expr {$yrf + 2.91}]
+rect m4 [expr {$xbr - 0.36}] [expr {$yB + 3.04}] [expr {$x + 1.56}] [expr {$yB + 3.6}]
+rect m4 [expr {$xbr - 0.36}] [expr {$yB + 3.04}] [expr {$xbr + 0.36}] [expr {$yB + 8.0}]
 
 # KEEPER FEED
 # RK stands on the B sheet with its B end at the bottom, so the stub to B is
@@ -287,7 +373,7 @@ set ptrack(PA) {0.84 1.64}
 set ptrack(PB) {-0.32 0.48}
 set ptrack(PD) {-1.48 -0.68}
 set ptrack(DB) {-2.64 -1.84}
-set bdrains {}
+set pldrains {}
 set i 0
 foreach kind $row {
     set x [expr {47.0 + ($i - 19) * 2.2}]
@@ -305,13 +391,15 @@ foreach kind $row {
         if {$k % 2} {
             lassign $ptrack($pdrain($kind)) t1 t2
             tap3 $xs [expr {$yP1 + $t1}] [expr {$yP1 + $t2}]
-            if {$kind eq "MPL"} { lappend bdrains $xs }
+            if {$kind eq "MPL"} { lappend pldrains $xs }
         } else {
             tap2 $xs [expr {$yP1 - 2.8}] [expr {$yP1 + 2.8}]
             rect m2 [expr {$xs - 0.2}] [expr {$yP1 - 2.8}] [expr {$xs + 0.2}] [expr {$H - 0.5}]
-            if {$xs > $xw1 + 0.5 && $xs < $xw2 - 0.5} {
-                rect m2 [expr {$xs - 0.2}] 35.0 [expr {$xs + 0.2}] [expr {$yP1 - 2.8}]
-                rect via1 [expr {$xs - 0.13}] 35.1 [expr {$xs + 0.13}] 35.8
+            foreach {w1 w2} [list $xw1 $xw2 {*}$pocket] {
+                if {$xs > $w1 + 0.5 && $xs < $w2 - 0.5} {
+                    rect m2 [expr {$xs - 0.2}] 35.0 [expr {$xs + 0.2}] [expr {$yP1 - 2.8}]
+                    rect via1 [expr {$xs - 0.13}] 35.1 [expr {$xs + 0.13}] 35.8
+                }
             }
         }
     }
@@ -323,9 +411,9 @@ foreach net {PA PB PD DB} {
     lassign $ptrack($net) t1 t2
     rect m3 $P1a [expr {$yP1 + $t1}] $P1b [expr {$yP1 + $t2}]
 }
-# B's track runs only from the outermost MPL drain to B's riser
+# B's track spans the MPL drains only
 lassign $ptrack(B) t1 t2
-rect m3 [expr {[tcl::mathfunc::min {*}$bdrains] - 0.21}] [expr {$yP1 + $t1}] 84.66 [expr {$yP1 + $t2}]
+rect m3 [expr {[tcl::mathfunc::min {*}$pldrains] - 0.21}] [expr {$yP1 + $t1}] [expr {[tcl::mathfunc::max {*}$pldrains] + 0.21}] [expr {$yP1 + $t2}]
 # VGP above, VGPD below, both from the top edge down the left margin
 rect m1 2.0 [expr {$yP1 + 3.21}] $P1b [expr {$yP1 + 4.0}]
 rect m1 0.4 [expr {$yP1 - 4.0}] $P1b [expr {$yP1 - 3.21}]
@@ -336,18 +424,14 @@ stack_area 0.7 [expr {$yP1 - 3.9}] 1.3 [expr {$yP1 - 3.3}] 1 3
 rect m3 0.64 [expr {$yP1 - 3.96}] 1.36 $H
 pin VGPD m3 0.64 [expr {$H - 0.6}] 1.36 $H
 
-# Risers from the M_par drains to their cascodes
-foreach net {PA PD DB PB} {
+# Risers from the M_par drains to their cascodes, and from MPL's to B
+foreach net {PA PD DB PB B} {
     set x $xsrc($net)
     lassign $ptrack($net) t1 t2
     stack_area [expr {$x - 0.3}] [expr {$yP1 + $t1 + 0.1}] [expr {$x + 0.3}] [expr {$yP1 + $t2 - 0.1}] 3 4
     stack_area [expr {$x - 0.3}] [expr {$yB + 8.0}] [expr {$x + 0.3}] [expr {$yB + 10.0}] 2 4
     rect m4 [expr {$x - 0.36}] [expr {$yB + 7.94}] [expr {$x + 0.36}] [expr {$yP1 + $t2}]
 }
-# B riser from the load track to M1C
-lassign $ptrack(B) t1 t2
-stack_area 84.0 [expr {$yP1 + $t1 + 0.1}] 84.6 [expr {$yP1 + $t2 - 0.1}] 3 4
-rect m4 83.94 [expr {$yB + 3.04}] 84.66 [expr {$yP1 + $t2}]
 
 # SWT at the right end of the load row
 set x 92.2
@@ -369,9 +453,9 @@ rect m2 [expr {$x - 1.2}] [expr {$yP1 - 2.3}] 94.2 [expr {$yP1 - 0.3}]
 stack_area 93.6 [expr {$yP1 - 2.2}] 94.1 [expr {$yP1 - 0.4}] 2 4
 rect m4 93.54 [expr {$yP1 - 2.26}] 94.16 45.0
 rect m4 93.54 44.4 142.0 45.0
-# MODEB from the top edge to SWT and the cascode gates
+# MODEB from the top edge to SWT
 stack_area 95.05 [expr {$yP1 + 2.8}] 95.65 [expr {$yP1 + 3.4}] 1 3
-rect m3 94.99 34.7 95.71 $H
+rect m3 94.99 [expr {$yP1 + 2.74}] 95.71 $H
 pin MODEB m3 94.99 [expr {$H - 0.6}] 95.71 $H
 
 # OUTPUT STAGE

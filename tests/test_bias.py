@@ -5,6 +5,7 @@ from charter_lna import MeasureError, bias
 N = "sky130_fd_pr__nfet_01v8"
 NL = "sky130_fd_pr__nfet_01v8_lvt"
 P = "sky130_fd_pr__pfet_01v8"
+PL = "sky130_fd_pr__pfet_01v8_lvt"
 CORE_PORTS = "VDD VSS RFIN OUT EN MODE DM4 DM3 DM2 DM1 DM0 DP4 DP3 DP2 DP1 DP0 IREF"
 TOP_PORTS = "VDD VSS RFIN OUT EN MODE DM4 DM3 DM2 DM1 DM0 DP4 DP3 DP2 DP1 DP0"
 EVERY = tuple(bias.BRANCHES)
@@ -23,9 +24,12 @@ XMPU pgate EN VDD VDD {P} L=0.15 W=1 nf=1 mult=1 m=1
 # The amplifier's branches at the schematic's widths, one level below the core
 SCHEMATIC = f"""
 .subckt lna_core {CORE_PORTS}
-xamp VDD VSS RFIN OUT lna_amp
+xamp VDD VSS RFIN OUT VGP lna_amp
 .ends
-.subckt lna_amp VDD VSS RFIN OUT
+.subckt lna_amp VDD VSS RFIN OUT VGP
+XMPL B VGP VDD VDD {PL} L=0.5 W=102 nf=17 mult=1 m=1
+XMPA PA VGP VDD VDD {PL} L=0.5 W=120 nf=20 mult=1 m=1
+XMPB PB VGP VDD VDD {PL} L=0.5 W=120 nf=20 mult=1 m=1
 XM1 D1 RFIN VSS VSS {N} L=0.18 W=139.2 nf=20 mult=1 m=1
 XMBA OX RFIN VSS VSS {N} L=0.18 W=285.6 nf=40
 + mult=1 m=1
@@ -50,6 +54,11 @@ def fingers(prefix="", m1_fingers=20, swap=False, mirror_fingers=16, iref="IREF"
     for finger, drain in enumerate(["VDD", "VDD", f"{prefix}xamp_dtb", f"{prefix}xamp_dtb"]):
         lines.append(f"X{200 + finger} {drain} {prefix}xamp_g {prefix}xamp_ox {prefix}xamp_ox {NL} w=6 l=0.15")
     lines.append(f"X300 OUT {prefix}xamp_ox VSS sky130_fd_pr__res_high_po_5p73 l=1.6")
+    for finger in range(17):
+        lines.append(f"X{600 + finger} {prefix}xamp_b {prefix}vgp VDD VDD {PL} w=6 l=0.5")
+    for finger in range(40):
+        drain = f"{prefix}xamp_pa" if finger < 20 else f"{prefix}xamp_pb"
+        lines.append(f"X{700 + finger} VDD {prefix}vgp {drain} VDD {PL} w=6 l=0.5")
     if prefix:
         for finger in range(mirror_fingers):
             lines.append(f"X{400 + finger} {iref} xbias_pgate VDD VDD {P} w=10 l=4")
@@ -83,7 +92,7 @@ def test_schematic_bias_output():
 @pytest.mark.parametrize("swap", [False, True])
 def test_extracted_core_in_either_orientation(swap):
     probes = bias.branches(extracted_core(swap=swap), wanted=EVERY)
-    assert [len(probes[branch]) for branch in EVERY] == [20, 80, 4, 1]
+    assert [len(probes[branch]) for branch in EVERY] == [20, 80, 4, 1, 17, 40]
     assert probes["i1"][1] == f"@m.xdut.xcore.x1.m{N}[id]"
     assert probes["itop"][0] == f"@m.xdut.xcore.x200.m{NL}[id]"
 
@@ -91,7 +100,7 @@ def test_extracted_core_in_either_orientation(swap):
 @pytest.mark.parametrize("iref", ["xbias_IOUT", "xcore_IREF", "IREF"])
 def test_flat_macro(iref):
     probes = bias.branches(macro(iref=iref, swap=True), wanted=EVERY)
-    assert [len(probes[branch]) for branch in EVERY] == [20, 80, 4, 16]
+    assert [len(probes[branch]) for branch in EVERY] == [20, 80, 4, 16, 17, 40]
     assert probes["i1"][0] == f"@m.xdut.x0.m{N}[id]"
     assert probes["ibias"][0] == f"@m.xdut.x400.m{P}[id]"
 
@@ -118,3 +127,13 @@ def test_netlist_without_core_fails():
         bias.branches(SCHEMATIC.replace("lna_core", "other_core"))
     with pytest.raises(MeasureError, match="charter_lna"):
         bias.branches(SCHEMATIC, top_text="* no top level\n")
+
+
+def test_ratio_errors_against_the_widths():
+    lines = ["ibottom_over_i1_hi = 4.1444", "ibottom_over_i1_lo = 2.0517",
+             "ipar_over_impl_hi = 2.3529", "ipar_over_impl_lo = 1.1529"]
+    errors = bias.ratio_errors(lines)
+    assert errors["ibottom_over_i1_error_pct_hi"] == pytest.approx(1.0, abs=0.01)
+    assert errors["ibottom_over_i1_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert errors["ipar_over_impl_error_pct_lo"] == pytest.approx(-2.0, abs=0.01)
+    assert errors["ipar_over_impl_error_pct"] == pytest.approx(2.0, abs=0.01)

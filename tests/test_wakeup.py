@@ -148,7 +148,7 @@ def test_short_record_fails(tmp_path):
     time = record_time(stop=wakeup.EDGE + wakeup.BIAS_AFTER)
     supply, en = supply_and_en(time)
     vectors = {"time": time, "v(vdd)": supply, "v(en)": en, "i(vdd)": -np.full(time.size, 9e-3)}
-    vectors.update({branch: np.full(time.size, FINALS[branch]) for branch in bias.BRANCHES})
+    vectors.update({branch: np.full(time.size, FINALS[branch]) for branch in wakeup.BRANCHES})
     raw.write(tmp_path / "wakeup.raw", "Transient Analysis", vectors)
     with pytest.raises(MeasureError, match="short of 40 us"):
         wakeup.currents(tmp_path / "wakeup.raw")
@@ -242,7 +242,7 @@ def test_command_without_branches_fails(tmp_path, monkeypatch, capsys):
 def decks(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(extracted_core(swap=True))
-    probes = bias.branches(netlist.read_text(), wanted=tuple(bias.BRANCHES))
+    probes = bias.branches(netlist.read_text(), wanted=wakeup.BRANCHES)
     header = tmp_path / "header.spice"
     return (wakeup.currents_deck(header, netlist, probes), wakeup.window_deck(header, netlist, True),
             wakeup.window_deck(header, netlist, False))

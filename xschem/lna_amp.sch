@@ -21,7 +21,7 @@ C {devices/ipin.sym} 1220 -40 0 0 {name=p9 lab=MODE}
 C {devices/ipin.sym} 1220 -400 0 0 {name=p10 lab=MODEB}
 C {devices/ipin.sym} 560 -160 0 0 {name=p11 lab=ENB}
 C {devices/ipin.sym} 230 -100 0 0 {name=p12 lab=KEEP}
-C {devices/ipin.sym} 1700 320 0 0 {name=p13 lab=VCP}
+C {devices/ipin.sym} 1700 200 0 0 {name=p13 lab=VCP}
 N -300 -500 3320 -500 {lab=VDD}
 N -300 220 1320 220 {lab=VSS}
 
@@ -68,22 +68,24 @@ so Rin is near 1/gm1 = 50 ohm.
 L 0.18 as in M_bottom} 240 80 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -260 3 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-N 120 -260 320 -260 {lab=B}
-N 320 -260 370 -260 {lab=B}
-C {devices/lab_wire.sym} 250 -260 0 1 {name=l28 sig_type=std_logic lab=B}
+N 120 -260 340 -260 {lab=B}
+N 340 -260 370 -260 {lab=B}
+C {devices/lab_wire.sym} 190 -260 0 1 {name=l28 sig_type=std_logic lab=B}
 N 430 -260 520 -260 {lab=G}
 
-C {sky130_fd_pr/res_high_po.sym} 320 -160 0 0 {name=RK W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 320 -190 320 -260 {lab=B}
-N 320 -130 320 -100 {lab=KEEP}
-N 230 -100 320 -100 {lab=KEEP}
-N 300 -160 270 -160 {lab=VSS}
-C {devices/lab_pin.sym} 270 -160 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {Keeper feed, about 45 kohm. It holds B,
-and through Rf RFIN and the board
-capacitor, at KEEP in power-down, and
-hides the keeper's own capacitance
-from B at RF} 90 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 340 -160 0 1 {name=RK W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 -190 340 -260 {lab=B}
+N 340 -130 340 -100 {lab=KEEP}
+N 230 -100 340 -100 {lab=KEEP}
+N 360 -160 390 -160 {lab=VSS}
+C {devices/lab_pin.sym} 390 -160 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {Keeper feed, about 45 kohm.
+It holds B, and through Rf
+RFIN and the board
+capacitor, at KEEP in
+power-down, and hides the
+keeper's own capacitance
+from B at RF} 150 -242 0 0 0.25 0.25 {}
 T {Cb 1.8 pF, with Rb a high-pass
 corner near 4 MHz} 450 -370 0 0 0.25 0.25 {}
 
@@ -220,13 +222,13 @@ T {M_par, fixed part,
 switched half} 2450 -440 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -260 0 0 {name=MPCB W=120 L=0.35 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2280 -260 0 0 {name=l18 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 2280 -260 0 0 {name=l18 sig_type=std_logic lab=VCPB}
 N 2320 -260 2370 -260 {lab=VDD}
 C {devices/lab_pin.sym} 2370 -260 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 2320 -230 2320 -160 {lab=OX}
 T {cascode and mode switch in one,
-sized as MPCA. MODEB is at VSS in
-high mode and at VDD in low mode or
+sized as MPCA. VCPB is VCP in high
+mode and VDD in low mode or
 power-down} 2450 -300 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -400 0 0 {name=MDA W=60 L=0.5 nf=10 mult=1 ad=8.7 as=10.44 pd=62.9 ps=75.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -262,12 +264,60 @@ T {M_par, DP part,
 switched half} 3450 -440 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -260 0 0 {name=MDCB W=75 L=0.35 nf=5 mult=1 ad=13.05 as=13.05 pd=91.74 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3280 -260 0 0 {name=l25 sig_type=std_logic lab=MODEB}
+C {devices/lab_pin.sym} 3280 -260 0 0 {name=l25 sig_type=std_logic lab=VCPB}
 N 3320 -260 3370 -260 {lab=VDD}
 C {devices/lab_pin.sym} 3370 -260 0 1 {name=l26 sig_type=std_logic lab=VDD}
 N 3320 -230 3320 -160 {lab=OX}
 T {DP part cascode and mode
 switch, sized as MDCA} 3450 -280 0 0 0.25 0.25 {}
+
+T {CASCODE GATE SWITCH} 1640 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 20 0 0 {name=MHP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1720 -10 1720 -40 {lab=VDD}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l49 sig_type=std_logic lab=VDD}
+N 1720 20 1760 20 {lab=VDD}
+C {devices/lab_pin.sym} 1760 20 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 140 0 0 {name=MHN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1720 170 1720 180 {lab=VSS}
+C {devices/lab_pin.sym} 1720 180 0 1 {name=l51 sig_type=std_logic lab=VSS}
+N 1720 140 1760 140 {lab=VSS}
+C {devices/lab_pin.sym} 1760 140 0 1 {name=l52 sig_type=std_logic lab=VSS}
+N 1620 50 1650 50 {lab=MODEB}
+C {devices/lab_pin.sym} 1620 50 0 0 {name=l53 sig_type=std_logic lab=MODEB}
+N 1680 20 1650 20 {lab=MODEB}
+N 1650 20 1650 50 {lab=MODEB}
+N 1650 50 1650 140 {lab=MODEB}
+N 1650 140 1680 140 {lab=MODEB}
+N 1720 50 1720 80 {lab=HIGH}
+N 1720 80 1720 110 {lab=HIGH}
+N 1720 80 1840 80 {lab=HIGH}
+C {devices/lab_wire.sym} 1780 80 0 1 {name=l54 sig_type=std_logic lab=HIGH}
+T {inverse of MODEB, high only
+in high mode with EN high} 1450 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 20 0 0 {name=MCPU W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1920 -10 1920 -40 {lab=VDD}
+C {devices/lab_pin.sym} 1920 -40 0 1 {name=l44 sig_type=std_logic lab=VDD}
+N 1920 20 1970 20 {lab=VDD}
+C {devices/lab_pin.sym} 1970 20 0 1 {name=l45 sig_type=std_logic lab=VDD}
+N 1920 50 1920 110 {lab=VCPB}
+C {devices/lab_wire.sym} 1920 80 0 1 {name=l46 sig_type=std_logic lab=VCPB}
+N 1880 20 1840 20 {lab=HIGH}
+N 1840 20 1840 80 {lab=HIGH}
+N 1840 80 1840 140 {lab=HIGH}
+N 1840 140 1880 140 {lab=HIGH}
+T {lifts VCPB to VDD in low mode and
+in power-down, which turns MPCB
+and MDCB off. On HIGH rather than
+MODE, so VCPB reaches a full VDD} 2050 -20 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1900 140 0 0 {name=MCPS W=10 L=0.15 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1920 140 1970 140 {lab=VSS}
+C {devices/lab_pin.sym} 1970 140 0 1 {name=l48 sig_type=std_logic lab=VSS}
+N 1920 170 1920 200 {lab=VCP}
+N 1700 200 1920 200 {lab=VCP}
+T {passes VCP to the switched half's
+cascode gates in high mode. 10/0.15 um,
+so in band they share VCP's decoupling} 2050 110 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 3700 -160 3 0 {name=RO W=5.73 L=1.6 model=res_high_po spiceprefix=X mult=8}
 N 3700 -140 3700 -110 {lab=VSS}

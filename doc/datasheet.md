@@ -25,7 +25,7 @@ The macro is 273.0 x 172.3 um (47,052 um2, from `signoff run signoff/charter_lna
 
 ## Power-down
 
-With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD, the bias lines VCAS and VGT to VSS, and M_par's cascode gates (VCP and MODEB) to VDD, so every PMOS stack on OX is off twice. The DACs take their reference from bias_cgm and go dark with it.
+With EN low every branch is opened at its reference. bias_cgm's PMOS gate line is pulled to VDD and its NMOS gate line to VSS, and a switch opens its start-up's discharge path, so the start-up does not fight the pull-up. In the core the PMOS gate lines VGP and VGPD go to VDD, the bias lines VCAS and VGT to VSS, and M_par's cascode gates (VCP, and VCPB for the switched half) to VDD, so every PMOS stack on OX is off twice. The DACs take their reference from bias_cgm and go dark with it.
 
 RFIN keeps its level in power-down, so the board capacitor keeps its charge and a transmitter that shares the antenna does not find RFIN at 0 V. A keeper in core_mirrors, a 1/8 um nfet diode fed by about 0.5 uA from two long pfets, holds node B through a 53 kohm resistor, and through Rf it holds RFIN. Its level is a low-current replica of M1's Vgs, so it tracks the running level only roughly. 2 ms after EN falls RFIN is 32 to 98 mV from its running level at the five corners (table below) and within 142 mV at every crossing of doc/crossings.md, 132 mV at ff, 85 C, 1.98 V, where MPL's leakage into node B lifts the keeper most. M1 and M_bottom are then on, so M_bottom holds OX and OUT at VSS, and a 10/0.15 um switch holds M_top's gate at VSS.
 
@@ -51,9 +51,9 @@ MODE switches M_bottom, M_top and M_par between full and half width together. Th
 |---|---|---|---|
 | Supply current | 9.12 mA | 5.62 mA | model bench's bias point, `signoff run signoff/charter_lna.toml` |
 | Supply power at 1.8 V | 16.4 mW | 10.1 mW | power bench, `signoff run signoff/charter_lna.toml` |
-| Gain into the mixer at 868 MHz | 19.9 dB | 18.9 dB | ac_hi, ac_lo, same run |
-| Noise figure at 868 MHz | 2.37 dB | 3.42 dB | noise_hi, noise_lo, same run |
-| Input P1dB at 868 MHz | -20.2 dBm | -20.3 dBm | model bench, transistors' one-tone sweep, same run |
+| Gain into the mixer at 868 MHz | 19.8 dB | 18.9 dB | ac_hi, ac_lo, same run |
+| Noise figure at 868 MHz | 2.37 dB | 3.41 dB | noise_hi, noise_lo, same run |
+| Input P1dB at 868 MHz | -20.1 dBm | -20.3 dBm | model bench, transistors' one-tone sweep, same run |
 
 Over the corners the supply current in high mode runs from 5.65 mA (ss_cold) to 12.92 mA (ff_hot), and in low mode from 3.49 to 7.99 mA (settling bench, extracted layouts, doc/settling.md).
 
@@ -91,14 +91,14 @@ From `signoff run signoff/charter_lna.toml` (lna_core and bias_cgm each from its
 
 | Figure | High mode | Low mode |
 |---|---|---|
-| Gain into the mixer, least from 300 to 960 MHz | 19.55 dB | 18.55 dB |
-| -3 dB band, from the peak near 35 MHz | 2.0 to 952 MHz | 2.0 to 669 MHz |
-| Noise figure at 300, 868 and 960 MHz | 2.32, 2.37, 2.42 dB | 3.48, 3.42, 3.45 dB |
+| Gain into the mixer, least from 300 to 960 MHz | 19.53 dB | 18.54 dB |
+| -3 dB band, from the peak near 35 MHz | 2.0 to 947 MHz | 2.0 to 668 MHz |
+| Noise figure at 300, 868 and 960 MHz | 2.32, 2.37, 2.42 dB | 3.48, 3.41, 3.45 dB |
 | S11, worst from 300 to 960 MHz | -12.5 dB | -12.3 dB |
-| Least Rollett K, 10 MHz to 10 GHz | 2.22 | 2.03 |
-| Input P1dB at 868 MHz, extracted transistors | -20.2 dBm | -20.3 dBm |
+| Least Rollett K, 10 MHz to 10 GHz | 2.21 | 2.03 |
+| Input P1dB at 868 MHz, extracted transistors | -20.1 dBm | -20.3 dBm |
 | Input P1dB at 868 MHz, model | -20.0 dBm | -20.1 dBm |
-| IIP3 from two tones at 868 and 869 MHz, -30 dBm each, model | -10.35 dBm | -10.39 dBm |
+| IIP3 from two tones at 868 and 869 MHz, -30 dBm each, model | -10.34 dBm | -10.39 dBm |
 | IIP3, the same two tones on the extracted transistors (`make iip3`, before the antenna port) | -9.4 dBm | not run |
 
 The gain falls by about 3 dB from its peak near 35 MHz to the top of the band, so in low mode the -3 dB edge lies inside the band while the gain there still exceeds 17 dB at every corner. The power levels are the power available from the 50 ohm source.
@@ -180,30 +180,35 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 
 | Row | Source | Configuration | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.42 dB | 3.253 dB | 2.29 dB | 1.803 dB | 2.661 dB |
-| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.55 dB | 17.88 dB | 18.07 dB | 20.12 dB | 18.36 dB |
-| s11_hi | extracted | charter_lna.toml | at most -8 dB | -12.49 dB | -9.583 dB | -9.812 dB | -14.08 dB | -11.74 dB |
-| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.3 dB | -8.641 dB | -8.896 dB | -16.95 dB | -12.4 dB |
-| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.415 dB | 4.345 dB | 3.111 dB | 2.568 dB | 3.833 dB |
-| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.445 dB, worst of 30 samples |  |  |  |  |
+| nf_hi | extracted | charter_lna.toml | at most 4 dB | 2.415 dB | 3.245 dB | 2.285 dB | 1.803 dB | 2.657 dB |
+| gain_hi | extracted | charter_lna.toml | at least 14 dB | 19.53 dB | 17.88 dB | 18.06 dB | 20.1 dB | 18.37 dB |
+| s11_hi | extracted | charter_lna.toml | at most -8 dB | -12.48 dB | -9.562 dB | -9.795 dB | -14.1 dB | -11.72 dB |
+| s11_lo | extracted | charter_lna.toml | at most -8 dB | -12.27 dB | -8.618 dB | -8.873 dB | -16.95 dB | -12.39 dB |
+| nf_lo | extracted | charter_lna.toml | at most 6 dB | 3.414 dB | 4.345 dB | 3.111 dB | 2.567 dB | 3.832 dB |
+| nf_hi_mismatch | extracted | charter_lna.toml | at most 3.5 dB | 2.431 dB, worst of 30 samples |  |  |  |  |
 | power_hi | extracted | charter_lna.toml | at most 22 mW | 16.42 mW |  |  |  |  |
-| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.35 dBm (missed) |  |  |  |  |
-| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.42 dB |  |  |  |  |
-| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.71 dB |  |  |  |  |
-| function | extracted | charter_lna.toml | at least 14 dB | 19.71 dB | 17.71 dB | 17.88 dB | 20.29 dB | 18.53 dB |
-| stability_hi | extracted | charter_lna.toml | at least 1 | 2.222 | 2.372 | 2.274 | 2.156 | 2.348 |
-| stability_lo | extracted | charter_lna.toml | at least 1 | 2.027 | 2.141 | 2.082 | 2.013 | 2.18 |
+| iip3 (stretch) | model | charter_lna.toml | at least -10 dBm | -10.34 dBm (missed) |  |  |  |  |
+| nf_hi_typical (stretch) | extracted | charter_lna.toml | at most 3 dB | 2.415 dB |  |  |  |  |
+| function_typical | extracted | charter_lna.toml | at least 14 dB | 19.7 dB |  |  |  |  |
+| function | extracted | charter_lna.toml | at least 14 dB | 19.7 dB | 17.71 dB | 17.86 dB | 20.27 dB | 18.53 dB |
+| stability_hi | extracted | charter_lna.toml | at least 1 | 2.209 | 2.357 | 2.26 | 2.145 | 2.341 |
+| stability_lo | extracted | charter_lna.toml | at least 1 | 2.027 | 2.141 | 2.082 | 2.013 | 2.179 |
 | startup | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
-| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.02443 dB |  |  |  |  |
-| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.55 dB | 16.98 dB | 17.07 dB | 19.13 dB | 17.6 dB |
-| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.86 dB |  |  |  |  |
+| model_agreement | model | charter_lna.toml | at most 0.5 dB | 0.02408 dB |  |  |  |  |
+| gain_lo | extracted | charter_lna.toml | at least 14 dB | 18.54 dB | 16.97 dB | 17.06 dB | 19.13 dB | 17.6 dB |
+| model_gain_hi | model | charter_lna.toml | at least 14 dB | 19.85 dB |  |  |  |  |
 | model_current_hi | model | charter_lna.toml | at most 12.2 mA | 9.12 mA |  |  |  |  |
-| power_down | extracted | charter_lna.toml | at most 1 uA | 0.5473 uA |  |  |  |  |
-| power_down_corners | extracted | charter_lna.toml | at most 5 uA | 0.5473 uA | 0.3927 uA | 0.276 uA | 0.883 uA | 3.33 uA |
+| power_down | extracted | charter_lna.toml | at most 1 uA | 0.5476 uA |  |  |  |  |
+| power_down_corners | extracted | charter_lna.toml | at most 5 uA | 0.5476 uA | 0.3935 uA | 0.276 uA | 0.8831 uA | 3.357 uA |
 | power_down_rfin | extracted | charter_lna.toml | at most 200 mV | 72.15 mV | 97.52 mV | 97.49 mV | 31.68 mV | 49.2 mV |
-| wakeup_settle | extracted | charter_lna.toml | at most 5 us | 4.058 us | 4.861 us | 4.803 us | 3.309 us | 3.651 us |
-| wakeup_gain | extracted | charter_lna.toml | at most 1 dB | 0.002582 dB | 0.01181 dB | 0.0171 dB | 0.0002155 dB | 0.001031 dB |
+| wakeup_settle | extracted | charter_lna.toml | at most 5 us | 4.058 us | 4.861 us | 4.803 us | 3.31 us | 3.651 us |
+| wakeup_gain | extracted | charter_lna.toml | at most 1 dB | 0.002666 dB | 0.01176 dB | 0.01713 dB | 0.0002157 dB | 0.001053 dB |
 | wakeup_bias | extracted | charter_lna.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
+| bias_ratio_bottom | extracted | charter_lna.toml | at most 1 % | 0.8692 % | 2.804 % (missed) | 1.505 % (missed) | 1.87 % (missed) | 1.624 % (missed) |
+| bias_ratio_par | extracted | charter_lna.toml | at most 1 % | 1.624 % (missed) | 2.111 % (missed) | 2.886 % (missed) | 1.346 % (missed) | 1.131 % (missed) |
+| p1db_hi | model | charter_lna.toml | at least -17 dBm | -20.13 dBm (missed) |  |  |  |  |
+| gain_hi_margin | extracted | charter_lna.toml | at least 15.5 dB | 19.53 dB | 17.88 dB | 18.06 dB | 20.1 dB | 18.37 dB |
+| gain_lo_margin | extracted | charter_lna.toml | at least 15.5 dB | 18.54 dB | 16.97 dB | 17.06 dB | 19.13 dB | 17.6 dB |
 | bias_headroom_hi | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
 | bias_headroom_lo | schematic | charter_lna_schematic.toml | at least 0.3 V | 0.7353 V | 0.5436 V | 0.6092 V | 0.9733 V | 0.5831 V |
 | codes_dm_step | schematic | charter_lna_schematic.toml | at most 3 % | 2.402 % | 2.412 % | 2.429 % | 2.386 % | 2.405 % |
@@ -217,16 +222,16 @@ An empty cell is a corner that the row does not cover. A figure that the run did
 | codes_itop | schematic | charter_lna_schematic.toml | at least 0.1 mA | 0.2314 mA | 0.2394 mA | 0.1777 mA | 0.2265 mA | 0.3399 mA |
 | codes_ipar_share | schematic | charter_lna_schematic.toml | at most 0.95 | 0.9392 | 0.9222 | 0.9239 | 0.9445 | 0.9209 |
 | codes_out_level | schematic | charter_lna_schematic.toml | at most 0.6 V | 0.4069 V | 0.3563 V | 0.2887 V | 0.436 V | 0.4029 V |
-| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.421 dB | 3.254 dB | 2.291 dB | 1.804 dB | 2.662 dB |
+| nf_hi_core | extracted | lna_core.toml | at most 4 dB | 2.416 dB | 3.247 dB | 2.286 dB | 1.804 dB | 2.658 dB |
 | startup_bias | extracted | bias_cgm.toml | at least 5 uA | 20.15 uA | 19.13 uA | 13.34 uA | 20.45 uA | 30.06 uA |
-| function_macro | extracted | charter_lna_macro.toml | at least 14 dB | 19.71 dB | 17.72 dB | 17.89 dB | 20.29 dB | 18.52 dB |
+| function_macro | extracted | charter_lna_macro.toml | at least 14 dB | 19.69 dB | 17.72 dB | 17.87 dB | 20.26 dB | 18.52 dB |
 
 The runs:
-- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/bias_cgm.gds sha256 17740af08929, build/layout/lna_core.gds sha256 20d11b94e952
+- charter_lna.toml: `signoff run signoff/charter_lna.toml` into build/signoff/charter_lna, signoff 1.6c, verdict OPEN, layout build/layout/bias_cgm.gds sha256 92854528a746, build/layout/lna_core.gds sha256 d6c370b361af
 - charter_lna_schematic.toml: `signoff run signoff/charter_lna_schematic.toml` into build/signoff/charter_lna_schematic, signoff 1.6c, verdict PASS
-- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 20d11b94e952
-- bias_cgm.toml: `signoff run signoff/bias_cgm.toml` into build/signoff/bias_cgm, signoff 1.6c, verdict PASS, layout build/layout/bias_cgm.gds sha256 17740af08929
-- charter_lna_macro.toml: `signoff run signoff/charter_lna_macro.toml` into build/signoff/charter_lna_macro, signoff 1.6c, verdict PASS, layout build/layout/charter_lna.gds sha256 335af0d36d1a
+- lna_core.toml: `signoff run signoff/lna_core.toml` into build/signoff/lna_core, signoff 1.6c, verdict PASS, layout build/layout/lna_core.gds sha256 d6c370b361af
+- bias_cgm.toml: `signoff run signoff/bias_cgm.toml` into build/signoff/bias_cgm, signoff 1.6c, verdict PASS, layout build/layout/bias_cgm.gds sha256 92854528a746
+- charter_lna_macro.toml: `signoff run signoff/charter_lna_macro.toml` into build/signoff/charter_lna_macro, signoff 1.6c, verdict PASS, layout build/layout/charter_lna.gds sha256 afcef401e1dc
 
 The first three curves come from the same run of signoff/charter_lna.toml, extracted layouts, both modes (solid high, dashed low), at every corner. The compression curves are the one-tone sweeps of that run's model bench at tt, on the model and on the extracted transistors. The IM3 curves are the model's two-tone sweep from `make iip3` ([iip3.md](iip3.md)), which `make datasheet` runs first. The settling times after power-up and after each MODE and EN edge, on the extracted layouts at every corner, are in [settling.md](settling.md) from the same target.
 

@@ -57,7 +57,7 @@ The figures come from `signoff extract signoff/charter_lna.toml lna_core` (Magic
 
 ### Node B and G
 
-The capacitance of node B and of G to AC ground sets S11 in low mode, the tightest row. G is Cb's bottom plate and follows B at RF, so the capacitance between the two costs nothing. B's metal3 track in the load row runs only from the outermost MPL drain to B's riser (13.8 to 84.7 um), 0.7 um tall at the top of the stripes, so it sits 0.61 um from PA's track. MPL's drain stripes carry metal1 and its contacts only in their top 1.0 um, where the track taps them.
+The capacitance of node B and of G to AC ground sets S11 in low mode, the tightest row. G is Cb's bottom plate and follows B at RF, so the capacitance between the two costs nothing. B's metal3 track in the load row runs only across the MPL drains (13.8 to 80.2 um), 0.7 um tall at the top of the stripes, so it sits 0.61 um from PA's track. B rises to metal4 at 72.8 um, just right of the cascode row, and joins M1C's drain on metal4. The riser moved there from 84.3 um when the cascode row was reworked (doc/signal_window.md), and node B's wiring went from 130.4 to 131.7 fF in the extraction of `signoff run signoff/charter_lna.toml` (the coupling capacitors on xamp_b summed). MPL's drain stripes carry metal1 and its contacts only in their top 1.0 um, where the track taps them.
 
 | Net | Coupled to | Before | After |
 |---|---|---|---|
