@@ -198,8 +198,8 @@ The signed-off first version was read again on its transistor netlists and its e
    * - D3
      - The extracted rows run on a capacitance-only extraction, while wire resistance raises I_top by 14 to 25% at tt and eats into D1's window.
      - minor
-     - Not fixed yet. The noise, S11 and compression benches run once on the resistance-and-capacitance extraction at tt and ss_hot, with the signal window work.
-     - the signal window work: a recorded rc run of those benches
+     - Not fixed yet. ``make rc`` now runs noise_hi, sp_hi, sp_lo and the compression bench on both extractions at tt and ss_hot (benches/rc_signal.toml). Its first run was stopped after noise_hi and sp_hi had finished on the resistance-and-capacitance extraction, because the compression bench had not finished one level there in 20 minutes with the default solver. Those two gave the noise figure at 4.59 dB (tt) and 5.55 dB (ss_hot) and S11 in high mode at -7.19 and -5.91 dB, against 2.42, 3.25, -12.48 and -9.56 dB on the capacitance-only extraction. The cause of that gap was not looked into in that run, and ``doc/rc_extraction.md`` was not rewritten.
+     - ``make rc``, not yet completed
    * - D4
      - The model's cubic term is fitted within 1 dB of compression, so its IIP3 reads -10.44 dBm against -9.40 dBm from the transistors.
      - minor
@@ -321,7 +321,7 @@ The plan's answers to P1 and P2 and the third version's gain step were reviewed 
    * - G1
      - A keeper turns M_bottom on in power-down, which pulls OX to VSS and puts the whole supply across M_par's stacks, 5.7 uA at ff_hot before the keeper's own current.
      - major
-     - M_par's fixed cascode gates are on VCP, an inverter from EN with a 0.45 pF MIM to VSS, at VSS while running and at VDD in power-down. MODEB is now MODE nanded with EN, and the switched cascodes sit on VCPB, which an inverter on MODEB lifts to VDD whenever MODE or EN is low, so they go to VDD in power-down too. With the keeper the supply current with EN low is 0.55 uA at tt and 3.36 uA at ff_hot (extracted), and 4.07 uA at ff, 85 C, 1.98 V, the crossing ``make crossings`` added for this case.
+     - M_par's fixed cascode gates are on VCP, an inverter from EN with a 0.45 pF MIM to VSS, at VSS while running and at VDD in power-down. MODEB is now MODE nanded with EN, and the switched cascodes sit on VCPB, which an inverter on MODEB lifts to VDD whenever MODE or EN is low, so they go to VDD in power-down too. With the keeper the supply current with EN low is 0.55 uA at tt and 3.36 uA at ff_hot (extracted), and 4.12 uA at ff, 85 C, 1.98 V, the crossing ``make crossings`` added for this case.
      - power_down and power_down_corners at every corner; ``make crossings`` at ff, 85 C, 1.98 V
    * - G2
      - With a keeper and EN low, +10 dBm swings node B, and Cb carries the swing to M_top's gate, about 2.6 V from gate to drain.

@@ -95,18 +95,18 @@ The planted layout fault of lna_core (one DAC unit in the wrong group) is caught
 | codes_ipar_share: largest I_par/I_bottom | 0.95 | 0.944 |
 | codes_out_level: highest OUT over every code | 0.6 V | 0.44 V |
 
-Recorded runs outside CI, each written by a make target. The first was run on the present design, the next three on the design before the switched half's cascode gates moved from MODEB to VCPB (Signal window, below), with the antenna port and the keeper, and the others on the design with EN before the antenna port and the keeper:
+Recorded runs outside CI, each written by a make target. The first four were run on the present design, the next two on the design before the switched half's cascode gates moved from MODEB to VCPB (Signal window, below), with the antenna port and the keeper, and the others on the design with EN before the antenna port and the keeper:
 - doc/compression.md (`make compression`): input P1dB in both modes at every corner from a one-tone transient sweep, lna_core and bias_cgm extracted, beside the first version's figures and this bench's own on the design before that change.
-- doc/crossings.md (`make crossings`): the short benches at eight crossings of the ranges, lna_core and bias_cgm extracted, run again with the antenna port and the keeper. Every row is met. The tightest is S11 in low mode, -8.71 dB at ff, 85 C, 1.62 V with high R and C. The power-down rows run at ff, 85 C, 1.98 V too, where MPL's leakage into the keeper is largest: 4.07 uA with EN low, and RFIN within 132 mV of its running level.
+- doc/crossings.md (`make crossings`): the short benches at eight crossings of the ranges, lna_core and bias_cgm extracted, run again with the switched half's cascode gates on VCPB. Every row is met. The tightest is S11 in low mode, -8.69 dB at ff, 85 C, 1.62 V with high R and C. The power-down rows run at ff, 85 C, 1.98 V too, where MPL's leakage into the keeper is largest: 4.12 uA with EN low, and RFIN within 132 mV of its running level.
+- doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, lna_core and bias_cgm extracted.
+- doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
 - doc/pad_sweep.md (`make pad-sweep`): the worst S11 of each mode at every corner against the pad's metal capacitance, lna_core and bias_cgm extracted.
 - doc/shared_antenna.md (`make antenna`): a transmitter on the shared antenna with EN low, at every corner and at ff, 85 C, 1.98 V, lna_core and bias_cgm extracted. doc/datasheet.md gives the transmitter level that the port takes and the gate-oxide voltages it leaves.
-- doc/dp_noise.md (`make dp-noise`): the noise figure over DP = 8 to 24 at tt and ss_hot, lna_core and bias_cgm extracted.
 - doc/rc_extraction.md (`make rc`): branch currents on the schematic, on the capacitance-only extractions and with lna_core's resistance-and-capacitance extraction.
-- doc/code_sweep.md (`make codes`): I_top and OUT against every code at tt and ss_cold, schematic.
 - doc/iip3.md and doc/im3.png (`make iip3`): the model's two-tone sweep from -45 to -10 dBm a tone, and one level on the extracted transistors.
 - doc/settling.md (`make datasheet`): settling after power-up, after each MODE edge and after each EN edge, lna_core and bias_cgm extracted, every corner.
 
-The plots in doc/ (gain.png, noise_figure.png and s11.png, both modes at every corner from 100 MHz to 3 GHz, and compression.png from the model bench at tt) and the rows at every corner in doc/datasheet.md were written by the plots, iip3 and datasheet modules that `make datasheet` calls, from the sign-off runs of that clean-clone run, and doc/layout.png, the macro, by `make picture`. `make iip3` and the settling bench were not run again on this design.
+The plots gain.png, noise_figure.png and s11.png in doc/ (both modes at every corner from 100 MHz to 3 GHz) and the rows at every corner in doc/datasheet.md were written by the plots and datasheet modules that `make datasheet` calls, from sign-off runs of this design on the design machine, and doc/layout.png, the macro, by `make picture`. compression.png (the model bench's sweeps at tt), `make iip3` and the settling bench were not run again on this design.
 
 ## Signal window
 
@@ -159,7 +159,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME, two runs of the same design took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. The longest sign-off checks (charter_lna's rows and faults, the macro's rows and the schematic's) took 5 to 21% longer in the second with the same work, so we take the spread to be the machine's.
+On a clean clone with an empty HOME, two runs of the design before the signal-window rows took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. The run of this design, with the bias bench now at every corner and four more levels in the model bench, took 33 min 56 s (118 CPU-minutes), while `make rc` held four cores for its first 22 minutes. The longest sign-off checks (charter_lna's rows and faults, the macro's rows and the schematic's) took 5 to 21% longer in the second with the same work, so we take the spread to be the machine's.
 
 This runs the tests alone:
 
@@ -179,7 +179,7 @@ Other targets, with the wall-clock time each took on 8 cores in the runs behind 
 | `make sp MODE=hi` | S11, K and Delta through scikit-rf, and a Touchstone file in build/sim/ whose header names the run | 19 s a corner |
 | `make mc` | 30 fixed-seed mismatch samples of the high-mode noise bench at tt | 36 s |
 | `make pex CORNER=tt` | reruns the six benches behind the extracted rows; each run extracts the layouts itself | 1.7 min a corner |
-| `make rc` | the bias point and end codes with wire resistance, into doc/rc_extraction.md | 8.8 min |
+| `make rc` | the bias point and end codes with wire resistance, then noise_hi, sp_hi, sp_lo and the compression bench on both extractions at tt and ss_hot, into doc/rc_extraction.md | 8.8 min for the bias part. The first full run was stopped: the compression bench had not finished one level on the resistance extraction in 20 minutes |
 | `make crossings` | the short benches and the power-down rows at the crossings of the ranges, into doc/crossings.md | under 5 min, while `make antenna` held three cores |
 | `make pad-sweep` | sp_hi and sp_lo at every corner over seven pad capacitances, into doc/pad_sweep.md | about 2 min |
 | `make antenna` | the shared-antenna bench at every corner and at ff, 85 C, 1.98 V, all at once, into doc/shared_antenna.md | 18.5 min (77 CPU-minutes) |
