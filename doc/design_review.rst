@@ -188,7 +188,7 @@ The signed-off first version was read again on its transistor netlists and its e
    * - D1
      - The signal window at OX is about -0.24/+0.20 V around 0.35 V at tt. M_par's cascodes leave saturation, M_bottom enters triode and M_top's signal current reaches its bias near 32 mV at node A, so input P1dB is about -20 dBm at tt and lower at ss_cold.
      - major
-     - Not fixed. Five attempts (a generated VCP at 0.28 to 0.40 V, OX raised to 0.5 to 0.6 V, a cascode under MPL, a VCP that follows the supply, a degenerated M_top) reached -17.1 to -18.3 dBm at tt and up to 4.5 dB above the first version at ss_cold, but each missed s11_lo at ss_hot, the DM or DP trim range at 1.62 V, or the power-down current (``doc/signal_window.md``). The landed design keeps the first version's levels, and p1db_hi reads -20.13 dBm at tt, open in ``signoff/pending``.
+     - Not fixed. Five attempts (a generated VCP at 0.28 to 0.40 V, OX raised to 0.5 to 0.6 V, a cascode under MPL, a VCP that follows the supply, a degenerated M_top) reached -17.1 to -18.3 dBm at tt and up to 4.5 dB above the first version at ss_cold, but four of them missed s11_lo at ss_hot, the DM or DP trim range at 1.62 V, or the power-down current, and the degenerated M_top compressed earlier than the same OX without it (``doc/signal_window.md``). The landed design keeps the first version's levels, and p1db_hi reads -20.13 dBm at tt, open in ``signoff/pending``.
      - p1db_hi in ``signoff/charter_lna.toml``; ``make compression``, recorded in ``doc/compression.md``; the attempts in ``doc/signal_window.md``
    * - D2
      - RFIN is an antenna pin on thin gate oxide, and the pad fixture is a linear 0.3 pF MIM with no ESD device. S11 in low mode is -8.8 dB at ss_hot (-8.79 dB in this run).

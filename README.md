@@ -110,7 +110,7 @@ The plots gain.png, noise_figure.png and s11.png in doc/ (both modes at every co
 
 ## Signal window
 
-The input 1 dB compression point is set where M_par's cascodes leave saturation, M_bottom enters triode and M_top's current runs out, all near 32 mV at node A. Five attempts to move those limits are recorded in doc/signal_window.md. They reached -17.1 to -18.3 dBm at tt, against -20.1 dBm on the landed design, but four of them missed S11 in low mode at ss_hot, the DM or DP trim range at 1.62 V, or the power-down current, and the fifth compressed earlier than a simpler one.62 V, or the power-down current, so the landed design keeps the first version's bias levels. One part landed: the switched half's cascode gates now sit on VCPB, joined to VCP in high mode and lifted to VDD in low mode and in power-down, instead of hanging on MODE's inverter.
+The input 1 dB compression point is set where M_par's cascodes leave saturation, M_bottom enters triode and M_top's current runs out, all near 32 mV at node A. Five attempts to move those limits are recorded in doc/signal_window.md. They reached -17.1 to -18.3 dBm at tt, against -20.1 dBm on the landed design, but four of them missed S11 in low mode at ss_hot, the DM or DP trim range at 1.62 V, or the power-down current, and the fifth compressed earlier than a simpler one, so the landed design keeps the first version's bias levels. One part landed: the switched half's cascode gates now sit on VCPB, joined to VCP in high mode and lifted to VDD in low mode and in power-down, instead of hanging on MODE's inverter.
 
 The window's rows in `signoff run signoff/charter_lna.toml`, extracted, are open in signoff/pending:
 
