@@ -1,6 +1,6 @@
 # Signal window
 
-The amplifier compresses near -20 dBm at tt and near -22 dBm at ss_cold, because three limits meet at about 32 mV at node A (the design review's D1): M_par's cascodes leave saturation as OX rises, M_bottom enters triode as OX falls, and M_top's class-A current runs out. We tried to move all three and recorded each attempt here. None held every binding and project row at every corner, so the landed design keeps the first version's bias levels. Two parts of the work did land:
+The amplifier compresses near -20 dBm at tt and near -22 dBm at ss_cold, because three limits meet at about 32 mV at node A (the design review's D1): M_par's cascodes leave saturation as OX rises, M_bottom enters triode as OX falls, and M_top's class-A current runs out. We tried to move all three and recorded each attempt here. None both widened the window and held every binding and project row at every corner, so the landed design keeps the first version's bias levels. Two parts of the work did land:
 
 - M_par's switched-half cascodes (MPCB, MDCB) now take their gates from VCPB instead of MODEB. MCPS passes VCP to VCPB in high mode, and MCPU lifts VCPB to VDD in low mode and in power-down. A small inverter on MODEB (MHP, MHN) drives both, so VCPB reaches a full VDD whenever MODE or EN is low. This mends D5, because the gates now share VCP's MIM decoupling instead of hanging on MODE's inverter.
 - The bias bench prints I_bottom/I1 and I_par/I_MPL against their width ratios in both modes, the compression bench gives input P1dB at every corner (doc/compression.md), and signoff/charter_lna.toml holds the window's rows. The ratio rows and the P1dB row are open in signoff/pending.
