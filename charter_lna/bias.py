@@ -32,8 +32,8 @@ AMPLIFIER = ("i1", "ibottom", "itop", "impl", "ipar")
 # Width ratios at the bias point in each mode. Low mode opens MBB's drain
 # switch and lifts MPB's cascode gate, so only MBA and MPA carry current.
 RATIOS = {
-    "ibottom_over_i1": {"hi": 571.2 / 139.2, "lo": 285.6 / 139.2},
-    "ipar_over_impl": {"hi": 240.0 / 102.0, "lo": 120.0 / 102.0},
+    "ibottom_over_i1": {"hi": WIDTHS["ibottom"] / WIDTHS["i1"], "lo": WIDTHS["ibottom"] / 2 / WIDTHS["i1"]},
+    "ipar_over_impl": {"hi": WIDTHS["ipar"] / WIDTHS["impl"], "lo": WIDTHS["ipar"] / 2 / WIDTHS["impl"]},
 }
 
 # Bias point and the code sweep's end codes: name, mode, DM, DP

@@ -373,7 +373,7 @@ set ptrack(PA) {0.84 1.64}
 set ptrack(PB) {-0.32 0.48}
 set ptrack(PD) {-1.48 -0.68}
 set ptrack(DB) {-2.64 -1.84}
-set pldrains {}
+set bdrains {}
 set i 0
 foreach kind $row {
     set x [expr {47.0 + ($i - 19) * 2.2}]
@@ -391,7 +391,7 @@ foreach kind $row {
         if {$k % 2} {
             lassign $ptrack($pdrain($kind)) t1 t2
             tap3 $xs [expr {$yP1 + $t1}] [expr {$yP1 + $t2}]
-            if {$kind eq "MPL"} { lappend pldrains $xs }
+            if {$kind eq "MPL"} { lappend bdrains $xs }
         } else {
             tap2 $xs [expr {$yP1 - 2.8}] [expr {$yP1 + 2.8}]
             rect m2 [expr {$xs - 0.2}] [expr {$yP1 - 2.8}] [expr {$xs + 0.2}] [expr {$H - 0.5}]
@@ -413,7 +413,7 @@ foreach net {PA PB PD DB} {
 }
 # B's track spans the MPL drains only
 lassign $ptrack(B) t1 t2
-rect m3 [expr {[tcl::mathfunc::min {*}$pldrains] - 0.21}] [expr {$yP1 + $t1}] [expr {[tcl::mathfunc::max {*}$pldrains] + 0.21}] [expr {$yP1 + $t2}]
+rect m3 [expr {[tcl::mathfunc::min {*}$bdrains] - 0.21}] [expr {$yP1 + $t1}] [expr {[tcl::mathfunc::max {*}$bdrains] + 0.21}] [expr {$yP1 + $t2}]
 # VGP above, VGPD below, both from the top edge down the left margin
 rect m1 2.0 [expr {$yP1 + 3.21}] $P1b [expr {$yP1 + 4.0}]
 rect m1 0.4 [expr {$yP1 - 4.0}] $P1b [expr {$yP1 - 3.21}]
