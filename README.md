@@ -159,7 +159,7 @@ On a fresh machine, this installs what the project uses and runs the tests and t
 
     bash .ci/run
 
-On a clean clone with an empty HOME, two runs of the design before the signal-window rows took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. The run of this design, with the bias bench now at every corner and four more levels in the model bench, took 33 min 56 s (118 CPU-minutes), while `make rc` held four cores for its first 22 minutes. The longest sign-off checks (charter_lna's rows and faults, the macro's rows and the schematic's) took 5 to 21% longer in the second with the same work, so we take the spread to be the machine's.
+On a clean clone with an empty HOME, two runs of the design before the signal-window rows took 29 min 50 s (105 CPU-minutes) and 32 min 28 s (119 CPU-minutes) on 8 cores, most of it in the five sign-off runs. Two runs of this design, with the bias bench now at every corner and four more levels in the model bench, took 33 min 56 s (118 CPU-minutes) while `make rc` held four cores for its first 22 minutes, and 26 min 13 s (100 CPU-minutes) on an otherwise idle machine. The longest sign-off checks (charter_lna's rows and faults, the macro's rows and the schematic's) took 5 to 21% longer in the second with the same work, so we take the spread to be the machine's.
 
 This runs the tests alone:
 
