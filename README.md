@@ -149,7 +149,7 @@ The macro charter_lna (build/layout/charter_lna.gds, with its abstract build/lay
 | DM4 to DM0 | input | matching-stage current, nominal 16 |
 | DP4 to DP0 | input | cancelling-ratio trim, nominal 16 |
 
-RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 to 4.7 nF between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us. The pad ring is the integrator's, and every S11 row holds with up to 0.5 pF of pad metal beside ESD diodes like the benches' (doc/pad_sweep.md). The control pins are static CMOS levels from the radio's register bank. With EN low, every bias line is forced to its off rail, the keeper holds node B and with it RFIN within 0.1 V of their running level, OUT sits at VSS, and the supply current is 0.55 uA at tt and 3.4 uA at worst (ff_hot). A transmitter that shares the antenna may put up to +10 dBm on the port while EN is low, with no ESD diode conducting (`make antenna`, lna_core and bias_cgm extracted, doc/datasheet.md). After EN rises with the supply up, every branch current is within 2% of its final value in 4.9 us at worst (ss_hot, 4.7 nF). doc/datasheet.md gives the trim codes, the modes and the budgets.
+RFIN is DC-coupled to the amplifier's input node, so the integrator must place a series capacitor of 1 to 4.7 nF between the antenna network and RFIN. A smaller one leaves part of M1's noise uncancelled at 300 MHz, and a larger one slows the wake-up past 5 us. The pad ring is the integrator's, and every S11 row holds with up to 0.5 pF of pad metal beside ESD diodes like the benches' (doc/pad_sweep.md). The control pins are static CMOS levels from the radio's register bank. With EN low, every bias line is forced to its off rail, the keeper holds node B and with it RFIN within 0.15 V of their running level (doc/crossings.md), OUT sits at VSS, and the supply current is 0.55 uA at tt and 3.4 uA at ff_hot and 4.1 uA at ff, 85 C, 1.98 V (doc/crossings.md). A transmitter that shares the antenna may put up to +10 dBm on the port while EN is low, with no ESD diode conducting (`make antenna`, lna_core and bias_cgm extracted, doc/datasheet.md). After EN rises with the supply up, every branch current is within 2% of its final value in 4.9 us at worst (ss_hot, 4.7 nF). doc/datasheet.md gives the trim codes, the modes and the budgets.
 
 ## Running it
 
